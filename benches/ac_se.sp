@@ -1,0 +1,29 @@
+* zapduo ac_se: single-ended mode, AC 0.1-1.2 GHz: gain over the INA pin voltage, S11 at INA re 50 ohm
+* 50 ohm source at INA through the board; INB on its choke and pad only; SE = VDD through 1 kohm;
+* 0.3 pF per output.  Figures: gain_min_db, s11_max_db (post.py), id_m1_ma, id_m2_ma (op).
+.include ../spice/zapduo.sp
+.include board.sp
+
+vvdd vdd 0 dc {vdd}
+xib ibias vdd ibias_src
+xse se se_drive level={vdd}
+vsa sa 0 dc 0 ac 1
+rsa sa exta 50
+xba ina exta 0 board_pin
+xbb inb 0 board_choke
+xdut ina inb outp outn ibias se vdd 0 zapduo
+clp outp 0 0.3p
+cln outn 0 0.3p
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let id1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids] * 1e3
+let id2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids] * 1e3
+echo "id_m1_ma = $&id1"
+echo "id_m2_ma = $&id2"
+ac lin 111 0.1e9 1.2e9
+wrdata ac.dat v(ina) v(outp) v(outn) i(v.xba.vprb)
+.endc
+.end

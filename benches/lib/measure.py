@@ -1,0 +1,344 @@
+"""Measurement code of the zapduo benches: S-parameters, gain, noise figure, balance, tone
+amplitude, ring ratio and IIP3, computed from the data that the ngspice decks write with wrdata.
+
+Every function raises MeasureError on input that it cannot measure (missing, empty, non-finite or
+mis-shaped data); it never returns a stand-in value.
+"""
+from __future__ import annotations
+
+import math
+import pathlib
+
+import numpy as np
+from scipy import signal
+
+
+class MeasureError(ValueError):
+    """Raised when data is missing, garbled or cannot give the figure asked for."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading ngspice's wrdata files
+# ---------------------------------------------------------------------------------------------
+
+def read_wrdata(path: str | pathlib.Path) -> dict[str, np.ndarray]:
+    """Read a file written by ngspice `wrdata` with `set wr_vecnames` and `set wr_singlescale`.
+
+    The first column is the scale.  A complex vector has two columns under the same name (real,
+    imaginary); a real one has one.  Returns {name: array}, the scale under its own name.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    head, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError as exc:
+        raise MeasureError(f"{path}: unreadable number ({exc})") from None
+    if data.ndim != 2 or data.shape[1] != len(head) or any(len(r) != len(head) for r in rows):
+        raise MeasureError(f"{path}: {len(head)} column names but rows of other widths")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    out: dict[str, np.ndarray] = {}
+    k = 0
+    while k < len(head):
+        name = head[k]
+        if k + 1 < len(head) and head[k + 1] == name:
+            out[name] = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            if name in out:
+                raise MeasureError(f"{path}: column {name} twice")
+            out[name] = data[:, k]
+            k += 1
+    return out
+
+
+def read_ascii_raw(path: str | pathlib.Path) -> dict[str, np.ndarray]:
+    """Read a real-valued ngspice ASCII rawfile (`set filetype=ascii`, `write FILE`)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such rawfile")
+    lines = path.read_text().splitlines()
+    try:
+        nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        k_var = lines.index("Variables:")
+        k_val = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ngspice ASCII rawfile") from None
+    if "Flags: real" not in lines[:k_var]:
+        raise MeasureError(f"{path}: only real rawfiles are read")
+    names = [ln.split()[1] for ln in lines[k_var + 1:k_val]]
+    if len(names) != nvar:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {nvar} announced")
+    toks = " ".join(lines[k_val + 1:]).split()
+    if len(toks) != npts * (nvar + 1):
+        raise MeasureError(f"{path}: {len(toks)} values for {npts} points of {nvar} variables")
+    try:
+        vals = np.array(toks, float).reshape(npts, nvar + 1)[:, 1:]
+    except ValueError as exc:
+        raise MeasureError(f"{path}: unreadable number ({exc})") from None
+    return {n: vals[:, k] for k, n in enumerate(names)}
+
+
+def noise_by_device(raw: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """Output noise power density (V^2/Hz) of each device, from the onoise_<device> vectors of a
+    .noise run with its summary flag: a vector that extends another one's name by "_..." is a part
+    of that device (flicker, thermal, gate resistance ...) and is not counted again."""
+    names = [n for n in raw if n.startswith("onoise_") and n != "onoise_spectrum"]
+    if not names:
+        raise MeasureError("no per-device noise vectors (was the summary flag given?)")
+    nameset = set(names)
+    totals = {}
+    for n in names:
+        parts = n.split("_")
+        if any("_".join(parts[:k]) in nameset for k in range(2, len(parts))):
+            continue
+        dev = n[len("onoise_"):]
+        for tail in (".nsg13_lv_nmos", ".nsg13_lv_pmos"):
+            dev = dev.replace(tail, "")
+        totals[dev] = totals.get(dev, 0.0) + raw[n] ** 2
+    return totals
+
+
+def need(d: dict[str, np.ndarray], *names: str) -> list[np.ndarray]:
+    """The named vectors of a data set, or a MeasureError naming the missing one."""
+    missing = [n for n in names if n not in d]
+    if missing:
+        raise MeasureError(f"missing vectors: {', '.join(missing)} (have {', '.join(d)})")
+    return [d[n] for n in names]
+
+
+# ---------------------------------------------------------------------------------------------
+# Small-signal figures
+# ---------------------------------------------------------------------------------------------
+
+def _finite(*arrays: np.ndarray) -> None:
+    for a in arrays:
+        a = np.asarray(a)
+        if a.size == 0:
+            raise MeasureError("empty data")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("non-finite data")
+
+
+def s11(v: np.ndarray, i: np.ndarray, z0: float = 50.0) -> np.ndarray:
+    """Reflection at a single-ended port from the port voltage and the current into the port."""
+    v, i = np.asarray(v, complex), np.asarray(i, complex)
+    _finite(v, i)
+    den = v + z0 * i
+    if np.any(den == 0):
+        raise MeasureError("s11: zero incident wave")
+    return (v - z0 * i) / den
+
+
+def sdd11(va, vb, ia, ib, z0: float = 50.0) -> np.ndarray:
+    """Differential-mode reflection of a balanced port (two legs of z0 each, 2*z0 differential),
+    from both pin voltages and both currents into the pins, valid for any excitation without
+    common-mode incident wave: Sdd11 = ((va-vb) - z0(ia-ib)) / ((va-vb) + z0(ia-ib))."""
+    va, vb, ia, ib = (np.asarray(x, complex) for x in (va, vb, ia, ib))
+    _finite(va, vb, ia, ib)
+    vd, idd = va - vb, ia - ib
+    den = vd + z0 * idd
+    if np.any(den == 0):
+        raise MeasureError("sdd11: zero incident wave")
+    return (vd - z0 * idd) / den
+
+
+def db20(x) -> np.ndarray:
+    x = np.abs(np.asarray(x, complex))
+    _finite(x)
+    if np.any(x <= 0):
+        raise MeasureError("db20 of zero")
+    return 20.0 * np.log10(x)
+
+
+def gain_db(vout_p, vout_n, vin) -> np.ndarray:
+    """Voltage gain 20 log10 |v(outp) - v(outn)| / |v(input port)|."""
+    vin = np.asarray(vin, complex)
+    if np.any(np.abs(vin) == 0):
+        raise MeasureError("gain: zero input")
+    return db20((np.asarray(vout_p, complex) - np.asarray(vout_n, complex)) / vin)
+
+
+def nf_db(total, source) -> np.ndarray:
+    """Noise figure from output noise densities (V/sqrt(Hz)): all of it over the part due to the
+    source resistor(s) at 290 K."""
+    total, source = np.asarray(total, float), np.asarray(source, float)
+    _finite(total, source)
+    if total.shape != source.shape:
+        raise MeasureError("nf: total and source noise differ in length")
+    if np.any(source <= 0) or np.any(total <= 0):
+        raise MeasureError("nf: zero noise density")
+    if np.any(total < source * (1 - 1e-9)):
+        raise MeasureError("nf: total noise below the source's part")
+    return 10.0 * np.log10(total ** 2 / source ** 2)
+
+
+def phase_err_deg(vout_p, vout_n) -> np.ndarray:
+    """|180 deg - phase difference| of two outputs meant to be in antiphase."""
+    vp, vn = np.asarray(vout_p, complex), np.asarray(vout_n, complex)
+    _finite(vp, vn)
+    if np.any(np.abs(vp) == 0) or np.any(np.abs(vn) == 0):
+        raise MeasureError("phase: zero output")
+    diff = np.degrees(np.angle(vp / vn))  # -180 .. 180; antiphase reads +-180
+    return 180.0 - np.abs(diff)
+
+
+def amp_err_db(vout_p, vout_n) -> np.ndarray:
+    """|20 log10 |v(outp)| / |v(outn)||."""
+    return np.abs(db20(vout_p) - db20(vout_n))
+
+
+def in_band(freq, lo: float, hi: float) -> np.ndarray:
+    """Mask of the points within [lo, hi] (1 ppm of slack); fails if the band holds none."""
+    freq = np.asarray(freq, float)
+    m = (freq >= lo * (1 - 1e-6)) & (freq <= hi * (1 + 1e-6))
+    if not np.any(m):
+        raise MeasureError(f"no point in the band {lo:g}..{hi:g} Hz")
+    return m
+
+
+def at_freq(freq, values, f: float):
+    """The value at the point nearest f, which must lie within 0.5 % of it."""
+    freq = np.asarray(freq, float)
+    k = int(np.argmin(np.abs(freq - f)))
+    if abs(freq[k] - f) > 0.005 * f:
+        raise MeasureError(f"no point near {f:g} Hz")
+    return np.asarray(values)[k]
+
+
+def worst(values, kind: str) -> float:
+    """Worst of several figures: kind 'max' (an upper limit) or 'min' (a lower limit)."""
+    vals = np.asarray(list(values) if not isinstance(values, np.ndarray) else values, float)
+    if vals.size == 0:
+        raise MeasureError("worst of nothing")
+    _finite(vals)
+    if kind == "max":
+        return float(np.max(vals))
+    if kind == "min":
+        return float(np.min(vals))
+    raise MeasureError(f"worst: kind {kind!r} is neither max nor min")
+
+
+# ---------------------------------------------------------------------------------------------
+# Transient figures
+# ---------------------------------------------------------------------------------------------
+
+def resample(t, x, dt: float, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """Linear interpolation of a transient onto a uniform grid from t0 to t1."""
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    _finite(t, x)
+    if t.shape != x.shape or t.size < 2:
+        raise MeasureError("transient: time and values differ in length or are too short")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("transient: time runs backwards")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15 or t1 <= t0:
+        raise MeasureError(f"transient: window {t0:g}..{t1:g} s outside the run {t[0]:g}..{t[-1]:g} s")
+    n = int(round((t1 - t0) / dt))
+    tu = t0 + dt * np.arange(n)
+    return tu, np.interp(tu, t, x)
+
+
+def tone_phasor(t, x, f: float, t0: float, t1: float, dt: float | None = None) -> complex:
+    """Complex amplitude (peak) of the tone f in x over [t0, t1], which should hold whole periods."""
+    dt = dt if dt is not None else 1.0 / (f * 64)
+    tu, xu = resample(t, x, dt, t0, t1)
+    periods = (t1 - t0) * f
+    if periods < 1:
+        raise MeasureError("tone: window shorter than a period")
+    return complex(2.0 / tu.size * np.sum(xu * np.exp(-2j * math.pi * f * tu)))
+
+
+def spectrum_lines(t, x, freqs, t0: float, t1: float, dt: float) -> dict[float, float]:
+    """Peak amplitudes at the given frequencies from a rectangular-window DFT over [t0, t1];
+    each frequency must fall on a bin of that window (whole periods)."""
+    tu, xu = resample(t, x, dt, t0, t1)
+    span = tu.size * dt
+    out = {}
+    for f in freqs:
+        cycles = f * span
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+            raise MeasureError(f"spectrum: {f:g} Hz is not on a bin of a {span:g} s window")
+        out[f] = abs(2.0 / tu.size * np.sum(xu * np.exp(-2j * math.pi * f * tu)))
+    return out
+
+
+def highpass(t, x, fc: float, t0: float, t1: float, dt: float) -> tuple[np.ndarray, np.ndarray]:
+    """Second-order Butterworth high-pass at fc, applied from t0 (where the signal is taken as its
+    own reference, so a settled level gives no start-up step) to t1 on a uniform grid."""
+    tu, xu = resample(t, x, dt, t0, t1)
+    b, a = signal.butter(2, fc, btype="highpass", fs=1.0 / dt)
+    return tu, signal.lfilter(b, a, xu - xu[0])
+
+
+def ring_ratio(t, x, t_kick: float, fc: float = 50e6, pre: float = 100e-9,
+               early: tuple[float, float] = (0.0, 20e-9),
+               late: tuple[float, float] = (150e-9, 200e-9),
+               dt: float = 10e-12, floor: float = 1e-9) -> tuple[float, float]:
+    """Late over direct peak-to-peak of a kicked response after a high-pass at fc.
+
+    The filter starts `pre` before the kick; the direct window is `early` after the kick, the late
+    one `late` after it.  Returns (ratio, direct_pp).  A direct response at or under `floor` volts
+    cannot give a ratio and raises."""
+    tu, y = highpass(t, x, fc, t_kick - pre, t_kick + late[1], dt)
+    rel = tu - t_kick
+
+    def pp(lo: float, hi: float) -> float:
+        m = (rel >= lo) & (rel <= hi)
+        if not np.any(m):
+            raise MeasureError("ring: empty window")
+        return float(np.max(y[m]) - np.min(y[m]))
+
+    direct = pp(*early)
+    if not direct > floor:
+        raise MeasureError(f"ring: direct response {direct:g} V is at the numerical floor")
+    return pp(*late) / direct, direct
+
+
+def settled_at(t, currents: dict[str, np.ndarray], targets: dict[str, float], t0: float,
+               t1: float, tol: float = 0.02) -> dict[str, float]:
+    """Relative error of each current's mean over [t0, t1] (whole periods of any tone that is on)
+    against its operating-point value; raises if any is off by more than tol, since the bench may
+    not measure before the circuit has settled."""
+    errs = {}
+    for name, target in targets.items():
+        if name not in currents:
+            raise MeasureError(f"settle: no current {name}")
+        if target == 0 or not math.isfinite(target):
+            raise MeasureError(f"settle: operating-point current {name} is {target}")
+        _, x = resample(t, currents[name], (t1 - t0) / 2000.0, t0, t1)
+        errs[name] = abs(float(np.mean(x)) - target) / abs(target)
+    bad = {k: v for k, v in errs.items() if v > tol}
+    if bad:
+        raise MeasureError("not settled over %.4g..%.4g s: %s" % (
+            t0, t1, ", ".join(f"{k} off by {100 * v:.1f} %" for k, v in bad.items())))
+    return errs
+
+
+def dbm(amplitude_v: float, r: float = 50.0) -> float:
+    """Power in dBm of a sine of the given peak amplitude in r."""
+    if not amplitude_v > 0:
+        raise MeasureError("dbm of zero amplitude")
+    return 10.0 * math.log10(amplitude_v ** 2 / (2 * r) / 1e-3)
+
+
+def iip3_dbm(t, vout, f1: float, f2: float, pin_dbm: float, t0: float, t1: float,
+             dt: float) -> tuple[float, float]:
+    """Input third-order intercept from a two-tone output: pin + (P_fund - P_IM3) / 2, with the
+    fundamentals and the IM3 products at 2f1-f2 and 2f2-f1 each taken as the weaker of the pair.
+    pin_dbm is the input power of one tone.  Returns (iip3_dbm, fund_minus_im3_db)."""
+    f_lo, f_hi = 2 * f1 - f2, 2 * f2 - f1
+    lines = spectrum_lines(t, vout, [f1, f2, f_lo, f_hi], t0, t1, dt)
+    fund = min(lines[f1], lines[f2])
+    im3 = max(lines[f_lo], lines[f_hi])
+    if not im3 > 0 or not fund > 0:
+        raise MeasureError("iip3: zero tone or product")
+    delta = 20.0 * math.log10(fund / im3)
+    if delta < 10.0:
+        raise MeasureError(f"iip3: products only {delta:.1f} dB under the tones; not in the cubic region")
+    return pin_dbm + delta / 2.0, delta

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Figures of a zapduo bench from the data its deck wrote (wrdata files in the run folder).
+
+    post.py BENCH [DIR]      DIR defaults to $SIGNOFF_DIR
+
+Prints "name = number" lines.  Exits non-zero, printing the reason, when a figure can't be
+measured: a missing or garbled file, a missing vector, a band with no point, a circuit that had
+not settled before the measurement window.
+"""
+from __future__ import annotations
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure as m  # noqa: E402
+
+# Bands and points of the specification's rows.
+GAIN_BAND = (0.15e9, 1.0e9)
+S11_BAND = (0.15e9, 1.0e9)
+NF_BAND = (0.2e9, 1.0e9)
+MODE_F = 500e6
+PHASE_F = 1.0e9
+
+
+def emit(name: str, value: float) -> None:
+    if not np.isfinite(value):
+        raise m.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def ac_se(d: pathlib.Path) -> None:
+    a = m.read_wrdata(d / "ac.dat")
+    f, vin, vp, vn, iin = m.need(a, "frequency", "v(ina)", "v(outp)", "v(outn)", "i(v.xba.vprb)")
+    f = f.real
+    g = m.gain_db(vp, vn, vin)
+    s = m.db20(m.s11(vin, iin))
+    emit("gain_min_db", m.worst(g[m.in_band(f, *GAIN_BAND)], "min"))
+    emit("s11_max_db", m.worst(s[m.in_band(f, *S11_BAND)], "max"))
+    emit("gain_500m_db", float(m.at_freq(f, g, 500e6)))
+
+
+def ac_diff(d: pathlib.Path) -> None:
+    a = m.read_wrdata(d / "ac.dat")
+    f, va, vb, vp, vn, ia, ib = m.need(a, "frequency", "v(ina)", "v(inb)", "v(outp)", "v(outn)",
+                                       "i(v.xba.vprb)", "i(v.xbb.vprb)")
+    f = f.real
+    g = m.gain_db(vp, vn, va - vb)
+    s = m.db20(m.sdd11(va, vb, ia, ib))
+    emit("gain_min_db", m.worst(g[m.in_band(f, *GAIN_BAND)], "min"))
+    emit("s11_max_db", m.worst(s[m.in_band(f, *S11_BAND)], "max"))
+    emit("gain_500m_db", float(m.at_freq(f, g, 500e6)))
+
+
+def noise_se(d: pathlib.Path) -> None:
+    a = m.read_wrdata(d / "noise.dat")
+    f, tot, src = m.need(a, "frequency", "onoise_spectrum", "onoise_rsa")
+    nf = m.nf_db(tot, src)
+    band = m.in_band(f, *NF_BAND)
+    emit("nf_max_db", m.worst(nf[band], "max"))
+    emit("nf_min_db", m.worst(nf[band], "min"))
+    emit("nf_500m_db", float(m.at_freq(f, nf, 500e6)))
+    noise_table(d, ("rsa",), (200e6, 1e9))
+
+
+def noise_table(d: pathlib.Path, sources: tuple[str, ...], points: tuple[float, ...]) -> None:
+    """Print each device's share of the noise factor, (its output noise) / (the sources'), at the
+    given frequencies, largest first (a table for the design notes; not a figure)."""
+    raw = m.read_ascii_raw(d / "noise_devices.raw")
+    (f,) = m.need(raw, "frequency")
+    dev = m.noise_by_device(raw)
+    src = sum(dev[s] for s in sources if s in dev)
+    if not isinstance(src, np.ndarray):
+        raise m.MeasureError(f"noise table: no source device among {sources}")
+    k = [int(np.argmin(np.abs(f - p))) for p in points]
+    rows = sorted(((name, [float(v[i] / src[i]) for i in k]) for name, v in dev.items()
+                   if name not in sources), key=lambda r: -r[1][0])
+    head = "  ".join(f"F_i@{p / 1e6:.0f}MHz" for p in points)
+    print(f"noise table: device  {head}")
+    total = [0.0] * len(points)
+    for name, vals in rows:
+        total = [a + b for a, b in zip(total, vals)]
+        if vals[0] >= 0.002 or any(v >= 0.002 for v in vals):
+            print(f"noise table: {name}  " + "  ".join(f"{v:.4f}" for v in vals))
+    print("noise table: all (F-1)  " + "  ".join(f"{v:.4f}" for v in total))
+
+
+def modes(d: pathlib.Path) -> None:
+    a = m.read_wrdata(d / "ac.dat")
+    f, se_in, se_p, se_n, df_a, df_b, df_p, df_n = m.need(
+        a, "frequency", "v(se_ina)", "v(se_outp)", "v(se_outn)",
+        "v(df_ina)", "v(df_inb)", "v(df_outp)", "v(df_outn)")
+    f = f.real
+    g_se = m.at_freq(f, m.gain_db(se_p, se_n, se_in), MODE_F)
+    g_df = m.at_freq(f, m.gain_db(df_p, df_n, df_a - df_b), MODE_F)
+    emit("gain_se_db", float(g_se))
+    emit("gain_diff_db", float(g_df))
+    emit("delta_db", abs(float(g_se) - float(g_df)))
+
+
+def balance(d: pathlib.Path) -> None:
+    a = m.read_wrdata(d / "ac.dat")
+    f, vp, vn = m.need(a, "frequency", "v(outp)", "v(outn)")
+    f = f.real
+    emit("phase_err_deg", float(m.at_freq(f, m.phase_err_deg(vp, vn), PHASE_F)))
+    emit("amp_err_db", float(m.at_freq(f, m.amp_err_db(vp, vn), PHASE_F)))
+
+
+def _settle(a: dict, prefix: str, t0: float, t1: float) -> None:
+    """Currents named i_<prefix>_<dev> in the transient, mean over [t0, t1], against
+    op_<prefix>_<dev> from the operating point (op.dat)."""
+    cur = {k: v for k, v in a.items() if k.startswith(f"i_{prefix}")}
+    if not cur:
+        raise m.MeasureError(f"no settle currents i_{prefix}*")
+    op = m.read_wrdata(pathlib.Path(a["__dir__"]) / "op.dat")
+    targets = {}
+    for k in cur:
+        key = "op" + k[1:]
+        (val,) = m.need(op, key)
+        targets[k] = float(np.real(val[0]))
+    errs = m.settled_at(a["time"], cur, targets, t0, t1)
+    print(f"settled ({prefix}): " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in sorted(errs.items())))
+
+
+def _tread(d: pathlib.Path, name: str) -> dict:
+    a = m.read_wrdata(d / name)
+    a["__dir__"] = str(d)
+    params = m.read_wrdata(d / "times.dat")
+    for k, v in params.items():
+        a[f"__{k}"] = float(np.real(v[0]))
+    return a
+
+
+def power(d: pathlib.Path) -> None:
+    a = _tread(d, "tran.dat")
+    t0, t1 = a["__t_meas"], a["__t_stop"]
+    _settle(a, "dut", t0, t1)
+    t, vdd, idd, vib = m.need(a, "time", "v(vdd)", "i(vvdd)", "v(ibias)")
+    tu, p = m.resample(t, -vdd * idd, 10e-12, t0, t1)
+    emit("power_mw", float(np.mean(p)) * 1e3)
+    _, vibu = m.resample(t, vib - vdd, 10e-12, t0, t1)
+    emit("v_ibias_margin_v", -float(np.mean(vibu)) - 0.25)
+
+
+def ring(d: pathlib.Path) -> None:
+    a = _tread(d, "tran.dat")
+    t_kick = a["__t_kick"]
+    t = a["time"]
+    ratios, directs = {}, {}
+    for s in range(1, 6):
+        _settle(a, f"s{s}", t_kick - 20e-9, t_kick)
+        vp, vn, va, vb = m.need(a, f"v(s{s}_outp)", f"v(s{s}_outn)", f"v(s{s}_ina)", f"v(s{s}_inb)")
+        for tag, x in (("outp", vp), ("outn", vn), ("incm", (va + vb) / 2)):
+            r, dpp = m.ring_ratio(t, x, t_kick)
+            ratios[f"s{s}_{tag}"], directs[f"s{s}_{tag}"] = r, dpp
+    for k in sorted(ratios):
+        print(f"ring set-up {k}: ratio {ratios[k]:.4g}, direct p-p {directs[k]:.4g} V")
+    emit("ratio", m.worst(ratios.values(), "max"))
+
+
+def tran(d: pathlib.Path) -> None:
+    a = _tread(d, "tran.dat")
+    t0, t1 = a["__t_meas"], a["__t_stop"]
+    _settle(a, "se", t0, t1)
+    _settle(a, "df", t0, t1)
+    t = a["time"]
+    f = 500e6
+    ph = lambda x: m.tone_phasor(t, x, f, t0, t1)  # noqa: E731
+    (se_in, se_p, se_n, df_a, df_b, df_p, df_n) = m.need(
+        a, "v(se_ina)", "v(se_outp)", "v(se_outn)", "v(df_ina)", "v(df_inb)", "v(df_outp)", "v(df_outn)")
+    g_se = float(m.db20((ph(se_p) - ph(se_n)) / ph(se_in)))
+    g_df = float(m.db20((ph(df_p) - ph(df_n)) / (ph(df_a) - ph(df_b))))
+    emit("gain_se_db", g_se)
+    emit("gain_diff_db", g_df)
+    emit("gain_db", m.worst([g_se, g_df], "min"))
+
+
+def iip3(d: pathlib.Path) -> None:
+    a = _tread(d, "tran.dat")
+    t0, t1, t_on = a["__t_meas"], a["__t_stop"], a["__t_on"]
+    _settle(a, "dut", t_on - 50e-9, t_on)
+    t, vs, vp, vn = m.need(a, "time", "v(sa)", "v(outp)", "v(outn)")
+    f1, f2 = a["__f1"], a["__f2"]
+    tones = m.spectrum_lines(t, vs, [f1, f2], t0, t1, 10e-12)
+    pin = m.dbm(min(tones.values()) / 2.0)  # available power of one tone from the 50 ohm source
+    value, delta = m.iip3_dbm(t, vp - vn, f1, f2, pin, t0, t1, 10e-12)
+    emit("pin_tone_dbm", pin)
+    emit("im3_rejection_db", delta)
+    emit("iip3_dbm", value)
+
+
+BENCHES = {"ac_se": ac_se, "ac_diff": ac_diff, "noise_se": noise_se, "modes": modes,
+           "balance": balance, "power": power, "ring": ring, "tran": tran, "iip3": iip3}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}} [DIR]", file=sys.stderr)
+        return 2
+    where = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not where:
+        print("post.py: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](pathlib.Path(where))
+    except m.MeasureError as exc:
+        print(f"post.py {argv[1]}: cannot measure: {exc}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

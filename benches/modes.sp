@@ -1,0 +1,38 @@
+* zapduo modes: the two modes side by side, AC around 500 MHz: |SE gain - DIFF gain|
+* Copy se_: single-ended (50 ohm at INA, INB on its choke, SE = VDD); copy df_: differential (two
+* 50 ohm legs in antiphase, SE = 0).  Each copy has its own supply, bias source and board.
+* Figures: delta_db, gain_se_db, gain_diff_db (post.py).
+.include ../spice/zapduo.sp
+.include board.sp
+
+vvdd vdd 0 dc {vdd}
+
+xib1 se_ibias vdd ibias_src
+xse1 se_se se_drive level={vdd}
+vsa1 se_sa 0 dc 0 ac 1
+rsa1 se_sa se_exta 50
+xba1 se_ina se_exta 0 board_pin
+xbb1 se_inb 0 board_choke
+xse_dut se_ina se_inb se_outp se_outn se_ibias se_se vdd 0 zapduo
+clp1 se_outp 0 0.3p
+cln1 se_outn 0 0.3p
+
+xib2 df_ibias vdd ibias_src
+xse2 df_se se_drive level=0
+vsa2 df_sa 0 dc 0 ac 0.5
+vsb2 df_sb 0 dc 0 ac 0.5 180
+rsa2 df_sa df_exta 50
+rsb2 df_sb df_extb 50
+xba2 df_ina df_exta 0 board_pin
+xbb2 df_inb df_extb 0 board_pin
+xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se vdd 0 zapduo
+clp2 df_outp 0 0.3p
+cln2 df_outn 0 0.3p
+
+.control
+set wr_vecnames
+set wr_singlescale
+ac lin 11 0.45e9 0.55e9
+wrdata ac.dat v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn)
+.endc
+.end

@@ -1,0 +1,50 @@
+* zapduo power: supply power with the bench current, from a transient after a 20 ns supply ramp
+* Single-ended set-up as ac_se, no signal.  The operating point gives the M1, M2 and follower
+* currents; post.py measures only once each is within 2 % of it (t_meas), and fails otherwise.
+* power_mw = mean of VDD * I(VDD) over t_meas..t_stop; the IBIAS source draws from VDD, so the
+* bench current is included.  v_ibias_margin_v = VDD - 0.25 V - V(IBIAS), mean over the same window.
+* tail_vds_v and sf_vgs_v: the follower tail's drain-source and the follower's gate-source voltage
+* at the operating point (outp side).
+.param t_meas=6u t_stop={t_meas + 200n}
+.include ../spice/zapduo.sp
+.include board.sp
+
+vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+xib ibias vdd ibias_src
+xse se se_drive level={vdd}
+vsa sa 0 dc 0
+rsa sa exta 50
+xba ina exta 0 board_pin
+xbb inb 0 board_choke
+xdut ina inb outp outn ibias se vdd 0 zapduo
+clp outp 0 0.3p
+cln outn 0 0.3p
+* carriers of the window's times into the data (their DC value is the parameter)
+vtm ptm 0 dc {t_meas}
+vts pts 0 dc {t_stop}
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let op_dut_m1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids]
+let op_dut_m2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids]
+let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
+let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn
+let t_meas = v(ptm)
+let t_stop = v(pts)
+wrdata times.dat t_meas t_stop
+let tail_vds = v(outp)
+let sf_vgs = v(xdut.xfol.ga) - v(outp)
+echo "tail_vds_v = $&tail_vds"
+echo "sf_vgs_v = $&sf_vgs"
+save v(vdd) i(vvdd) v(ibias) @n.xdut.xpair.xm1.nsg13_lv_nmos[ids] @n.xdut.xpair.xm2.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+tran 0.2n $&t_stop
+let i_dut_m1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids]
+let i_dut_m2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids]
+let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
+let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+wrdata tran.dat v(vdd) i(vvdd) v(ibias) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn
+.endc
+.end

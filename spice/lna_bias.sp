@@ -1,0 +1,80 @@
+* lna_bias: bias block of zapduo (sg13_lv devices, VDD 1.08 to 1.32 V)
+*
+* IBIAS (100 uA from the receiver's PMOS reference) flows into a low-voltage cascode replica of the
+* pair and cascode: M3r over M1r, M1r's gate tied back to the input through a 2 kohm link.  So
+* V(IBIAS) = vbn = Vgs(M1r), about 0.56 V at tt and 0.65 V at ss_cold (limit VDD - 0.25 V = 0.83 V).
+*   vbn   M1r gate: the pair's M1/M2 (W = 12.5 x 10.4 um) run at 12.5 x IBIAS.
+*   vcas  Vgs(Mc) + Ic*(Rx + Ron(Mx)) with Ic = IBIAS/4 and Mc at M3r's current density: holds M1r's
+*         drain at about 0.25 V.  Rx (rppd) and the triode Mx (gate at vcas) share the 0.25 V so that
+*         the resistor corner and the mobility's temperature drift pull in opposite directions.
+*   vtail gate of the diode Mt (W=1u L=0.5u) carrying IBIAS/4 = 25 uA; the tails are N x copies.
+*   vsf   VDD through an rhigh into a MIM capacitor (no DC load).
+* The PMOS mirror (Mp0 -> Mp1, Mp2) takes its reference from Mn0/Mnc, a half-width copy of M1r/M3r.
+* Start-up: with vcas low, M3r cannot take IBIAS, so V(IBIAS) rises; Ms then pulls the PMOS gates
+* down and vcas comes up.  In operation Ms sees Vgs = vbn - V(d1r), about 0.3 V, and carries a few nA.
+* Supply current besides IBIAS: 102 uA at tt (50 reference + 25 vcas + 25 vtail + leakage).
+* gm/ID references: tables/gmid_nmos_tt.csv and tables/gmid_pmos_tt.csv (|VDS| 0.6 V).
+* Decoupling criterion, over 150 MHz to 1 GHz: |Z| <= 400 ohm and VDD-to-net <= -30 dB (bias_tb).
+
+.subckt lna_bias ibias vbn vcas vsf vtail vdd vss
+
+* ---- replica of M1 / M3 at 1/12.5 of their width ----
+* M1r: two 5.2 um fingers, as the pair's ng=25 x 5.2 um; 9.6 uA/um at L 0.13, gm/ID about 13.5
+* (gmid_nmos_tt, between vgs 0.5 and 0.525)
+xm1r d1r vbn vss vss sg13_lv_nmos w=10.4u l=0.13u ng=2
+* M3r: two 4 um fingers, as the cascode's ng=25 x 4 um; 12.5 uA/um, gm/ID 12.2 (gmid_nmos_tt,
+* vgs 0.533); its source at 0.25 V gives Vgs 0.585 V, which vcas copies through Mc
+xm3r ibias vcas d1r vss sg13_lv_nmos w=8u l=0.13u ng=2
+* 2.1 kohm link from the IBIAS input to vbn: pole with the input's ~0.25 pF at ~300 MHz, 12x above
+* the replica loop's crossover gm(M1r)/C(vbn) = 1.23 mS / 8 pF (24 MHz); with up to 2 pF at the
+* input the loop stays damped (vbn impedance peaks 1.3x its DC value)
+xrl ibias vbn vss rppd w=0.5u l=3.8u b=0
+* 8.0 pF: 140 ohm at 150 MHz; the reference's 0.2 pF from VDD comes through at -33 dB
+xcbn vbn vss cap_cmim w=73u l=73u
+
+* ---- PMOS mirror reference: IBIAS/2 through a half copy of the replica ----
+* one 5.2 um finger at M1r's density (9.6 uA/um): 50 uA
+xmn0 n1 vbn vss vss sg13_lv_nmos w=5.2u l=0.13u ng=1
+* cascode at vcas: holds Mn0's drain at 0.25 V like M1r's, so the 1:2 ratio holds at every supply
+xmnc pg vcas n1 vss sg13_lv_nmos w=5.2u l=0.13u ng=1
+* 50 uA in 48 um: 1.04 uA/um at L 0.5, gm/ID 14.5 (gmid_pmos_tt, vsg 0.456); Vdsat 0.15 V at tt,
+* 0.12 V at ss_cold, where Mp1 is left only VDD - vcas = 0.19 V
+xmp0 pg pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+* start-up: 0.11 uA/um at Vgs 0.3 V in operation (gmid_nmos_tt L 0.13, vgs 0.3); with V(IBIAS)
+* pushed up while M3r is off, Vgs > 0.6 V gives > 7 uA (25.7 uA/um) to pull pg down
+xms pg ibias d1r vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ---- vcas ----
+* half of Mp0 (4 of its 8 fingers): Ic = 25 uA
+xmp1 vcas pg vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+* 25 uA in 2 um = 12.5 uA/um, M3r's density (gmid_nmos_tt vgs 0.533); Vgs 0.581 V
+xmc vcas vcas x vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 5.5 kohm: 0.137 V of the 0.25 V at 25 uA
+xrx x y vss rppd w=1u l=21u b=0
+* triode, gate at vcas (Vov about 0.4 V over vth 0.43, gmid_nmos_tt): 4.5 kohm, 0.113 V at 25 uA;
+* its feedback also lowers vcas's DC impedance from 13.5 to 8.7 kohm
+xmx y vcas vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 2.9 pF: 340 ohm at 150 MHz (380 ohm at cap_bcs), -42 dB from VDD; tau with 8.7 kohm 27 ns
+xccas vcas vss cap_cmim w=44u l=44u
+
+* ---- vtail ----
+* half of Mp0: 25 uA
+xmp2 t1 pg vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+* 11.9 kohm drops 0.3 V so Mp2's Vsd (0.49 V) is near Mp0's (0.46 V): 25.6 uA instead of 26.5 uA
+xrt t1 vtail vss rppd w=1u l=46u b=0
+* reference of the tails: 25 uA/um at L 0.5, gm/ID 6.7 (gmid_nmos_tt, vgs 0.55), in one 1 um
+* finger like each tail finger.  A low gm/ID halves the tails' noise current against gm/ID 12
+* (4u here, noise_se at ss_hot: 0.056 -> 0.035 of F per tail); its Vdsat of about 0.2 V fits the
+* 0.45 V that the tails keep at ss_cold (power)
+xmt vtail vtail vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* 2.5 pF (with the tails' gates up to 1 pF): 300 ohm at 150 MHz, -44 dB from VDD
+xctl vtail vss cap_cmim w=41u l=41u
+
+* ---- vsf ----
+* 11 kohm rhigh (1360 ohm/sq, 7.6 sq): with 5 pF a 2.9 MHz pole, -34 dB at 150 MHz; tau 55 ns
+* (80 ns at ss_cold, where rhigh is 1.44x)
+xrsf vdd vsf vss rhigh w=1u l=7.3u b=0
+* 5.0 pF: 210 ohm at 150 MHz
+xcsf vsf vss cap_cmim w=58u l=58u
+
+.ends lna_bias

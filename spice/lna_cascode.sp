@@ -1,0 +1,16 @@
+* lna_cascode: common-gate cascode of zapduo's input pair
+*
+* da, db: drains of M1, M2 (lna_pair).  oa, ob: outputs to lna_load and lna_follower.  vcas: common
+* gate bias from lna_bias, which puts da, db ~0.25 V above VSS (0.83 V at tt).
+
+.subckt lna_cascode da db oa ob vcas vss
+
+* Fixed by the bias interface (lna_bias replicas at 1/12.5): same size as M1, 1.25 mA each at tt.
+* gm/ID 12.5 at L 0.13 (gmid_nmos_tt, vgs 0.525): 11.3 uA/um; in the circuit (VSB 0.25 V) Vgs is
+* 0.58 V and gm + gmb = 16.6 mS -> 60 ohm at da, which keeps the da pole (~0.15 pF) near 18 GHz.
+* VDS 0.41 V at tt, ~0.24 V at ss_cold (oa 0.49 V), still above Vdsat (~0.16 V).
+* ng=25 fingers of 4 um, as M1.
+XM3 oa vcas da vss sg13_lv_nmos w=100u l=0.13u ng=25
+XM4 ob vcas db vss sg13_lv_nmos w=100u l=0.13u ng=25
+
+.ends lna_cascode

@@ -1,0 +1,46 @@
+* zapduo: 150 MHz - 1 GHz LNA, single-ended or differential input, differential output (top level)
+*
+* INA, INB: RF inputs at the sources of the cross-coupled common-gate pair (DC a few mV above VSS
+*   through the board chokes).  OUTP, OUTN: to the mixer (0.3 pF per side); OUTP follows oa, the M1
+*   side, in phase with INA.  IBIAS: 100 uA into the IP from the receiver's PMOS reference.
+*   SE: 1 = single-ended (INB shorted to VSS inside lna_pair), 0 = differential (reset default).
+*
+* The blocks are listed to signoff as cells and simulated from their own files; this file holds
+* only their connection and the estimated wire loads.
+
+.subckt zapduo ina inb outp outn ibias se vdd vss
+
+xpair ina inb da db vbn se vdd vss lna_pair
+xcas da db oa ob vcas vss lna_cascode
+xload oa ob vdd vss lna_load
+xbias ibias vbn vcas vsf vtail vdd vss lna_bias
+xfol oa ob outp outn vsf vtail vdd vss lna_follower
+
+* ---- estimated wire loads (every block is still a schematic) ---------------------------------
+* Wiring at about 0.1 fF/um (Metal2-Metal4 over substrate, with fringe), and the cap_cmim bottom
+* plates, which the kit's schematic model leaves out: Metal5 about 5 um over substrate,
+* 7.1 aF/um2 plus 27.5 aF/um of edge (the kit's extraction rules), about 1 % of a plate's
+* capacitance.  Nodes inside a block (the pair's gates, the follower gates) carry a few fF that
+* this level cannot reach; they are left to the layout's extraction.
+* Pins: pad-to-pair route (30 fF) and the bottom plate of the cross-coupling capacitor that
+* lands on the pin (2 pF, 36.5 um square: 20 fF).
+cw_ina ina vss 50f
+cw_inb inb vss 50f
+* Drains da, db: pair to cascode straps.
+cw_da da vss 10f
+cw_db db vss 10f
+* Outputs oa, ob: cascode-load-follower route (10 fF) and the bottom plate of the follower's
+* coupling capacitor (1.95 pF, 36 um square: 20 fF).
+cw_oa oa vss 30f
+cw_ob ob vss 30f
+* Follower outputs to the IP's edge towards the mixer, about 100 um.
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+* Bias nets (decoupled by MIM in lna_bias; these only slow their start-up).
+cw_vbn vbn vss 10f
+cw_vcas vcas vss 10f
+cw_vsf vsf vss 5f
+cw_vtail vtail vss 10f
+* ---- end of estimated wire loads --------------------------------------------------------------
+
+.ends zapduo

@@ -1,0 +1,277 @@
+"""The benches' measurement code on inputs whose answer is known."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, run_ngspice
+
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import measure as m  # noqa: E402
+import post  # noqa: E402
+
+
+# ---- reading data ------------------------------------------------------------------------------
+
+def test_read_wrdata_complex_and_real():
+    d = m.read_wrdata(CASES / "ac_good.dat")
+    assert list(d) == ["frequency", "v(ina)", "v(outp)"]
+    assert d["frequency"][1] == pytest.approx(2e8)
+    assert d["v(outp)"][1] == pytest.approx(0.25 + 0.25j)
+
+
+@pytest.mark.parametrize("name", ["ac_garbled.dat", "ac_short_row.dat", "ac_nan.dat",
+                                  "ac_header_only.dat", "no_such_file.dat"])
+def test_read_wrdata_refuses_bad_input(name):
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(CASES / name)
+
+
+def test_missing_vector_fails():
+    d = m.read_wrdata(CASES / "ac_good.dat")
+    with pytest.raises(m.MeasureError, match="v\\(outn\\)"):
+        m.need(d, "v(outp)", "v(outn)")
+
+
+# ---- closed-form checks: S11, Sdd11, gain, NF, balance ------------------------------------------
+
+def test_s11_resistors_value_and_sign():
+    # 100 ohm: +1/3; 25 ohm: -1/3 (a swapped sign or a factor 2 in z0 shows).
+    assert m.s11(np.array([1.0]), np.array([1 / 100]))[0] == pytest.approx(1 / 3)
+    assert m.s11(np.array([1.0]), np.array([1 / 25]))[0] == pytest.approx(-1 / 3)
+    assert m.db20(m.s11(np.array([1.0]), np.array([1 / 100])))[0] == pytest.approx(-9.542, abs=1e-3)
+
+
+def test_sdd11_balanced_resistor():
+    # 300 ohm across the pins, pure differential drive: (300-100)/(300+100) = 0.5.
+    va, vb = np.array([0.5]), np.array([-0.5])
+    ia = np.array([1 / 300]); ib = -ia
+    assert m.sdd11(va, vb, ia, ib)[0] == pytest.approx(0.5)
+    # 50 ohm across: (50-100)/150 = -1/3.
+    ia = np.array([1 / 50]); ib = -ia
+    assert m.sdd11(va, vb, ia, ib)[0] == pytest.approx(-1 / 3)
+
+
+def test_gain_uses_difference_of_outputs():
+    g = m.gain_db(np.array([0.5]), np.array([-0.5]), np.array([0.1]))
+    assert g[0] == pytest.approx(20.0)  # |0.5 - (-0.5)| / 0.1 = 10
+    with pytest.raises(m.MeasureError):  # pure common mode: no differential output at all
+        m.gain_db(np.array([0.5]), np.array([0.5]), np.array([0.1]))
+    with pytest.raises(m.MeasureError):
+        m.gain_db(np.array([0.5]), np.array([-0.5]), np.array([0.0]))
+
+
+def test_nf_ratio_and_refusals():
+    assert m.nf_db(np.array([2.0]), np.array([1.0]))[0] == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(m.MeasureError):
+        m.nf_db(np.array([0.5]), np.array([1.0]))  # total below the source's part
+    with pytest.raises(m.MeasureError):
+        m.nf_db(np.array([1.0, 2.0]), np.array([1.0]))
+
+
+def test_phase_and_amplitude_error():
+    vp = np.array([1.0 + 0j])
+    vn = np.array([-1.0 * np.exp(1j * np.radians(4.0))])
+    assert m.phase_err_deg(vp, vn)[0] == pytest.approx(4.0, abs=1e-9)
+    vn2 = np.array([-1.0 * np.exp(-1j * np.radians(4.0))])
+    assert m.phase_err_deg(vp, vn2)[0] == pytest.approx(4.0, abs=1e-9)
+    assert m.phase_err_deg(vp, -vp)[0] == pytest.approx(0.0, abs=1e-9)
+    assert m.phase_err_deg(vp, vp)[0] == pytest.approx(180.0)  # in phase: the worst
+    assert m.amp_err_db(np.array([1.2]), np.array([-1.0]))[0] == pytest.approx(1.5836, abs=1e-4)
+    assert m.amp_err_db(np.array([1.0]), np.array([-1.2]))[0] == pytest.approx(1.5836, abs=1e-4)
+
+
+@pytest.mark.parametrize("vals", [[3.0, -1.0, 2.0], [2.0, -1.0, 3.0]])
+def test_worst_both_orders(vals):
+    assert m.worst(vals, "max") == 3.0
+    assert m.worst(vals, "min") == -1.0
+    assert m.worst(list(reversed(vals)), "max") == 3.0
+    assert m.worst(list(reversed(vals)), "min") == -1.0
+
+
+def test_worst_refuses():
+    with pytest.raises(m.MeasureError):
+        m.worst([], "max")
+    with pytest.raises(m.MeasureError):
+        m.worst([1.0, float("nan")], "max")
+    with pytest.raises(m.MeasureError):
+        m.worst([1.0], "mean")
+
+
+def test_band_and_point():
+    f = np.linspace(0.1e9, 1.2e9, 12)
+    assert m.in_band(f, 0.15e9, 1e9).sum() == 9
+    with pytest.raises(m.MeasureError):
+        m.in_band(f, 2e9, 3e9)
+    with pytest.raises(m.MeasureError):
+        m.at_freq(f, f, 0.55e9)
+
+
+# ---- attenuators through ngspice, the board model and the bench post-processing ------------------
+
+def _shunt(f, c=0.15e-12, l=220e-9, dcr=1.5, rp=13.8e3):
+    w = 2 * np.pi * f
+    y = 1j * w * c + 1 / (dcr + 1j * w * l) + 1 / rp
+    return 1 / y
+
+
+def _par(a, b):
+    return a * b / (a + b)
+
+
+def test_attenuator_se(tmp_path, capsys):
+    run_ngspice(CASES / "atten_se.sp", tmp_path)
+    post.ac_se(tmp_path)
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    f = np.linspace(0.15e9, 1e9, 18)
+    zpad = 16.61 + _par(66.93, 16.61 + 100)
+    s11 = (_par(zpad, _shunt(f)) - 50) / (_par(zpad, _shunt(f)) + 50)
+    gain = 20 * np.log10(_par(66.93, 116.61) / zpad * 100 / 116.61)
+    assert float(out["gain_min_db"]) == pytest.approx(gain, abs=0.01)
+    assert float(out["s11_max_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(s11))), abs=0.02)
+
+
+def test_attenuator_diff(tmp_path, capsys):
+    run_ngspice(CASES / "atten_diff.sp", tmp_path)
+    post.ac_diff(tmp_path)
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    f = np.linspace(0.15e9, 1e9, 18)
+    zd = 40 + _par(150, 40 + 300)
+    ztot = _par(zd, 2 * _shunt(f))
+    sdd = (ztot - 100) / (ztot + 100)
+    gain = 20 * np.log10(_par(150, 340) / zd * 300 / 340)
+    assert float(out["gain_min_db"]) == pytest.approx(gain, abs=0.01)
+    assert float(out["s11_max_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(sdd))), abs=0.02)
+
+
+@pytest.mark.parametrize("loss_db", [3.0, 6.0])
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+def test_matched_pad_noise_figure(tmp_path, capsys, loss_db, temp):
+    k = 10 ** (loss_db / 20)
+    ra = 50 * (k - 1) / (k + 1)
+    rb = 50 * 2 * k / (k * k - 1)
+    run_ngspice(CASES / "pad_noise.sp", tmp_path, {"ra": ra, "rb": rb}, temp=temp)
+    post.noise_se(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    out = dict(ln.split(" = ") for ln in lines if " = " in ln)
+    assert float(out["nf_max_db"]) == pytest.approx(loss_db, abs=0.03)
+    assert float(out["nf_min_db"]) == pytest.approx(loss_db, abs=0.03)
+    # the per-device table adds up to F - 1 = L - 1, and names the three pad resistors
+    table = [ln.split()[2:] for ln in lines if ln.startswith("noise table: ")]
+    assert table[-1][:2] == ["all", "(F-1)"]
+    assert float(table[-1][2]) == pytest.approx(10 ** (loss_db / 10) - 1, rel=0.01)
+    assert {r[0] for r in table[1:-1]} == {"ra1", "rb", "ra2"}
+
+
+def test_raw_reader_refuses_garbage(tmp_path):
+    bad = tmp_path / "noise_devices.raw"
+    bad.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nFlags: real\nVariables:\n"
+                   "\t0\tfrequency\tfrequency\n\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e8\n")
+    with pytest.raises(m.MeasureError, match="values"):
+        m.read_ascii_raw(bad)
+    with pytest.raises(m.MeasureError):
+        m.read_ascii_raw(tmp_path / "none.raw")
+
+
+def test_post_fails_on_missing_data(tmp_path):
+    assert post.main(["post.py", "ac_se", str(tmp_path)]) == 1
+    assert post.main(["post.py", "nonsense", str(tmp_path)]) == 2
+
+
+# ---- transient measurements ---------------------------------------------------------------------
+
+def test_tone_phasor_amplitude_and_phase():
+    t = np.arange(0, 40e-9, 5e-12)
+    x = 0.3 * np.cos(2 * np.pi * 500e6 * t + 0.5) + 0.01
+    p = m.tone_phasor(t, x, 500e6, 10e-9, 30e-9)
+    assert abs(p) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(p) == pytest.approx(0.5, abs=1e-2)
+    q = m.tone_phasor(t, -x, 500e6, 10e-9, 30e-9)
+    assert np.angle(q / p) == pytest.approx(np.pi, abs=1e-2) or np.angle(q / p) == pytest.approx(-np.pi, abs=1e-2)
+
+
+def test_tone_window_outside_run_fails():
+    t = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(m.MeasureError):
+        m.tone_phasor(t, np.sin(t), 500e6, 5e-9, 20e-9)
+
+
+T_KICK = 300e-9
+
+
+def _kicked(shape):
+    t = np.arange(0, T_KICK + 260e-9, 5e-12)
+    x = np.zeros_like(t) + 0.6  # a settled level before the kick
+    r = t - T_KICK
+    on = r >= 0
+    x[on] += shape(r[on])
+    return t, x
+
+
+def test_ring_slow_exponential_reads_zero():
+    t, x = _kicked(lambda r: 0.05 * np.exp(-r / 80e-9))
+    ratio, direct = m.ring_ratio(t, x, T_KICK)
+    assert ratio < 0.01
+    assert direct > 0.01
+
+
+def test_ring_sustained_reads_one():
+    t, x = _kicked(lambda r: 0.05 * np.sin(2 * np.pi * 1e9 * r))
+    ratio, _ = m.ring_ratio(t, x, T_KICK)
+    assert ratio == pytest.approx(1.0, abs=0.05)
+
+
+def test_ring_damped_reads_its_decay():
+    tau = 100e-9
+    t, x = _kicked(lambda r: 0.05 * np.exp(-r / tau) * np.sin(2 * np.pi * 1e9 * r))
+    ratio, _ = m.ring_ratio(t, x, T_KICK)
+    # direct window peaks near the kick, late window near 150 ns: ratio about exp(-150 ns / tau)
+    assert ratio == pytest.approx(math.exp(-150e-9 / tau), rel=0.05)
+
+
+def test_ring_floor_fails():
+    t, x = _kicked(lambda r: 0.0 * r)
+    with pytest.raises(m.MeasureError, match="floor"):
+        m.ring_ratio(t, x, T_KICK)
+
+
+def test_settled_check():
+    t = np.linspace(0, 1e-6, 101)
+    i = 1e-3 * (1 - np.exp(-t / 100e-9))
+    errs = m.settled_at(t, {"i_a": i}, {"i_a": 1e-3}, 0.9e-6, 1e-6)
+    assert errs["i_a"] < 0.02
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.settled_at(t, {"i_a": i}, {"i_a": 1e-3}, 0.2e-6, 0.3e-6)
+    with pytest.raises(m.MeasureError):
+        m.settled_at(t, {"i_a": i}, {"i_b": 1e-3}, 0.9e-6, 1e-6)
+
+
+def test_settled_check_averages_a_tone():
+    # a settled current carrying a tone of 5 % peak reads settled over whole periods
+    t = np.arange(0, 100e-9, 10e-12)
+    i = 1e-3 * (1 + 0.05 * np.sin(2 * np.pi * 500e6 * t))
+    errs = m.settled_at(t, {"i_a": i}, {"i_a": 1e-3}, 20e-9, 40e-9)
+    assert errs["i_a"] < 1e-3
+
+
+def test_iip3_known_cubic():
+    a1, a3 = 10.0, -40.0  # y = a1 x + a3 x^3: IIP3 amplitude sqrt(4/3 |a1/a3|) = 0.577 V
+    amp = 0.02
+    dt = 10e-12
+    t = np.arange(0, 300e-9, dt)
+    x = amp * (np.cos(2 * np.pi * 500e6 * t) + np.cos(2 * np.pi * 510e6 * t))
+    y = a1 * x + a3 * x ** 3
+    pin = m.dbm(amp)
+    val, delta = m.iip3_dbm(t, y, 500e6, 510e6, pin, 100e-9, 200e-9, dt)
+    expected = m.dbm(math.sqrt(4 / 3 * abs(a1 / a3)))
+    assert val == pytest.approx(expected, abs=0.1)
+    assert delta == pytest.approx(20 * math.log10(a1 / (0.75 * abs(a3) * amp ** 2)), abs=0.1)
+
+
+def test_iip3_refuses_off_bin_window():
+    t = np.arange(0, 300e-9, 10e-12)
+    y = np.cos(2 * np.pi * 500e6 * t)
+    with pytest.raises(m.MeasureError):
+        m.iip3_dbm(t, y, 500e6, 510e6, -30.0, 100e-9, 195e-9, 10e-12)

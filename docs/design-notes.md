@@ -1,0 +1,129 @@
+# zapduo design notes
+
+Each entry: what failed, its cause, and the fix. Figures name the run that made them; all are
+from schematic simulations (no block is drawn yet).
+
+## Measurement and benches
+
+- **Kit resistors' noise.** `tests/test_kit_noise.py` drives one resistor with a 1 A AC current in
+  `.noise` and compares its output noise with 4kTR at the circuit temperature, R read from the
+  same run. rppd (w 2u, l 4u: 549, 552, 556 ohm at -40, 27, 85 C) and rhigh (w 0.5u, l 20u:
+  75.6, 65.0, 56.8 kohm) both give 4kTR within 1 % at -40, 27 and 85 C. The same deck with a plain
+  50 ohm resistor at instance `temp=-10.15` gives 4k(290 K)R within 0.5 % at all three circuit
+  temperatures, so the NF benches' source resistor is at 290 K. Note rhigh's spread: -14 % from
+  27 to 85 C.
+- **gm/ID tables left the overlap out of the gate capacitance.** The first tables took Cgs and Cgg
+  from PSP's operating-point values, which exclude the overlap: at L 0.13 um Cgg read 0.31 fF/um,
+  while the gate current of the same device in AC gives 1.34 fF/um. A follower first sized from the
+  table (W 200u with a 0.49 pF coupling capacitor) divided its input by 0.75-0.85. Fix:
+  `tables/gmid.py` now takes Cgg from an AC run (gate current over j w vg) and adds cgsol and cgdol
+  to Cgs and Cgd; fT is now 16.7 GHz at gm/ID 12.5 and L 0.13 um (tt), not 72 GHz.
+- **Settling check read the tone, not the bias.** The tran bench's first settling check compared
+  instantaneous currents with the operating point; a follower current carrying the 500 MHz tone
+  read 2.1 % off at a moment when its bias had settled. Fix: the check takes each current's mean
+  over the measurement window, which holds whole periods of the tone
+  (`measure.settled_at`, tested with a tone of 5 % peak).
+- **The gates settle slowly.** M1 and M2 take their gate bias through Rg (249 kohm) into about
+  2.1 pF: 0.54 us at tt, 0.86 us at ss_cold. Their drain current is within 2 % only when the gate is
+  within about 0.3 % of vbn (gm/ID 12), near six time constants: the power bench at ss_cold read
+  M1 6 % low at 4 us and refused to measure. Fix: every transient bench measures (or kicks) at
+  6 us; the check stays, so a slower start-up fails the bench instead of passing early.
+- `ac lin 2 f1 f2` returns one point in ngspice 45; the benches sweep at least three points around
+  a single frequency of interest.
+- The per-device `onoise_<device>` vectors are densities in V/sqrt(Hz); the noise table squares
+  them, and a vector that extends another's name (flicker, thermal, gate resistance parts) is not
+  counted twice (`measure.noise_by_device`, checked on a matched pad whose parts add up to L - 1).
+
+## lna_pair
+
+- **Pin capacitance 0.92 pF (SE) and 1.18 pF (DIFF) in the first cut.** Cause: the switch gate was
+  held at VSS by the driver's low impedance, so MSW's gate-drain capacitance loaded INB whole, and a
+  100 fF bottom-plate estimate sat on each gate. Fix: MSW and MDU take their gates through
+  49 kohm rhigh feeds (the off capacitance at the pin drops from 0.315 to 0.223 pF), and the
+  cross-coupling capacitors' bottom plates moved to the pins, with the kit's extraction rules giving
+  about 20 fF instead of the 5 % rule of thumb: 0.75 pF (SE) and 1.01 pF (DIFF) at 500 MHz with
+  M1, M2 at 100u (benches/blocks/core_tb.sp at tt). With M1, M2 at 130u (see the NF attempts
+  below) they are 0.83 and 1.16 pF, both over the plan's 0.8 pF per pin: in DIFF the antiphase
+  feed puts about 1.9x the pin voltage across M1's Cgs through the cross-coupling. Not fixed; the
+  match rows hold with margin at every corner (S11 -15.6 dB or better, Sdd11 -11.3 dB or better,
+  ac_se and ac_diff).
+- **Bias first came out at 1.35 mA with da at 0.284 V**: at VDS 0.25 V the pair's gm/gds is about
+  11, not the table's 17 at 0.6 V. Fix: vbn and vcas found by DC sweeps in the block bench, then
+  matched by lna_bias's replicas.
+- **Gate resistors of 300 kohm gave a 1.03 us time constant at ss_cold.** Fix: 249 kohm; F_Rg of
+  both gates stays 0.009 at tt and 0.012 at ss_hot (limit 0.05).
+- The switch's noise share in .noise is about 1.45 Ron/Rs (0.034 at tt, 0.056 at ss_hot in
+  noise_se's table), above the plan's 1:1 formula; the switch's channel noise is not a plain
+  resistor's 4kT/Ron in PSP, and the gate feed adds its own.
+
+## lna_bias
+
+- A quarter-size copy of the 4 um-finger replica, in 2 um fingers, ran 15 % low (narrow-finger
+  effect). Fix: copies use the same 4 um finger; a 2:1 PMOS mirror makes the 25 uA branches.
+- The first start-up device (gate at vbn, L 1 um) leaked 0.66 uA in operation (long-L threshold
+  0.27 V). Fix: L 0.13 um; it now carries 7 nA in operation.
+- With the start-up device pulling into vcas, ss_cold had a second stable state (vcas 0.59 V,
+  V(IBIAS) 1.79 V, M1 at 6.8x). Fix: the start-up device only pulls the PMOS gates down, and sources
+  into the replica M1's drain, so no state without current remains (shown from a 10 ns and a
+  100 us ramp, and with IBIAS arriving 1 us after VDD, at the corners).
+- A resistor alone for the vcas offset left M1 36 mV above Vdsat at ss_hot. Fix: the offset is
+  split between an rppd and a triode device, whose mobility drift offsets the resistor's corner.
+- vcas settled in 290 ns with 5 pF on 14 kohm; 2.9 pF and the triode device's feedback give 170 ns.
+- vtail's branch ran 6 % high from PMOS Vsd mismatch; a series rppd equalises the Vsd.
+- A 5 kohm link from IBIAS to vbn peaked vbn's impedance 1.5x with 1 pF at the input; 2.1 kohm is
+  flat.
+
+## lna_follower
+
+- **Follower gain 0.80-0.82, against the plan's 0.85.** The follower alone cannot exceed about
+  0.84: body effect (the substrate is shared) takes 8.4 %, its own gds at Vds = Vgs takes 7.3 % and
+  the tail's gds 3.6 %; the coupling division (2.4 %) and the output pole (2 % at 1 GHz) come on
+  top. Sweeping W 40-300u and L 0.13-0.5u gave at most 0.853, and only with 0.4 pF on the gate. Not
+  fixed: the total gain still meets its rows with margin (19.2 dB least at tt, 17.8 dB at ss_hot,
+  ac_se); a PMOS follower with its body at its source is the way to more gain, at more power.
+- Bias resistor noise was twice the first estimate at 65 kohm (its noise current flows through
+  C_ac into the core's 440 ohm); 130 kohm halves it.
+- More tail current barely lowers the follower's noise: N from 30 to 32 cut R_eq by 3 %.
+
+## NF at ss_hot (the binding row)
+
+The first integrated circuit (M1, M2 100u; followers 80u at 0.89 mA with 128u/0.5u tails at
+gm/ID 12) missed the row: noise_se at ss_hot gave 4.64 dB (limit 4.5 dB; 3.86 dB at tt), with
+F - 1 = 1.89 at 200 MHz: M2 0.95, the two loads 0.52, followers 0.15, tails 0.11, M1 0.07, switch
+0.06. The device terms are 1.2x their tt share at 85 C against the 290 K source.
+
+Attempt 1, the tails: the tails' noise current is gamma*gm_tail, and they had 0.2 V more Vds at
+ss_cold than they need. Running them at 25 uA/um (gm/ID 6.7, L 0.5 um: 44 fingers of 1 um, and a
+1 um reference) instead of 6.25 uA/um (gm/ID 12) halved their share: 4.58 dB at ss_hot.
+
+Attempt 2, the pair: M1, M2 at 130u instead of 100u at the same 1.25 mA (gm/ID about 13.5 from
+12) raise g and lower the loads' share, F_RL ~ (1+a)^2/(G_dp^2*RL); M2's own term stays near
+1.1*gamma at any a. With the replica at 10.4u: 4.51 dB at ss_hot, now highest at 1 GHz, where the
+followers' share grows.
+
+Attempt 3, the followers: 100u at about 1.1 mA (44 tail fingers) instead of 80u at 0.89 mA:
+4.34 dB at ss_hot, 3.63 dB at tt, for 0.55 mW more (5.94 mW at tt, power bench). The row is met
+with 0.16 dB to spare. The cost elsewhere: Sdd11 -11.3 dB at ss_cold instead of -12.5 dB, and
+56 fF instead of 47 fF of follower input on oa and ob.
+
+noise_se at ss_hot after the three attempts (`signoff run signoff/zapduo.toml`, schematic),
+share of F for each device at 200 MHz and 1 GHz (post.py's table; devices under 0.002 left out):
+
+| device | 200 MHz | 1 GHz |
+|---|---|---|
+| M2 (xpair.xm2) | 0.908 | 0.884 |
+| RL1, RL2 (xload.xrl1, xrl2) | 0.253 + 0.231 | 0.254 + 0.235 |
+| switch MSW (xpair.xmsw) | 0.057 | 0.057 |
+| followers (xfol.xmfa, xmfb) | 0.055 + 0.055 | 0.068 + 0.067 |
+| M1 (xpair.xm1) | 0.052 | 0.057 |
+| tails (xfol.xmta, xmtb) | 0.025 + 0.025 | 0.032 + 0.031 |
+| gate bias Rg2 (xpair.xrg2) | 0.012 | 0.001 |
+| cascode M4 (xcas.xm4) | 0.010 | 0.016 |
+| board choke's Rp (xba.xch.rp) | 0.005 | 0.005 |
+| all (F - 1) | 1.701 | 1.718 |
+
+F - 1 from the same run: 1.30 at tt, 0.93 at ss_cold and at ff_cold (200 MHz).
+
+The stretch row nf_typ (3.5 dB at tt) is still missed: 3.63 dB. M2 and the loads are 80 % of the
+noise; the next levers are a lower gamma (none of the four tabulated lengths gives below 0.81)
+and more gain ahead of the loads, which the headroom rule on I*RL bounds.
