@@ -85,6 +85,17 @@ from schematic simulations (no block is drawn yet).
   C_ac into the core's 440 ohm); 130 kohm halves it.
 - More tail current barely lowers the follower's noise: N from 30 to 32 cut R_eq by 3 %.
 
+## Benches' port models
+
+- The IBIAS source of the benches is an ideal 100 uA with 1 Mohm and 0.2 pF beside it, ramped with
+  the supply. Before the mirror conducts it can push the IBIAS pin above VDD, which the receiver's
+  PMOS reference cannot do; the block bench of lna_bias also started up with IBIAS arriving 1 us
+  after VDD (run at ss_cold and ss_hot), but a start-up from a reference with real compliance is
+  not run yet.
+- On one side alone, the follower's gain fell from 0.84 at 1 MHz to 0.81 at 100 MHz in its block
+  bench: the tails' Cgd couples into vtail (about 3.3 kohm there without the bias block's
+  decoupling). It cancels for a differential signal; lna_bias decouples vtail with 2.5 pF.
+
 ## NF at ss_hot (the binding row)
 
 The first integrated circuit (M1, M2 100u; followers 80u at 0.89 mA with 128u/0.5u tails at
