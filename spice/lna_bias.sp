@@ -2,17 +2,18 @@
 *
 * IBIAS (100 uA from the receiver's PMOS reference) flows into a low-voltage cascode replica of the
 * pair and cascode: M3r over M1r, M1r's gate tied back to the input through a 2 kohm link.  So
-* V(IBIAS) = vbn = Vgs(M1r), about 0.56 V at tt and 0.65 V at ss_cold (limit VDD - 0.25 V = 0.83 V).
+* V(IBIAS) = vbn = Vgs(M1r), about 0.54 V at tt and 0.62 V at ss_cold (limit VDD - 0.25 V = 0.83 V).
 *   vbn   M1r gate: the pair's M1/M2 (W = 12.5 x 10.4 um) run at 12.5 x IBIAS.
 *   vcas  Vgs(Mc) + Ic*(Rx + Ron(Mx)) with Ic = IBIAS/4 and Mc at M3r's current density: holds M1r's
 *         drain at about 0.25 V.  Rx (rppd) and the triode Mx (gate at vcas) share the 0.25 V so that
 *         the resistor corner and the mobility's temperature drift pull in opposite directions.
 *   vtail gate of the diode Mt (W=1u L=0.5u) carrying IBIAS/4 = 25 uA; the tails are N x copies.
 *   vsf   VDD through an rhigh into a MIM capacitor (no DC load).
-* The PMOS mirror (Mp0 -> Mp1, Mp2) takes its reference from Mn0/Mnc, a half-width copy of M1r/M3r.
+* The PMOS mirror (Mp0 -> Mp1, Mp2) takes its reference from Mn0, one of M1r's two 5.2 um fingers
+* (IBIAS/2), under the cascode Mnc at vcas.
 * Start-up: with vcas low, M3r cannot take IBIAS, so V(IBIAS) rises; Ms then pulls the PMOS gates
 * down and vcas comes up.  In operation Ms sees Vgs = vbn - V(d1r), about 0.3 V, and carries a few nA.
-* Supply current besides IBIAS: 102 uA at tt (50 reference + 25 vcas + 25 vtail + leakage).
+* Supply current besides IBIAS: 103 uA at tt (52 reference + 26 vcas + 25 vtail; bias_tb).
 * gm/ID references: tables/gmid_nmos_tt.csv and tables/gmid_pmos_tt.csv (|VDS| 0.6 V).
 * Decoupling criterion, over 150 MHz to 1 GHz: |Z| <= 400 ohm and VDD-to-net <= -30 dB (bias_tb).
 
