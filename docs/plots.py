@@ -27,6 +27,18 @@ import measure as m  # noqa: E402
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
+def finish(fig, ax, limit: float, band: bool, ylabel: str, title: str, path: pathlib.Path) -> None:
+    """Limit line, the specification's band, labels and legend; write the PNG."""
+    ax.axhline(limit, color="k", lw=0.8)
+    if band:
+        ax.axvspan(0.15, 1.0, color="0.93")
+    ax.set(xlabel="frequency (GHz)", ylabel=ylabel, title=title)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def main(argv: list[str]) -> int:
     run = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "zapduo"
     spec = run / "spec"
@@ -49,14 +61,8 @@ def main(argv: list[str]) -> int:
         ax.plot(f, m.gain_db(se[c]["v(outp)"], se[c]["v(outn)"], se[c]["v(ina)"]), label=f"SE {c}")
         g = m.gain_db(df[c]["v(outp)"], df[c]["v(outn)"], df[c]["v(ina)"] - df[c]["v(inb)"])
         ax.plot(f, g, "--", label=f"DIFF {c}")
-    ax.axhline(15, color="k", lw=0.8)
-    ax.axvspan(0.15, 1.0, color="0.93")
-    ax.set(xlabel="frequency (GHz)", ylabel="gain over the port voltage (dB)",
-           title=f"Voltage gain, 0.3 pF loads\n({note})")
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "gain.png")
+    finish(fig, ax, 15, True, "gain over the port voltage (dB)",
+           f"Voltage gain, 0.3 pF loads\n({note})", out / "gain.png")
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
     for c in CORNERS:
@@ -64,25 +70,14 @@ def main(argv: list[str]) -> int:
         ax.plot(f, m.db20(m.s11(se[c]["v(ina)"], se[c]["i(v.xba.vprb)"])), label=f"S11 SE {c}")
         s = m.sdd11(df[c]["v(ina)"], df[c]["v(inb)"], df[c]["i(v.xba.vprb)"], df[c]["i(v.xbb.vprb)"])
         ax.plot(f, m.db20(s), "--", label=f"Sdd11 DIFF {c}")
-    ax.axhline(-9, color="k", lw=0.8)
-    ax.axvspan(0.15, 1.0, color="0.93")
-    ax.set(xlabel="frequency (GHz)", ylabel="dB", title=f"Input match at the pins\n({note})")
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "match.png")
+    finish(fig, ax, -9, True, "dB", f"Input match at the pins\n({note})", out / "match.png")
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
     for c in CORNERS:
         ax.plot(nz[c]["frequency"] / 1e9, m.nf_db(nz[c]["onoise_spectrum"], nz[c]["onoise_rsa"]), label=c)
-    ax.axhline(4.5, color="k", lw=0.8)
     ax.axhline(3.5, color="k", lw=0.8, ls=":")
-    ax.set(xlabel="frequency (GHz)", ylabel="NF (dB)",
-           title=f"SE noise figure, source at 290 K\n({note})")
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "nf.png")
+    finish(fig, ax, 4.5, False, "NF (dB)", f"SE noise figure, source at 290 K\n({note})",
+           out / "nf.png")
     print(f"plots.py: wrote {', '.join(p.name for p in sorted(out.glob('*.png')))} in docs/img")
     return 0
 

@@ -188,8 +188,8 @@ def test_tone_phasor_amplitude_and_phase():
     p = m.tone_phasor(t, x, 500e6, 10e-9, 30e-9)
     assert abs(p) == pytest.approx(0.3, rel=1e-3)
     assert np.angle(p) == pytest.approx(0.5, abs=1e-2)
-    q = m.tone_phasor(t, -x, 500e6, 10e-9, 30e-9)
-    assert np.angle(q / p) == pytest.approx(np.pi, abs=1e-2) or np.angle(q / p) == pytest.approx(-np.pi, abs=1e-2)
+    q = m.tone_phasor(t, -x, 500e6, 10e-9, 30e-9)  # a swapped sign shows as antiphase
+    assert np.cos(np.angle(q / p)) == pytest.approx(-1.0, abs=1e-4)
 
 
 def test_tone_window_outside_run_fails():

@@ -109,35 +109,32 @@ def balance(d: pathlib.Path) -> None:
     emit("amp_err_db", float(m.at_freq(f, m.amp_err_db(vp, vn), PHASE_F)))
 
 
-def _settle(a: dict, prefix: str, t0: float, t1: float) -> None:
+def _settle(d: pathlib.Path, a: dict, prefix: str, t0: float, t1: float) -> None:
     """Currents named i_<prefix>_<dev> in the transient, mean over [t0, t1], against
     op_<prefix>_<dev> from the operating point (op.dat)."""
     cur = {k: v for k, v in a.items() if k.startswith(f"i_{prefix}")}
     if not cur:
         raise m.MeasureError(f"no settle currents i_{prefix}*")
-    op = m.read_wrdata(pathlib.Path(a["__dir__"]) / "op.dat")
+    op = m.read_wrdata(d / "op.dat")
     targets = {}
     for k in cur:
-        key = "op" + k[1:]
-        (val,) = m.need(op, key)
+        (val,) = m.need(op, "op" + k[1:])
         targets[k] = float(np.real(val[0]))
     errs = m.settled_at(a["time"], cur, targets, t0, t1)
     print(f"settled ({prefix}): " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in sorted(errs.items())))
 
 
-def _tread(d: pathlib.Path, name: str) -> dict:
-    a = m.read_wrdata(d / name)
-    a["__dir__"] = str(d)
-    params = m.read_wrdata(d / "times.dat")
-    for k, v in params.items():
-        a[f"__{k}"] = float(np.real(v[0]))
-    return a
+def _tread(d: pathlib.Path) -> tuple[dict, dict]:
+    """The transient data (tran.dat) and the deck's window times and frequencies (times.dat)."""
+    a = m.read_wrdata(d / "tran.dat")
+    times = {k: float(np.real(v[0])) for k, v in m.read_wrdata(d / "times.dat").items()}
+    return a, times
 
 
 def power(d: pathlib.Path) -> None:
-    a = _tread(d, "tran.dat")
-    t0, t1 = a["__t_meas"], a["__t_stop"]
-    _settle(a, "dut", t0, t1)
+    a, tm = _tread(d)
+    t0, t1 = tm["t_meas"], tm["t_stop"]
+    _settle(d, a, "dut", t0, t1)
     t, vdd, idd, vib = m.need(a, "time", "v(vdd)", "i(vvdd)", "v(ibias)")
     tu, p = m.resample(t, -vdd * idd, 10e-12, t0, t1)
     emit("power_mw", float(np.mean(p)) * 1e3)
@@ -146,12 +143,12 @@ def power(d: pathlib.Path) -> None:
 
 
 def ring(d: pathlib.Path) -> None:
-    a = _tread(d, "tran.dat")
-    t_kick = a["__t_kick"]
+    a, tm = _tread(d)
+    t_kick = tm["t_kick"]
     t = a["time"]
     ratios, directs = {}, {}
     for s in range(1, 6):
-        _settle(a, f"s{s}", t_kick - 20e-9, t_kick)
+        _settle(d, a, f"s{s}", t_kick - 20e-9, t_kick)
         vp, vn, va, vb = m.need(a, f"v(s{s}_outp)", f"v(s{s}_outn)", f"v(s{s}_ina)", f"v(s{s}_inb)")
         for tag, x in (("outp", vp), ("outn", vn), ("incm", (va + vb) / 2)):
             r, dpp = m.ring_ratio(t, x, t_kick)
@@ -162,10 +159,10 @@ def ring(d: pathlib.Path) -> None:
 
 
 def tran(d: pathlib.Path) -> None:
-    a = _tread(d, "tran.dat")
-    t0, t1 = a["__t_meas"], a["__t_stop"]
-    _settle(a, "se", t0, t1)
-    _settle(a, "df", t0, t1)
+    a, tm = _tread(d)
+    t0, t1 = tm["t_meas"], tm["t_stop"]
+    _settle(d, a, "se", t0, t1)
+    _settle(d, a, "df", t0, t1)
     t = a["time"]
     f = 500e6
     ph = lambda x: m.tone_phasor(t, x, f, t0, t1)  # noqa: E731
@@ -179,11 +176,11 @@ def tran(d: pathlib.Path) -> None:
 
 
 def iip3(d: pathlib.Path) -> None:
-    a = _tread(d, "tran.dat")
-    t0, t1, t_on = a["__t_meas"], a["__t_stop"], a["__t_on"]
-    _settle(a, "dut", t_on - 50e-9, t_on)
+    a, tm = _tread(d)
+    t0, t1, t_on = tm["t_meas"], tm["t_stop"], tm["t_on"]
+    _settle(d, a, "dut", t_on - 50e-9, t_on)
     t, vs, vp, vn = m.need(a, "time", "v(sa)", "v(outp)", "v(outn)")
-    f1, f2 = a["__f1"], a["__f2"]
+    f1, f2 = tm["f1"], tm["f2"]
     tones = m.spectrum_lines(t, vs, [f1, f2], t0, t1, 10e-12)
     pin = m.dbm(min(tones.values()) / 2.0)  # available power of one tone from the 50 ohm source
     value, delta = m.iip3_dbm(t, vp - vn, f1, f2, pin, t0, t1, 10e-12)

@@ -86,7 +86,7 @@ The main curves at the four corners (schematic; written by docs/plots.py from th
 ![nf](docs/img/nf.png)
 
 Also printed by the benches of that run (schematic): SE output amplitude imbalance at 1 GHz
-(balance.amp_err_db) 1.8 to 2.1 dB over the corners' mismatch samples, from the CG half's extra
+(balance.amp_err_db) 1.25 to 2.30 dB over the 120 mismatch samples of the four corners, from the CG half's extra
 gmb; M1 and M2 currents 1.21 to 1.26 mA at every corner and mode (ac_se, ac_diff); follower tail
 Vds 0.43 V and follower Vgs 0.65 V at ss_cold (power); IIP3 +4.1 dBm at tt for -25 dBm tones
 (iip3, a stretch row).
