@@ -130,9 +130,9 @@ The findings of the plan's design review (R1-R10), each with the run or test tha
 | id | finding | run or test | status |
 |---|---|---|---|
 | R1 | The choke's loss resistor carried DC and unbalanced M1 and M2 | ac_se and ac_diff print id_m1_ma and id_m2_ma at every corner; the board is 220 nH with 1.5 ohm DCR and 13.8 kohm across it | shown: the two agree within 1.6 % in SE and exactly in DIFF at every corner (ac_se, ac_diff, schematic); the DCR sweep of 0.5-3 ohm (a crossing outside CI) is not run yet |
-| R2 | The SE noise budget did not close at ss_hot | noise_se at ss_hot with its per-device table (post.py prints it; docs/design-notes.md has it); gamma of one device by .noise in the gm/ID tables (gamma column) | NF 4.34 dB at ss_hot against 4.5 dB after two changes recorded in the design notes (noise_se, schematic) |
+| R2 | The SE noise budget did not close at ss_hot | noise_se at ss_hot with its per-device table (post.py prints it; docs/design-notes.md has it); gamma of one device by .noise in the gm/ID tables (gamma column) | NF 4.34 dB at ss_hot against 4.5 dB, after the three changes recorded in the design notes (noise_se, schematic) |
 | R3 | gmb was left out | balance prints amp_err_db beside phase_err_deg; the model's row model_match | amp_err_db printed at every corner and sample (balance); model_match pending with the model |
-| R4 | The design centre ignored the corner spread of g | ac_diff at ff_cold and ss_cold, noise_se at ss_hot, margins in the results table | shown in the results table; the spread of g at a fixed 1.25 mA came out -6 % / +6.5 % at ss_hot / ff_cold (block bench), smaller than the plan's -15..-20 % / +20..+25 % |
+| R4 | The design centre ignored the corner spread of g | ac_diff at ff_cold and ss_cold, noise_se at ss_hot, margins in the results table | shown in the results table; the spread of g at a fixed 1.25 mA came out -6 % / +6.5 % at ss_hot / ff_cold (benches/blocks/core_tb.sp run at those corners with M1, M2 at 100u), smaller than the plan's -15..-20 % / +20..+25 % |
 | R5 | The gain budget was short at ss_hot and 1 GHz | ac_se and ac_diff at ss_hot (gain_min_db, least over 0.15-1 GHz) | shown: least gain at ss_hot in the results table |
 | R6 | The ring figure failed stable circuits and missed the risky modes | ring at every corner (five port set-ups, zero-area kick once settled, 50 MHz high-pass); tests/test_measure.py: slow exponential reads under 0.01, sustained 1 GHz ring 1 +- 0.05, damped ring its exp(-150 ns/tau) within 5 %, direct response at the floor fails | shown |
 | R7 | The follower stack had about 0.1 V to spare at ss_cold | power prints tail_vds_v and sf_vgs_v at each corner | tail Vds 0.43 V and follower Vgs 0.65 V at ss_cold (power, schematic) |
