@@ -1,7 +1,11 @@
 # zapduo design notes
 
-Each entry: what failed, its cause, and the fix. Figures name the run that made them; all are
-from schematic simulations (no block is drawn yet).
+Each entry: what failed, its cause, and the fix. All figures are from schematic simulations (no
+block is drawn yet, and there is no model). Where a line names no run: figures in the lna_pair,
+lna_bias and lna_follower sections come from that block's own bench at tt (benches/blocks/core_tb.sp,
+bias_tb.sp, follower_tb.sp), and at other corners from copies of that bench with the corner's
+model sections, temperature and supply edited in its run folder (not committed); figures of the
+whole circuit come from `signoff run signoff/zapduo.toml` or `signoff sim` of the named bench.
 
 ## Measurement and benches
 
