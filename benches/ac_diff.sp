@@ -1,4 +1,6 @@
 * zapduo ac_diff: differential mode, AC 0.1-1.2 GHz: gain over the pin voltage INA-INB, Sdd11 re 100 ohm
+* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
+* so that the probes hold when the pair is simulated as its extracted layout.
 * Two 50 ohm legs in antiphase through the board; SE = 0 through 1 kohm; 0.3 pF per output.
 * Figures: gain_min_db, s11_max_db (post.py), id_m1_ma, id_m2_ma (op).
 .include ../spice/zapduo.sp
@@ -21,8 +23,8 @@ cln outn 0 0.3p
 set wr_vecnames
 set wr_singlescale
 op
-let id1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids] * 1e3
-let id2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids] * 1e3
+let id1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] * 1e3
+let id2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] * 1e3
 echo "id_m1_ma = $&id1"
 echo "id_m2_ma = $&id2"
 ac lin 111 0.1e9 1.2e9

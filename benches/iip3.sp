@@ -1,4 +1,6 @@
 * zapduo iip3: single-ended two-tone test, 500 and 510 MHz, -25 dBm available per tone
+* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
+* so that the probes hold when the pair is simulated as its extracted layout.
 * 50 ohm source at INA (EMF 35.6 mV peak per tone), INB on its choke, SE = VDD.  From a 20 ns supply
 * ramp; the tones start at t_on, 300 ns before the measurement (the DC block and choke settle in
 * well under 100 ns).  post.py checks that the M1, M2 and follower currents are within 2 % of their
@@ -33,8 +35,8 @@ cln outn 0 0.3p
 set wr_vecnames
 set wr_singlescale
 op
-let op_dut_m1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids]
-let op_dut_m2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids]
+let op_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
+let op_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
 let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn
@@ -45,10 +47,10 @@ let t_on = v(pto)
 let f1 = v(pf1)
 let f2 = v(pf2)
 wrdata times.dat t_meas t_stop t_save t_on f1 f2
-save v(sa) v(outp) v(outn) @n.xdut.xpair.xm1.nsg13_lv_nmos[ids] @n.xdut.xpair.xm2.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(sa) v(outp) v(outn) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $&t_stop $&t_save 10p
-let i_dut_m1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids]
-let i_dut_m2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids]
+let i_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
+let i_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
 let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(sa) v(outp) v(outn) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn

@@ -1,4 +1,6 @@
 * zapduo power: supply power with the bench current, from a transient after a 20 ns supply ramp
+* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
+* so that the probes hold when the pair is simulated as its extracted layout.
 * Single-ended set-up as ac_se, no signal.  The operating point gives the M1, M2 and follower
 * currents; post.py measures only once each is within 2 % of it (t_meas), and fails otherwise.
 * power_mw = mean of VDD * I(VDD) over t_meas..t_stop; the IBIAS source draws from VDD, so the
@@ -27,8 +29,8 @@ vts pts 0 dc {t_stop}
 set wr_vecnames
 set wr_singlescale
 op
-let op_dut_m1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids]
-let op_dut_m2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids]
+let op_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
+let op_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
 let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn
@@ -39,10 +41,10 @@ let tail_vds = v(outp)
 let sf_vgs = v(xdut.xfol.ga) - v(outp)
 echo "tail_vds_v = $&tail_vds"
 echo "sf_vgs_v = $&sf_vgs"
-save v(vdd) i(vvdd) v(ibias) @n.xdut.xpair.xm1.nsg13_lv_nmos[ids] @n.xdut.xpair.xm2.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) i(vvdd) v(ibias) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 0.2n $&t_stop
-let i_dut_m1 = @n.xdut.xpair.xm1.nsg13_lv_nmos[ids]
-let i_dut_m2 = @n.xdut.xpair.xm2.nsg13_lv_nmos[ids]
+let i_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
+let i_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
 let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(vdd) i(vvdd) v(ibias) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn

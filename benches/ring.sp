@@ -1,4 +1,6 @@
 * zapduo ring: stability of the cross-coupled pair, five port set-ups, one transient
+* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
+* so that the probes hold when the pair is simulated as its extracted layout.
 * Each copy starts from a 20 ns supply ramp.  At t_kick, once every copy's M1, M2 and follower
 * currents are within 2 % of their operating point (post.py fails the bench otherwise), a zero-area
 * current kick (+0.2 mA for 100 ps, then -0.2 mA for 100 ps) enters the INA pin.  OUTP, OUTN and
@@ -84,24 +86,24 @@ cln5 s5_outn 0 0.3p
 set wr_vecnames
 set wr_singlescale
 op
-let op_s1_m1 = @n.xs1.xpair.xm1.nsg13_lv_nmos[ids]
-let op_s1_m2 = @n.xs1.xpair.xm2.nsg13_lv_nmos[ids]
+let op_s1_m1 = @n.xs1.xcas.xm3.nsg13_lv_nmos[ids]
+let op_s1_m2 = @n.xs1.xcas.xm4.nsg13_lv_nmos[ids]
 let op_s1_fp = @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_s1_fn = @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_s2_m1 = @n.xs2.xpair.xm1.nsg13_lv_nmos[ids]
-let op_s2_m2 = @n.xs2.xpair.xm2.nsg13_lv_nmos[ids]
+let op_s2_m1 = @n.xs2.xcas.xm3.nsg13_lv_nmos[ids]
+let op_s2_m2 = @n.xs2.xcas.xm4.nsg13_lv_nmos[ids]
 let op_s2_fp = @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_s2_fn = @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_s3_m1 = @n.xs3.xpair.xm1.nsg13_lv_nmos[ids]
-let op_s3_m2 = @n.xs3.xpair.xm2.nsg13_lv_nmos[ids]
+let op_s3_m1 = @n.xs3.xcas.xm3.nsg13_lv_nmos[ids]
+let op_s3_m2 = @n.xs3.xcas.xm4.nsg13_lv_nmos[ids]
 let op_s3_fp = @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_s3_fn = @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_s4_m1 = @n.xs4.xpair.xm1.nsg13_lv_nmos[ids]
-let op_s4_m2 = @n.xs4.xpair.xm2.nsg13_lv_nmos[ids]
+let op_s4_m1 = @n.xs4.xcas.xm3.nsg13_lv_nmos[ids]
+let op_s4_m2 = @n.xs4.xcas.xm4.nsg13_lv_nmos[ids]
 let op_s4_fp = @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_s4_fn = @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_s5_m1 = @n.xs5.xpair.xm1.nsg13_lv_nmos[ids]
-let op_s5_m2 = @n.xs5.xpair.xm2.nsg13_lv_nmos[ids]
+let op_s5_m1 = @n.xs5.xcas.xm3.nsg13_lv_nmos[ids]
+let op_s5_m2 = @n.xs5.xcas.xm4.nsg13_lv_nmos[ids]
 let op_s5_fp = @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_s5_fn = @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_s1_m1 op_s1_m2 op_s1_fp op_s1_fn op_s2_m1 op_s2_m2 op_s2_fp op_s2_fn op_s3_m1 op_s3_m2 op_s3_fp op_s3_fn op_s4_m1 op_s4_m2 op_s4_fp op_s4_fn op_s5_m1 op_s5_m2 op_s5_fp op_s5_fn
@@ -109,26 +111,26 @@ let t_kick = v(ptk)
 let t_stop = v(pts)
 let t_save = v(ptv)
 wrdata times.dat t_kick t_stop
-save v(s1_outp) v(s1_outn) v(s1_ina) v(s1_inb) @n.xs1.xpair.xm1.nsg13_lv_nmos[ids] @n.xs1.xpair.xm2.nsg13_lv_nmos[ids] @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids] v(s2_outp) v(s2_outn) v(s2_ina) v(s2_inb) @n.xs2.xpair.xm1.nsg13_lv_nmos[ids] @n.xs2.xpair.xm2.nsg13_lv_nmos[ids] @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids] v(s3_outp) v(s3_outn) v(s3_ina) v(s3_inb) @n.xs3.xpair.xm1.nsg13_lv_nmos[ids] @n.xs3.xpair.xm2.nsg13_lv_nmos[ids] @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids] v(s4_outp) v(s4_outn) v(s4_ina) v(s4_inb) @n.xs4.xpair.xm1.nsg13_lv_nmos[ids] @n.xs4.xpair.xm2.nsg13_lv_nmos[ids] @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids] v(s5_outp) v(s5_outn) v(s5_ina) v(s5_inb) @n.xs5.xpair.xm1.nsg13_lv_nmos[ids] @n.xs5.xpair.xm2.nsg13_lv_nmos[ids] @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(s1_outp) v(s1_outn) v(s1_ina) v(s1_inb) @n.xs1.xcas.xm3.nsg13_lv_nmos[ids] @n.xs1.xcas.xm4.nsg13_lv_nmos[ids] @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids] v(s2_outp) v(s2_outn) v(s2_ina) v(s2_inb) @n.xs2.xcas.xm3.nsg13_lv_nmos[ids] @n.xs2.xcas.xm4.nsg13_lv_nmos[ids] @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids] v(s3_outp) v(s3_outn) v(s3_ina) v(s3_inb) @n.xs3.xcas.xm3.nsg13_lv_nmos[ids] @n.xs3.xcas.xm4.nsg13_lv_nmos[ids] @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids] v(s4_outp) v(s4_outn) v(s4_ina) v(s4_inb) @n.xs4.xcas.xm3.nsg13_lv_nmos[ids] @n.xs4.xcas.xm4.nsg13_lv_nmos[ids] @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids] v(s5_outp) v(s5_outn) v(s5_ina) v(s5_inb) @n.xs5.xcas.xm3.nsg13_lv_nmos[ids] @n.xs5.xcas.xm4.nsg13_lv_nmos[ids] @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $&t_stop $&t_save 100p
-let i_s1_m1 = @n.xs1.xpair.xm1.nsg13_lv_nmos[ids]
-let i_s1_m2 = @n.xs1.xpair.xm2.nsg13_lv_nmos[ids]
+let i_s1_m1 = @n.xs1.xcas.xm3.nsg13_lv_nmos[ids]
+let i_s1_m2 = @n.xs1.xcas.xm4.nsg13_lv_nmos[ids]
 let i_s1_fp = @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_s1_fn = @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_s2_m1 = @n.xs2.xpair.xm1.nsg13_lv_nmos[ids]
-let i_s2_m2 = @n.xs2.xpair.xm2.nsg13_lv_nmos[ids]
+let i_s2_m1 = @n.xs2.xcas.xm3.nsg13_lv_nmos[ids]
+let i_s2_m2 = @n.xs2.xcas.xm4.nsg13_lv_nmos[ids]
 let i_s2_fp = @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_s2_fn = @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_s3_m1 = @n.xs3.xpair.xm1.nsg13_lv_nmos[ids]
-let i_s3_m2 = @n.xs3.xpair.xm2.nsg13_lv_nmos[ids]
+let i_s3_m1 = @n.xs3.xcas.xm3.nsg13_lv_nmos[ids]
+let i_s3_m2 = @n.xs3.xcas.xm4.nsg13_lv_nmos[ids]
 let i_s3_fp = @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_s3_fn = @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_s4_m1 = @n.xs4.xpair.xm1.nsg13_lv_nmos[ids]
-let i_s4_m2 = @n.xs4.xpair.xm2.nsg13_lv_nmos[ids]
+let i_s4_m1 = @n.xs4.xcas.xm3.nsg13_lv_nmos[ids]
+let i_s4_m2 = @n.xs4.xcas.xm4.nsg13_lv_nmos[ids]
 let i_s4_fp = @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_s4_fn = @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_s5_m1 = @n.xs5.xpair.xm1.nsg13_lv_nmos[ids]
-let i_s5_m2 = @n.xs5.xpair.xm2.nsg13_lv_nmos[ids]
+let i_s5_m1 = @n.xs5.xcas.xm3.nsg13_lv_nmos[ids]
+let i_s5_m2 = @n.xs5.xcas.xm4.nsg13_lv_nmos[ids]
 let i_s5_fp = @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_s5_fn = @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(s1_outp) v(s1_outn) v(s1_ina) v(s1_inb) v(s2_outp) v(s2_outn) v(s2_ina) v(s2_inb) v(s3_outp) v(s3_outn) v(s3_ina) v(s3_inb) v(s4_outp) v(s4_outn) v(s4_ina) v(s4_inb) v(s5_outp) v(s5_outn) v(s5_ina) v(s5_inb) i_s1_m1 i_s1_m2 i_s1_fp i_s1_fn i_s2_m1 i_s2_m2 i_s2_fp i_s2_fn i_s3_m1 i_s3_m2 i_s3_fp i_s3_fn i_s4_m1 i_s4_m2 i_s4_fp i_s4_fn i_s5_m1 i_s5_m2 i_s5_fp i_s5_fn

@@ -1,4 +1,6 @@
 * zapduo tran: the whole circuit in transient, a 500 MHz tone at -40 dBm, SE and DIFF side by side
+* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
+* so that the probes hold when the pair is simulated as its extracted layout.
 * Copy se_: 50 ohm source at INA (EMF 6.32 mV peak: -40 dBm available), INB on its choke, SE = VDD.
 * Copy df_: balanced 100 ohm source, two 50 ohm legs in antiphase (EMF 4.47 mV peak each, 8.94 mV
 * across: -40 dBm available), SE = 0.  Both start from a 20 ns supply ramp with the tone on; post.py
@@ -40,12 +42,12 @@ cln2 df_outn 0 0.3p
 set wr_vecnames
 set wr_singlescale
 op
-let op_se_m1 = @n.xse_dut.xpair.xm1.nsg13_lv_nmos[ids]
-let op_se_m2 = @n.xse_dut.xpair.xm2.nsg13_lv_nmos[ids]
+let op_se_m1 = @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids]
+let op_se_m2 = @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids]
 let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_df_m1 = @n.xdf_dut.xpair.xm1.nsg13_lv_nmos[ids]
-let op_df_m2 = @n.xdf_dut.xpair.xm2.nsg13_lv_nmos[ids]
+let op_df_m1 = @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids]
+let op_df_m2 = @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids]
 let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_df_m1 op_df_m2 op_df_fp op_df_fn
@@ -53,14 +55,14 @@ let t_meas = v(ptm)
 let t_stop = v(pts)
 let t_save = v(ptv)
 wrdata times.dat t_meas t_stop t_save
-save v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xpair.xm1.nsg13_lv_nmos[ids] @n.xse_dut.xpair.xm2.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xpair.xm1.nsg13_lv_nmos[ids] @n.xdf_dut.xpair.xm2.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $&t_stop $&t_save 50p
-let i_se_m1 = @n.xse_dut.xpair.xm1.nsg13_lv_nmos[ids]
-let i_se_m2 = @n.xse_dut.xpair.xm2.nsg13_lv_nmos[ids]
+let i_se_m1 = @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids]
+let i_se_m2 = @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids]
 let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_df_m1 = @n.xdf_dut.xpair.xm1.nsg13_lv_nmos[ids]
-let i_df_m2 = @n.xdf_dut.xpair.xm2.nsg13_lv_nmos[ids]
+let i_df_m1 = @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids]
+let i_df_m2 = @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids]
 let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) i_se_m1 i_se_m2 i_se_fp i_se_fn i_df_m1 i_df_m2 i_df_fp i_df_fn

@@ -9,8 +9,9 @@
 * gm/ID 12.5 at L 0.13 (gmid_nmos_tt, vgs 0.525): 11.3 uA/um; in the circuit (VSB 0.25 V) Vgs is
 * 0.58 V and gm + gmb = 16.6 mS -> 60 ohm at da, which keeps the da pole (~0.15 pF) near 18 GHz.
 * VDS 0.41 V at tt, ~0.24 V at ss_cold (oa 0.49 V), still above Vdsat (~0.16 V).
-* ng=25 fingers of 4 um, as M3r's two fingers in lna_bias.
-XM3 oa vcas da vss sg13_lv_nmos w=100u l=0.13u ng=25
-XM4 ob vcas db vss sg13_lv_nmos w=100u l=0.13u ng=25
+* 25 fingers of 4 um (as M3r's two fingers in lna_bias), written finger by finger with rfmode=1:
+* what the kit's RF MOS extracts to (gate resistance, substrate network, NQS); one mismatch draw.
+XM3 oa vcas da vss sg13_lv_nmos w=4u l=0.13u ng=1 m=25 rfmode=1
+XM4 ob vcas db vss sg13_lv_nmos w=4u l=0.13u ng=1 m=25 rfmode=1
 
 .ends lna_cascode

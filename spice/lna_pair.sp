@@ -20,9 +20,12 @@
 * the loads' share of the noise (F_RL ~ (1+a)^2/(G_dp^2*RL)), which with the binding NF at ss_hot
 * was worth 0.07 dB there (noise_se); the cost is 30 fF more gate capacitance and a higher d
 * (Sdd11 at ff_cold -11.7 dB instead of -12.7 dB, ac_diff).
-* ng=25 fingers of 5.2 um: odd ng keeps the source (pin) diffusion as small as the drain's.
-XM1 da g1 ina vss sg13_lv_nmos w=130u l=0.13u ng=25
-XM2 db g2 inb vss sg13_lv_nmos w=130u l=0.13u ng=25
+* 25 fingers of 5.2 um, written finger by finger with rfmode=1: that is what the kit's RF MOS
+* (rfnmos: gate ring, guard ring) extracts to, and it brings the gate resistance, substrate network
+* and non-quasi-static terms; m=25 is one mismatch draw with the whole device's sigma.  (One
+* instance with ng=25 and rfmode=1 would put the kit's 40 ohm rgo unshared on the whole device.)
+XM1 da g1 ina vss sg13_lv_nmos w=5.2u l=0.13u ng=1 m=25 rfmode=1
+XM2 db g2 inb vss sg13_lv_nmos w=5.2u l=0.13u ng=1 m=25 rfmode=1
 
 * Cross-coupling caps: 2.0 pF (36.5 um square at 1.5 fF/um2) against ~0.14 pF of other gate
 * capacitance: alpha ~ 0.93, and F_Rg ~ 1/(Rg*Ccc^2) small with Rg at 250 kohm.

@@ -3,7 +3,7 @@
 * oa and ob are driven in antiphase from ideal sources through 440 ohm (the core's output
 * resistance, noiseless here so that .noise sees the followers alone) at VDD - 0.55 V DC;
 * vsf = VDD from an ideal source; vtail from a copy of lna_bias's reference (diode-connected
-* W=1u L=0.5u sg13_lv_nmos fed by an ideal 25 uA, drawn from ground so that i(vdd) is the
+* W=1u L=0.5u sg13_lv_nmos fed by an ideal 28.4 uA, lna_bias's I_r/4 at tt, drawn from ground so that i(vdd) is the
 * followers' current alone); 0.3 pF (the mixer) on outp and outn.
 *
 * Run (the .include is resolved from this file's folder):
@@ -38,7 +38,7 @@ rb sb ob 440 noisy=0
 vsa oa_s oa 0
 
 * bench copy of the vtail reference in lna_bias
-iref 0 vtail 25u
+iref 0 vtail 28.4u
 xmr vtail vtail 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 
 * mixer load

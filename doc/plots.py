@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Plot the datasheet's main curves from a signoff run.
 
-    docs/plots.py [RUN_DIR]     RUN_DIR defaults to build/signoff/zapduo
+    doc/plots.py [RUN_DIR]     RUN_DIR defaults to build/signoff/zapduo
 
 Reads the data that the ac_se, ac_diff and noise_se decks wrote at each corner
 (RUN_DIR/spec/BENCH/CORNER/*.dat), computes gain, S11/Sdd11 and NF with the benches' own
-measurement code, and writes docs/img/gain.png, docs/img/match.png and docs/img/nf.png, each
+measurement code, and writes doc/img/gain.png, doc/img/match.png and doc/img/nf.png, each
 titled with the run's date.  Schematic figures: no block is drawn yet.
 """
 from __future__ import annotations
@@ -52,7 +52,7 @@ def main(argv: list[str]) -> int:
     stamp = datetime.datetime.fromtimestamp((spec / "ac_se" / "tt" / "ac.dat").stat().st_mtime,
                                             datetime.timezone.utc)
     note = f"schematic, signoff run of {stamp:%Y-%m-%d}"
-    out = ROOT / "docs" / "img"
+    out = ROOT / "doc" / "img"
     out.mkdir(parents=True, exist_ok=True)
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
@@ -78,7 +78,7 @@ def main(argv: list[str]) -> int:
     ax.axhline(3.5, color="k", lw=0.8, ls=":")
     finish(fig, ax, 4.5, False, "NF (dB)", f"SE noise figure, source at 290 K\n({note})",
            out / "nf.png")
-    print(f"plots.py: wrote {', '.join(p.name for p in sorted(out.glob('*.png')))} in docs/img")
+    print(f"plots.py: wrote {', '.join(p.name for p in sorted(out.glob('*.png')))} in doc/img")
     return 0
 
 

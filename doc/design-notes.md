@@ -142,3 +142,62 @@ F - 1 from the same run: 1.30 at tt, 0.93 at ss_cold and at ff_cold (200 MHz).
 The stretch row nf_typ (3.5 dB at tt) is still missed: 3.63 dB. M2 and the loads are 80 % of the
 noise; the next levers are a lower gamma (none of the four tabulated lengths gives below 0.81)
 and more gain ahead of the loads, which the headroom rule on I*RL bounds.
+
+## NF with the kit's RF transistor model, at five corners
+
+The RF path (M1, M2, M3, M4 and the followers) is now written finger by finger with `rfmode=1`,
+as the kit's RF MOS extracts (gate resistance, substrate network, non-quasi-static terms). With the
+first circuit's sizes, `signoff sim signoff/zapduo.toml noise_se --corner C` (schematic) gave NF
+4.56 dB at ss_hot, 4.60 dB at ff_hot (the new fifth corner) and 3.83 dB at tt, against the design
+budget of 4.3 dB on the schematic (0.2 dB left for the drawn pair) and the row's 4.5 dB; ac_diff
+gave Sdd11 -11.17 dB at ss_cold. F - 1 at ff_hot, 1 GHz: M2 0.94, loads 0.27 + 0.25, followers
+0.08 + 0.08, M1 0.08, switch 0.05, tails 0.04 + 0.04, cascode M4 0.03.
+
+The hot corners bind NF and the cold ones bind Sdd11: at a fixed bench current the pair's gm fell
+from 17.9 mS (ss_cold) to 15.4 mS (ff_hot) (op at each corner), so more current everywhere trades
+one row against the other.
+
+Attempt 1, the followers alone: tails of 80 fingers instead of 44 (2.0 mA a side at 100 uA):
+4.46 dB at ss_hot, 4.50 dB at ff_hot (noise_se, schematic). The followers' and tails' share fell
+from 0.245 to 0.18 of F at 1 GHz; M2 and the loads were untouched. Not enough on its own, and
+2.2 mW more.
+
+Attempt 2, a pair current that rises with temperature: lna_bias now shapes the replica's current
+from IBIAS with a degenerated mirror (16 um over 1 kohm rsil in, 8x wider over 2 kohm rppd out),
+whose ratio rises with rsil's +3100 ppm/K and with the 8:1 density step's near-PTAT voltage.
+Every bias current follows it: the pair runs at 1.40 mA at tt, 1.55 mA at ss_hot, 1.62 mA at
+ff_hot, 1.08 mA at ss_cold and 1.22 mA at ff_cold (op), and its gm stays within 16.6 to 18.6 mS.
+With the followers' tails at 64 fingers (1.81 mA a side at tt), and vcas's resistor shortened
+from 5.5 to 3.7 kohm so that the cascode keeps 0.19 V of Vds at ff_hot:
+
+| corner | NF, dB (noise_se) | Sdd11, dB (ac_diff) | SE gain, dB (ac_se) |
+|---|---|---|---|
+| tt | 3.65 | -11.23 | 19.87 |
+| ss_hot | 4.23 | -11.06 | 18.99 |
+| ss_cold | 3.11 | -12.12 | 19.99 |
+| ff_cold | 3.04 | -11.73 | 20.29 |
+| ff_hot | 4.21 | -11.15 | 18.51 |
+
+(`signoff sim signoff/zapduo.toml noise_se|ac_diff|ac_se --corner C`, schematic.) The budget of
+4.3 dB is met at every corner, and Sdd11 now has about 2 dB to spare at every corner, the cold
+ones included. Supply power at tt is 8.30 mW (power), against the row's 11 mW.
+
+noise_se's device table at the two hot corners after attempt 2 (share of F; under 0.003 left out):
+
+| device | ss_hot 200 MHz | ss_hot 1 GHz | ff_hot 200 MHz | ff_hot 1 GHz |
+|---|---|---|---|---|
+| M2 (xpair.xm2) | 0.933 | 0.918 | 0.901 | 0.898 |
+| RL1, RL2 (xload.xrl1, xrl2) | 0.226 + 0.193 | 0.227 + 0.200 | 0.235 + 0.186 | 0.234 + 0.194 |
+| switch MSW (xpair.xmsw) | 0.059 | 0.059 | 0.056 | 0.056 |
+| followers (xfol.xmfa, xmfb) | 0.039 + 0.038 | 0.054 + 0.054 | 0.037 + 0.037 | 0.053 + 0.052 |
+| M1 (xpair.xm1) | 0.038 | 0.043 | 0.046 | 0.048 |
+| tails (xfol.xmta, xmtb) | 0.018 + 0.018 | 0.027 + 0.027 | 0.018 + 0.018 | 0.028 + 0.027 |
+| gate bias Rg2 (xpair.xrg2) | 0.013 | 0.001 | 0.018 | 0.001 |
+| cascode M3, M4 (xcas) | 0.001 + 0.012 | 0.011 + 0.022 | 0.001 + 0.014 | 0.011 + 0.023 |
+| bias mirror Mp1 (xbias.xmp1) | 0.003 | 0.000 | 0.005 | 0.000 |
+| board choke's Rp (xba.xch.rp) | 0.005 | 0.005 | 0.005 | 0.005 |
+| all (F - 1) | 1.605 | 1.651 | 1.589 | 1.634 |
+
+M2 is now 56 % of the noise and barely moves with current (its term is about 1.1*gamma*T/290 K at
+any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from +4.1 to
+-0.6 dBm (iip3, the stretch row's limit is -5 dBm), with oa at 0.59 V instead of 0.66 V.
