@@ -24,6 +24,7 @@
 * Start-up: with vcas low, M3r cannot take I_r, so nr rises; Ms then pulls the PMOS gates down and
 * vcas comes up.  In operation Ms sees Vgs = vbn - V(d1r), about 0.3 V, and carries a few nA.  The
 * shaping mirror needs no start-up: IBIAS itself sets Msa.
+* Supply current of the block: 347 uA at tt (bias_tb; IBIAS comes on top, from its own source).
 * gm/ID references: tables/gmid_nmos_tt.csv and tables/gmid_pmos_tt.csv (|VDS| 0.6 V).
 * Decoupling criterion, over 150 MHz to 1 GHz: |Z| <= 400 ohm and VDD-to-net <= -30 dB (bias_tb).
 
