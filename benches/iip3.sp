@@ -8,7 +8,7 @@
 * -25 dBm per tone M1's mean current moves by about 3 %), then takes a 100 ns rectangular-window DFT
 * (every tone and IM3 product on a bin) of v(outp)-v(outn) and of the source EMF:
 * IIP3 = P_tone + (P_fund - P_IM3)/2, the weaker fundamental against the stronger product.
-.param t_meas=6u t_stop={t_meas + 100n} t_on={t_meas - 300n} t_save={t_on - 60n}
+.param t_meas=2u t_stop={t_meas + 100n} t_on={t_meas - 300n} t_save={t_on - 60n}
 .include ../spice/zapduo.sp
 .include board.sp
 

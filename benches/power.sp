@@ -7,7 +7,7 @@
 * bench current is included.  v_ibias_margin_v = VDD - 0.25 V - V(IBIAS), mean over the same window.
 * tail_vds_v and sf_vgs_v: the follower tail's drain-source and the follower's gate-source voltage
 * at the operating point (outp side).
-.param t_meas=6u t_stop={t_meas + 200n}
+.param t_meas=2u t_stop={t_meas + 200n}
 .include ../spice/zapduo.sp
 .include board.sp
 

@@ -15,7 +15,7 @@
 *       point defined, as board leakage would)
 *   s4: an SE board left in DIFF, the reset default (50 ohm at INA, INB on its choke, SE = 0)
 *   s5: a DIFF board in SE (both 50 ohm legs to ground, SE = VDD)
-.param t_kick=6u t_stop={t_kick + 210n} t_save={t_kick - 150n}
+.param t_kick=2u t_stop={t_kick + 210n} t_save={t_kick - 150n}
 .include ../spice/zapduo.sp
 .include board.sp
 

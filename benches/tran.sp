@@ -7,7 +7,7 @@
 * checks that the M1, M2 and follower currents of both copies are within 2 % of their operating
 * point at t_meas (and fails otherwise), then takes the 500 MHz phasors over t_meas..t_stop (ten
 * periods): gain = |v(outp)-v(outn)| over the port voltage, gain_db the worse of the two modes.
-.param t_meas=6u t_stop={t_meas + 20n} t_save={t_meas - 10n}
+.param t_meas=2u t_stop={t_meas + 20n} t_save={t_meas - 10n}
 .include ../spice/zapduo.sp
 .include board.sp
 

@@ -6,13 +6,15 @@
 Reads the data that the ac_se, ac_diff and noise_se decks wrote at each corner
 (RUN_DIR/spec/BENCH/CORNER/*.dat), computes gain, S11/Sdd11 and NF with the benches' own
 measurement code, and writes doc/img/gain.png, doc/img/match.png and doc/img/nf.png, each
-titled with the run's date.  Schematic figures: no block is drawn yet.
+titled with the run's date and with what was simulated (the drawn blocks as their extracted
+layouts, read from signoff/zapduo.toml; the others as schematics).
 """
 from __future__ import annotations
 
 import datetime
 import pathlib
 import sys
+import tomllib
 
 import matplotlib
 
@@ -24,7 +26,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import measure as m  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = [c["name"] for c in tomllib.loads(
+    (ROOT / "signoff" / "zapduo.limits.toml").read_text())["corner"]]
+DRAWN = [c["name"] for c in tomllib.loads((ROOT / "signoff" / "zapduo.toml").read_text())["cell"]
+         if c.get("layout")]
 
 
 def finish(fig, ax, limit: float, band: bool, ylabel: str, title: str, path: pathlib.Path) -> None:
@@ -51,7 +56,8 @@ def main(argv: list[str]) -> int:
         return 1
     stamp = datetime.datetime.fromtimestamp((spec / "ac_se" / "tt" / "ac.dat").stat().st_mtime,
                                             datetime.timezone.utc)
-    note = f"schematic, signoff run of {stamp:%Y-%m-%d}"
+    what = f"{', '.join(DRAWN)} extracted, the rest schematic" if DRAWN else "schematic"
+    note = f"{what}; signoff run of {stamp:%Y-%m-%d}"
     out = ROOT / "doc" / "img"
     out.mkdir(parents=True, exist_ok=True)
 

@@ -32,6 +32,11 @@ def load_rows() -> tuple[list[str], list[dict]]:
     return corners, rows
 
 
+def drawn_cells() -> list[str]:
+    cfg = tomllib.loads((ROOT / "signoff" / "zapduo.toml").read_text())
+    return [c["name"] for c in cfg.get("cell", []) if c.get("layout")]
+
+
 def pending_keys() -> set[str]:
     keys = set()
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -59,10 +64,14 @@ def main(argv: list[str]) -> int:
         vals.setdefault((r["row"], corner), []).append(float(r["value"]))
         nets.setdefault(r["row"], set()).add(r["netlist"])
     stamp = datetime.datetime.fromtimestamp(values_csv.stat().st_mtime, datetime.timezone.utc)
+    drawn = drawn_cells()
+    where = (f"{', '.join(drawn)} as its extracted layout (C only), every other block as a schematic"
+             if drawn else "every block as a schematic")
     out = [BEGIN, "",
-           f"From `signoff run signoff/zapduo.toml` of {stamp:%Y-%m-%d %H:%M} UTC: every block as a "
-           "schematic (with junction areas and the estimated wire loads), at the corners below. "
-           "A row with mismatch samples shows its worst sample. Stretch rows gate nothing.", "",
+           f"From `signoff run signoff/zapduo.toml` of {stamp:%Y-%m-%d %H:%M} UTC: {where} (with "
+           "junction areas and the estimated wire loads of the routes outside the drawn blocks), "
+           "at the corners below. A row with mismatch samples shows its worst sample. Stretch rows "
+           "gate nothing.", "",
            "| row | limit | " + " | ".join(corners) + " | status | netlist |",
            "|---|---|" + "---|" * len(corners) + "---|---|"]
     missing = []

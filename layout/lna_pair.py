@@ -30,8 +30,8 @@ import gdstk
 # ---- sizes: keep equal to spice/lna_pair.sp (each a one-line edit) ----------------------------
 M_WF, M_NF, M_L = 5.2, 25, 0.13    # M1, M2: rfnmos, 25 fingers of 5.2u/0.13u (gate ring, guard ring)
 CCC = 36.5                         # Ccc1, Ccc2: cap_cmim side, um (2.0 pF)
-RG_W, RG_L = 0.5, 77.0             # Rg1, Rg2: rhigh gate bias, 249 kohm
-SW_W, SW_NF, SW_L = 500.0, 50, 0.13  # MSW, MDU: nmos, 50 fingers of 10u
+RG_W, RG_L = 0.5, 25.7             # Rg1, Rg2: rhigh gate bias, 83 kohm
+SW_W, SW_NF, SW_L = 500.0, 20, 0.13  # MSW, MDU: nmos, 20 fingers of 25u
 RS_W, RS_L = 0.5, 15.0             # Rsw, Rdu: rhigh switch gate feed, 49 kohm
 INV_WN, INV_WP, INV_L = 1.0, 2.0, 0.13  # the two driver inverters
 
@@ -44,6 +44,8 @@ M_IN = 5.0               # |x| of the inner edge of M1 and M2 (their guard rings
 RING_W = 0.6             # tap ring width (Activ, Metal1)
 RING_GAP = 1.0           # tap ring to the switch's Activ (1.4 on the gate side)
 BAR_W = 2.0              # source and drain buses, Metal3
+STRAP = (6.0, 7.0)       # |x| of the Metal1 straps from the switch tap rings down to the outer ring (VSS)
+RS_IN = 7.8              # least |x| of Rdu's and Rsw's inner contacts: Rsw's (swd) pad 0.67 clear of the strap
 GRID = 0.005
 
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -304,8 +306,8 @@ def build(out: pathlib.Path) -> None:
     mid = (ya + yb) / 2
     for k, ((xa, _), (xb, _)) in enumerate(sd):
         # Via1 on the sources in the lower half, on the drains in the upper; the strip is widened to
-        # 0.21 um only where its vias sit (Magic's extraction: ina to vss 90 fF, 96 fF when widened
-        # along its whole length)
+        # 0.21 um only where its vias sit (Magic's extraction, 20 fingers of 25 um: ina to vss 89 fF,
+        # 94 fF when widened along its whole length)
         xc = x_sw + (xa + xb) / 2
         lo, hi = (ya + 0.1, mid - 0.2) if k % 2 == 0 else (mid + 0.2, yb - 0.1)
         rect(h, "m1", xc - 0.105, lo - 0.04, xc + 0.105, hi + 0.04)
@@ -320,18 +322,22 @@ def build(out: pathlib.Path) -> None:
     stack(h, "m3", "m4", -TRUNK[1], mid + 0.2, -TRUNK[0], yb - 0.1)
     tap_ring(h, rx0, ring_s[0], rx1, ring_s[1])
 
-    # Rdu (Rsw on the right): horizontal below the switch, its outer contact under the gate exit
+    # Rdu (Rsw on the right): horizontal below the switch, its outer contact under the gate exit, or
+    # further out where the resistor is longer than the room from the exit in to RS_IN (a narrow
+    # switch); then Metal2 runs out along the resistor from the exit to that contact
     xge = x_sw + gates[0][0][0] + 0.6                               # gate exit (Metal2 down)
     p_top = ((rs_pads[1][0][0] + rs_pads[1][1][0]) / 2, (rs_pads[1][0][1] + rs_pads[1][1][1]) / 2)
     p_bot = ((rs_pads[0][0][0] + rs_pads[0][1][0]) / 2, (rs_pads[0][0][1] + rs_pads[0][1][1]) / 2)
+    x_rs_out = min(xge, -RS_IN - (p_top[1] - p_bot[1]))             # outer contact (gdu, swg)
     # rotated by +90 degrees: (x, y) -> (-y, x); the top contact lands on the outer end
-    ox = xge + p_top[1]
+    ox = x_rs_out + p_top[1]
     oyr = y_r - p_top[0]
     h.add(gdstk.Reference(rs, (ox, oyr), rotation=math.pi / 2))
     x_rs_in = ox - p_bot[1]                                          # inner contact (Rdu: VSS, Rsw: swd)
     rect(h, "v1", xge - 0.095, gcy - 0.095, xge + 0.095, gcy + 0.095)
     rect(h, "m2", xge - 0.2, y_r - 0.25, xge + 0.2, gcy + 0.15)
-    rect(h, "v1", xge - 0.095, y_r - 0.095, xge + 0.095, y_r + 0.095)
+    rect(h, "m2", x_rs_out - 0.2, y_r - 0.25, xge + 0.2, y_r + 0.25)
+    rect(h, "v1", x_rs_out - 0.095, y_r - 0.095, x_rs_out + 0.095, y_r + 0.095)
 
     # outer ring (left half; the mirror completes it)
     x_o = x_out
@@ -354,10 +360,10 @@ def build(out: pathlib.Path) -> None:
     feed(top, -1, +1, yc + FEED_DY)    # Ccc1 -> INB
     feed(top, +1, -1, yc - FEED_DY)    # Ccc2 -> INA
 
-    # switch tap rings and Rdu to the outer ring: Metal1 straps at |x| 6..7
+    # switch tap rings and Rdu to the outer ring: Metal1 straps at |x| STRAP
     for sgn in (-1, 1):
-        rect(top, "m1", sgn * 6.0, 0.3, sgn * 7.0, ring_s[0] - RING_W + 0.3)
-    rect(top, "m1", x_rs_in, y_r - 0.2, -6.5, y_r + 0.2)            # Rdu's inner contact to VSS
+        rect(top, "m1", sgn * STRAP[0], 0.3, sgn * STRAP[1], ring_s[0] - RING_W + 0.3)
+    rect(top, "m1", x_rs_in, y_r - 0.2, -sum(STRAP) / 2, y_r + 0.2)  # Rdu's inner contact to VSS
 
     driver(top, dev, 8.5, 6.0, -x_rs_in, y_r)
 
@@ -415,7 +421,7 @@ def driver(cell, dev, dx: float, dy: float, x_swd: float, y_swd: float) -> None:
     # seb: first output to the second input
     rect(cell, "m1", xs[0] + nd[0][0], yg - 0.13, xs[1] + 0.13, yg + 0.13)
     # rails: VSS (on to the right switch ring strap) and VDD over the n+ tap
-    rect(cell, "m1", 6.0, y_vss[0], xs[1] + nx1 + 0.3, y_vss[1])
+    rect(cell, "m1", STRAP[0], y_vss[0], xs[1] + nx1 + 0.3, y_vss[1])
     x_t0, x_t1 = xs[0] - 0.4, xs[1] + px1 + 0.9
     rect(cell, "activ", x_t0, y_vdd[0], x_t1, y_vdd[1])
     rect(cell, "m1", x_t0, y_vdd[0], x_t1, y_vdd[1])
@@ -434,7 +440,7 @@ def driver(cell, dev, dx: float, dy: float, x_swd: float, y_swd: float) -> None:
     rect(cell, "m1", xo - 0.105, yg - 0.25, xo + 0.105, yg + 0.25)
     rect(cell, "v1", xo - 0.095, yg - 0.095, xo + 0.095, yg + 0.095)
     rect(cell, "m2", xo - 0.2, yg - 0.15, xo + 0.2, y_swd + 0.2)
-    rect(cell, "m2", xo - 0.2, y_swd - 0.2, x_swd + 0.2, y_swd + 0.2)
+    rect(cell, "m2", min(xo, x_swd) - 0.2, y_swd - 0.2, max(xo, x_swd) + 0.2, y_swd + 0.2)
     rect(cell, "v1", x_swd - 0.095, y_swd - 0.095, x_swd + 0.095, y_swd + 0.095)
 
 

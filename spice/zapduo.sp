@@ -16,17 +16,20 @@ xload oa ob vdd vss lna_load
 xbias ibias vbn vcas vsf vtail vdd vss lna_bias
 xfol oa ob outp outn vsf vtail vdd vss lna_follower
 
-* ---- estimated wire loads (every block is still a schematic) ---------------------------------
-* Wiring at about 0.1 fF/um (Metal2-Metal4 over substrate, with fringe), and the cap_cmim bottom
-* plates, which the kit's schematic model leaves out: Metal5 about 5 um over substrate,
-* 7.1 aF/um2 plus 27.5 aF/um of edge (the kit's extraction rules), about 1 % of a plate's
-* capacitance.  Nodes inside a block (the pair's gates, the follower gates) carry a few fF that
-* this level cannot reach; they are left to the layout's extraction.
-* Pins: pad-to-pair route (30 fF) and the bottom plate of the cross-coupling capacitor that
-* lands on the pin (2 pF, 36.5 um square: 20 fF).
-cw_ina ina vss 50f
-cw_inb inb vss 50f
-* Drains da, db: pair to cascode straps.
+* ---- estimated wire loads of the routes outside the drawn pair --------------------------------
+* lna_pair is simulated as its extracted layout (C only), which holds its own wiring, the
+* cross-coupling capacitors' bottom plates and the switch's metal; what stays here are the routes
+* between the blocks and the blocks that are still schematics.  Wiring at about 0.1 fF/um
+* (Metal2-Metal4 over substrate, with fringe), and the cap_cmim bottom plates, which the kit's
+* schematic model leaves out: Metal5 about 5 um over substrate, 7.1 aF/um2 plus 27.5 aF/um of
+* edge (the kit's extraction rules), about 1 % of a plate's capacitance.  Nodes inside the
+* schematic blocks (the follower gates) carry a few fF that this level cannot reach.
+* Pins: the pad-to-pair route (30 fF).  (Until the pair was drawn these also held 20 fF for the
+* bottom plate of the cross-coupling capacitor on each pin; its extraction gives 90 fF per pin in
+* all, the switch's metal included.)
+cw_ina ina vss 30f
+cw_inb inb vss 30f
+* Drains da, db: pair-to-cascode straps, outside the drawn pair.
 cw_da da vss 10f
 cw_db db vss 10f
 * Outputs oa, ob: cascode-load-follower route (10 fF) and the bottom plate of the follower's

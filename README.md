@@ -10,7 +10,12 @@ noise-cancelling balun, with no transformer. The topology follows "Wideband LNA 
 Differential and Single-Ended Inputs" (IEEE Microwave and Wireless Components Letters, 2009),
 Section II; on SG13G2 the low-voltage NMOS share the substrate, so the gain comes from the
 capacitor cross-coupling and the sizing, not from body cross-coupling. Every block is a
-hand-written ngspice subcircuit sized from gm/ID tables of the kit's devices; none is drawn yet.
+hand-written ngspice subcircuit sized from gm/ID tables of the kit's devices. The core, lna_pair,
+is drawn (layout/lna_pair.py), passes the kit's DRC and LVS, and every row runs on its extracted
+netlist; the other blocks are still simulated as schematics. The RF path is simulated as the
+kit's RF MOS extracts, finger by finger with its gate resistance, substrate network and
+non-quasi-static terms (`rfmode=1`), and the bias current rises with temperature so that the
+pair's gm holds from -40 to 85 C.
 
 ## Block diagram
 
@@ -22,21 +27,27 @@ hand-written ngspice subcircuit sized from gm/ID tables of the kit's devices; no
           |  M1,M2 CG pair  -----+--> lna_cascode (M3,M4) --+--> lna_follower --> OUTP, OUTN
           |  Ccc x2: each gate to the opposite source       |    (C_ac, NMOS SF,   0.3 pF each
    INB ---+  switch INB-VSS, dummy INA-VSS, driver          |     long-channel tails)
-  SE -------------^              IBIAS --> lna_bias --> vbn, vcas, vsf, vtail
+  SE -------------^   IBIAS --> lna_bias (temperature-shaping mirror, cascode replica)
+                                         --> vbn, vcas, vsf, vtail
 ```
 
 | file | subcircuit | holds |
 |---|---|---|
-| spice/lna_pair.sp | `lna_pair ina inb da db vbn se vdd vss` | M1, M2 (130u/0.13u), the two 2 pF cap_cmim cross-couplings, 249 kohm rhigh gate bias, switch MSW (500u) and its identical dummy MDU, the switch driver |
-| spice/lna_cascode.sp | `lna_cascode da db oa ob vcas vss` | M3, M4 (100u/0.13u) |
+| spice/lna_pair.sp | `lna_pair ina inb da db vbn se vdd vss` | M1, M2 (25 RF fingers of 5.2u/0.13u), the two 2 pF cap_cmim cross-couplings, 83 kohm rhigh gate bias, switch MSW (500u in 20 fingers) and its identical dummy MDU, the switch driver; drawn by layout/lna_pair.py |
+| spice/lna_cascode.sp | `lna_cascode da db oa ob vcas vss` | M3, M4 (25 RF fingers of 4u/0.13u) |
 | spice/lna_load.sp | `lna_load oa ob vdd vss` | two rppd loads of 434 ohm, body to VSS |
-| spice/lna_bias.sp | `lna_bias ibias vbn vcas vsf vtail vdd vss` | low-voltage cascode replica of M1/M3 at 1/12.5, vcas and vtail branches, filtered vsf, MIM decoupling, start-up device |
-| spice/lna_follower.sp | `lna_follower oa ob outp outn vsf vtail vdd vss` | 1.95 pF C_ac, 130 kohm rhigh gate bias from vsf, 100u/0.13u NMOS followers, 44u/0.5u tails |
-| spice/zapduo.sp | `zapduo ina inb outp outn ibias se vdd vss` | the top: the five blocks and, in one marked section, the estimated wire loads |
+| spice/lna_bias.sp | `lna_bias ibias vbn vcas vsf vtail vdd vss` | temperature-shaping mirror (rsil over rppd, 8:1 density step) from IBIAS, low-voltage cascode replica of M1/M3 at 1/12.5, vcas and vtail branches, filtered vsf, MIM decoupling, start-up device |
+| spice/lna_follower.sp | `lna_follower oa ob outp outn vsf vtail vdd vss` | 1.95 pF C_ac, 87 kohm rhigh gate bias from vsf, NMOS followers of 25 RF fingers of 4u/0.13u, 64u/0.5u tails |
+| spice/zapduo.sp | `zapduo ina inb outp outn ibias se vdd vss` | the top: the five blocks and, in one marked section, the estimated wire loads of the routes outside the drawn pair |
 
 Pins: INA, INB (RF inputs at the pair's sources, DC a few mV above VSS through the chokes), OUTP,
 OUTN (to the mixer; OUTP follows the M1 side, in phase with INA), IBIAS (100 uA into the IP),
 SE (1 = single-ended; 0 = differential, the reset default, which shorts no pin), VDD, VSS.
+
+Bias: the pair runs at 14 x IBIAS at tt (1.40 mA), rising to 1.55 to 1.62 mA at 85 C and falling
+to 1.08 to 1.22 mA at -40 C; every other bias current follows the same shape. The hot corners
+bind the noise figure and the cold ones the DIFF match, and the shaping keeps the pair's gm within
+16.6 to 18.6 mS at the five corners (doc/design-notes.md, NF with the kit's RF transistor model).
 
 ## Results
 
