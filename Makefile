@@ -2,6 +2,9 @@
 #         make test       the project's tests, then signoff run on each configuration in signoff/
 #         make tables     regenerate the gm/ID tables (tables/gmid.py)
 #         make blocks     run each block's own bench at typical (benches/blocks/)
+#         make layout     draw the input pair's layout (layout/lna_pair.py -> build/gds/lna_pair.gds)
+#         make crossings  outside CI: the shortest benches at the crossings (crossings/crossings.toml),
+#                         ring and tran at the worst, and the table doc/crossings.md
 
 PYTHON  ?= python3
 VENV    := .venv
@@ -11,7 +14,7 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all typical test pytest signoff tables blocks venv clean
+.PHONY: all typical test pytest signoff tables blocks crossings venv layout clean
 
 all: typical
 
@@ -31,7 +34,11 @@ typical: venv
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+# The drawn blocks' GDS (signoff builds nothing; build/ is never committed).
+layout: venv
+	$(PY) layout/lna_pair.py build/gds/lna_pair.gds
+
+signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -46,6 +53,15 @@ blocks:
 	  (cd build/blocks/$$b && ngspice -b ../../../benches/blocks/$$b.sp > $$b.log 2>&1) || { echo "$$b failed: build/blocks/$$b/$$b.log"; exit 1; }; \
 	  echo "== $$b"; grep -E '^[A-Za-z_0-9]+ = ' build/blocks/$$b/$$b.log; \
 	done
+
+# Two runs at a time, one core each (crossings/run.sh); crossings/table.py lists the runs, picks
+# the crossings with the least margin on NF and on Sdd11 for ring and tran, and writes the table
+# (it exits non-zero, after writing it, if any run or figure failed).
+crossings: venv layout
+	@rm -rf build/crossings
+	@$(PY) crossings/table.py runs | xargs -P 2 -L 1 crossings/run.sh
+	@$(PY) crossings/table.py worst | xargs -P 2 -L 1 crossings/run.sh
+	$(PY) crossings/table.py write
 
 clean:
 	rm -rf build

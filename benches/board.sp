@@ -5,9 +5,12 @@
 *   Rp = Q*w0*L = 20 * 2*pi*500 MHz * 220 nH = 13.8 kohm across it (Q = 20 at 500 MHz), with vchk
 *   reading the choke's DC current;
 *   the pad, 0.15 pF from the pin to VSS.
+* dcr: the choke's DCR, a parameter; 1.5 ohm at every corner of the specification (the
+* crossings set 0.5 and 3 ohm).
+.param dcr=1.5
 .subckt board_choke pin vss
 lch pin nch 220n
-rdcr nch nchk 1.5
+rdcr nch nchk {dcr}
 vchk nchk vss 0
 rp pin vss 13.8k
 cpad pin vss 0.15p

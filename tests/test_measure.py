@@ -275,3 +275,105 @@ def test_iip3_refuses_off_bin_window():
     y = np.cos(2 * np.pi * 500e6 * t)
     with pytest.raises(m.MeasureError):
         m.iip3_dbm(t, y, 500e6, 510e6, -30.0, 100e-9, 195e-9, 10e-12)
+
+
+# ---- input admittance (stab) --------------------------------------------------------------------
+
+def _runs(y, v1, v2):
+    """Port voltages and currents of two runs of a known two-port y (2x2, siemens)."""
+    i1, i2 = y @ np.asarray(v1, complex), y @ np.asarray(v2, complex)
+    return [np.array([x]) for x in (v1[0], v1[1], i1[0], i1[1], v2[0], v2[1], i2[0], i2[1])]
+
+
+def test_y2_recovers_a_nonreciprocal_two_port():
+    # a unilateral stage: Y21 = 40 mS, Y12 = 0; the runs' pins are not ideally shorted
+    y = np.array([[10e-3, 0.0], [40e-3, 10e-3 + 2e-3j]])
+    got = m.y2_from_runs(*_runs(y, [1.0, 0.02j], [0.01, 0.9 + 0.1j]))
+    assert got[0] == pytest.approx(y)
+    assert m.y_common_mode(got)[0].real == pytest.approx(60e-3)
+    # ports and common mode are positive, but a termination can draw power: (Y+Y^H)/2 has
+    # eigenvalues 10 mS -+ 20 mS
+    assert m.herm_min_eig(got)[0] == pytest.approx(-10e-3)
+
+
+def test_y_modes_of_a_resistor_across_the_pins():
+    y = np.array([[[1 / 50, -1 / 50], [-1 / 50, 1 / 50]]])
+    assert m.y_diff_mode(y)[0].real == pytest.approx(1 / 50)
+    assert m.y_common_mode(y)[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_y2_refuses_dependent_runs_and_bad_shapes():
+    y = np.eye(2) * 1e-2
+    with pytest.raises(m.MeasureError, match="independent"):
+        m.y2_from_runs(*_runs(y, [1.0, 0.5], [2.0, 1.0]))
+    with pytest.raises(m.MeasureError):
+        m.y2_from_runs(*[np.ones(3)] * 7, np.ones(2))
+    with pytest.raises(m.MeasureError):
+        m.herm_min_eig(np.ones((4, 3, 3)))
+
+
+def _stab_figures(tmp_path, capsys, gx):
+    run_ngspice(CASES / "stab_rc.sp", tmp_path, {"gx": gx})
+    post.stab(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in lines if " = " in ln)}
+
+
+def test_stab_known_passive_networks(tmp_path, capsys):
+    out = _stab_figures(tmp_path, capsys, 0)
+    assert out["re_y_ina_ms"] == pytest.approx(10.0, rel=1e-3)   # se: 100 ohm
+    assert out["re_y_inb_ms"] == pytest.approx(5.0, rel=1e-3)    # se: 200 ohm
+    assert out["re_y_cm_ms"] == pytest.approx(20.0, rel=1e-3)    # df: 2 x 100 ohm
+    assert out["re_y_min_ms"] == pytest.approx(5.0, rel=1e-3)
+    assert out["re_y_dm_ms"] == pytest.approx(25.0, rel=1e-3)    # df: 50 ohm || 200 ohm
+    assert out["herm_min_ms"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_stab_negative_conductance_reads_negative(tmp_path, capsys):
+    out = _stab_figures(tmp_path, capsys, -40e-3)
+    assert out["re_y_ina_ms"] == pytest.approx(-10.0, rel=1e-3)
+    assert out["re_y_inb_ms"] == pytest.approx(5.0, rel=1e-3)
+    assert out["re_y_cm_ms"] == pytest.approx(-20.0, rel=1e-3)
+    assert out["re_y_min_ms"] == pytest.approx(-20.0, rel=1e-3)
+    assert out["herm_min_ms"] == pytest.approx(10.0 - math.sqrt(800.0), rel=1e-3)
+
+
+STAB_COLS = ("v(se_ina)", "v(se_inb)", "i(v.xpa1.vprb)", "i(v.xpb1.vprb)",
+             "v(df_ina)", "v(df_inb)", "i(v.xpa2.vprb)", "i(v.xpb2.vprb)")
+
+
+def _stab_files(where, freqs, cols=STAB_COLS):
+    """ya.dat and yb.dat in wrdata's form: each pin 10 mS to VSS, INA then INB driven."""
+    drive = {"ya.dat": {"ina": 1.0, "inb": 0.0}, "yb.dat": {"ina": 0.0, "inb": 1.0}}
+    for name, v in drive.items():
+        vals = {}
+        for c in cols:
+            pin = "ina" if ("_ina" in c or ".xpa" in c) else "inb"
+            vals[c] = v[pin] * (1.0 if c.startswith("v(") else 0.01)
+        head = "frequency " + " ".join(f"{c} {c}" for c in cols)
+        rows = [f"{f:g} " + " ".join(f"{vals[c]:g} 0" for c in cols) for f in freqs]
+        (where / name).write_text(head + "\n" + "\n".join(rows) + "\n")
+
+
+def test_stab_reads_its_own_files(tmp_path, capsys):
+    _stab_files(tmp_path, (1e6, 1e9, 20e9))
+    assert post.main(["post.py", "stab", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "re_y_min_ms = 10\n" in out and "herm_min_ms = 10\n" in out
+
+
+def test_stab_fails_on_missing_or_garbled_data(tmp_path, capsys):
+    assert post.main(["post.py", "stab", str(tmp_path)]) == 1           # no files
+    assert "no such data file" in capsys.readouterr().out
+    _stab_files(tmp_path, (1e6, 1e9, 20e9), STAB_COLS[:-1])
+    assert post.main(["post.py", "stab", str(tmp_path)]) == 1           # a vector missing
+    assert "missing vectors: i(v.xpb2.vprb)" in capsys.readouterr().out
+    (tmp_path / "yb.dat").write_text((CASES / "ac_garbled.dat").read_text())
+    assert post.main(["post.py", "stab", str(tmp_path)]) == 1           # garbled
+    assert "unreadable number" in capsys.readouterr().out
+
+
+def test_stab_fails_on_a_short_sweep(tmp_path, capsys):
+    _stab_files(tmp_path, (1e6, 1e8, 1e9))                              # stops at 1 GHz
+    assert post.main(["post.py", "stab", str(tmp_path)]) == 1
+    assert "does not span" in capsys.readouterr().out

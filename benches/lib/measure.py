@@ -342,3 +342,58 @@ def iip3_dbm(t, vout, f1: float, f2: float, pin_dbm: float, t0: float, t1: float
     if delta < 10.0:
         raise MeasureError(f"iip3: products only {delta:.1f} dB under the tones; not in the cubic region")
     return pin_dbm + delta / 2.0, delta
+
+
+# ---------------------------------------------------------------------------------------------
+# Two-port admittance (input stability)
+# ---------------------------------------------------------------------------------------------
+
+def y2_from_runs(va1, vb1, ia1, ib1, va2, vb2, ia2, ib2) -> np.ndarray:
+    """2x2 admittance matrix of a two-port at every point, from two AC runs with independent
+    excitations: port voltages va, vb and currents into the ports ia, ib of run 1 and of run 2.
+    I = Y V for both runs at once: Y = [[ia1, ia2], [ib1, ib2]] [[va1, va2], [vb1, vb2]]^-1.
+    Returns an array of shape (points, 2, 2); Y[:, 0, 1] is the current into port a per volt at
+    port b.  Fails when the two runs' voltages are not independent at some point."""
+    cols = [np.asarray(x, complex) for x in (va1, vb1, ia1, ib1, va2, vb2, ia2, ib2)]
+    _finite(*cols)
+    n = cols[0].shape
+    if any(c.ndim != 1 or c.shape != n for c in cols):
+        raise MeasureError("y2: the runs' vectors differ in length")
+    va1, vb1, ia1, ib1, va2, vb2, ia2, ib2 = cols
+    v = np.stack([np.stack([va1, va2], -1), np.stack([vb1, vb2], -1)], -2)
+    i = np.stack([np.stack([ia1, ia2], -1), np.stack([ib1, ib2], -1)], -2)
+    det = va1 * vb2 - va2 * vb1
+    scale = np.maximum(np.abs(va1 * vb2), np.abs(va2 * vb1))
+    if np.any(scale == 0) or np.any(np.abs(det) < 1e-9 * scale):
+        raise MeasureError("y2: the two runs' port voltages are not independent")
+    return i @ np.linalg.inv(v)
+
+
+def _y2(y) -> np.ndarray:
+    y = np.asarray(y, complex)
+    if y.ndim != 3 or y.shape[1:] != (2, 2) or y.shape[0] == 0:
+        raise MeasureError("not a set of 2x2 admittance matrices")
+    _finite(y)
+    return y
+
+
+def y_common_mode(y) -> np.ndarray:
+    """Common-mode admittance of a two-port, both ports at one voltage: Y11 + Y12 + Y21 + Y22."""
+    y = _y2(y)
+    return y.sum(axis=(1, 2))
+
+
+def y_diff_mode(y) -> np.ndarray:
+    """Differential-mode admittance across the two ports, driven in antiphase (current into a per
+    volt of va - vb): (Y11 - Y12 - Y21 + Y22) / 4."""
+    y = _y2(y)
+    return (y[:, 0, 0] - y[:, 0, 1] - y[:, 1, 0] + y[:, 1, 1]) / 4.0
+
+
+def herm_min_eig(y) -> np.ndarray:
+    """Least eigenvalue of the Hermitian part (Y + Y^H)/2 at every point: the least real power
+    that the two-port takes for any pair of port voltages of unit norm.  Positive everywhere
+    means no passive termination of the ports can draw power out of it."""
+    y = _y2(y)
+    h = (y + np.conj(np.swapaxes(y, 1, 2))) / 2.0
+    return np.linalg.eigvalsh(h)[:, 0]

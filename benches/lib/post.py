@@ -55,6 +55,13 @@ def ac_diff(d: pathlib.Path) -> None:
     emit("gain_500m_db", float(m.at_freq(f, g, 500e6)))
 
 
+def pair_match(d: pathlib.Path) -> None:
+    a = m.read_wrdata(d / "ac.dat")
+    f, vin, iin = m.need(a, "frequency", "v(ina)", "i(v.xba.vprb)")
+    s = m.db20(m.s11(vin, iin))
+    emit("s11_max_db", m.worst(s[m.in_band(f.real, *S11_BAND)], "max"))
+
+
 def noise_se(d: pathlib.Path) -> None:
     a = m.read_wrdata(d / "noise.dat")
     f, tot, src = m.need(a, "frequency", "onoise_spectrum", "onoise_rsa")
@@ -189,8 +196,54 @@ def iip3(d: pathlib.Path) -> None:
     emit("iip3_dbm", value)
 
 
+# Input admittance: the sweep must reach both ends of this band.
+STAB_BAND = (1e6, 20e9)
+STAB_MODES = {"se": "1", "df": "2"}  # copy prefix in the deck -> its probes' number
+
+
+def stab(d: pathlib.Path) -> None:
+    """Least real part of the IP's admittance at each input pin (both modes) and of the DIFF common
+    mode, from the two-port Y matrix of two AC runs (INA driven: ya.dat, INB driven: yb.dat)."""
+    runs = [m.read_wrdata(d / name) for name in ("ya.dat", "yb.dat")]
+    f1, f2 = (r["frequency"].real if "frequency" in r else None for r in runs)
+    if f1 is None or f2 is None or f1.shape != f2.shape or not np.allclose(f1, f2, rtol=1e-9):
+        raise m.MeasureError("stab: the two runs' frequencies are missing or differ")
+    if f1[0] > STAB_BAND[0] * (1 + 1e-6) or f1[-1] < STAB_BAND[1] * (1 - 1e-6):
+        raise m.MeasureError(f"stab: sweep {f1[0]:g}..{f1[-1]:g} Hz does not span "
+                             f"{STAB_BAND[0]:g}..{STAB_BAND[1]:g} Hz")
+    band = m.in_band(f1, *STAB_BAND)
+    f = f1[band]
+    least = {}  # name -> (value in mS, frequency, mode)
+
+    def keep(name: str, values: np.ndarray, mode: str) -> None:
+        ms = 1e3 * np.real(values[band])
+        k = int(np.argmin(ms))
+        if name not in least or ms[k] < least[name][0]:
+            least[name] = (float(ms[k]), float(f[k]), mode)
+
+    for mode, k in STAB_MODES.items():
+        cols = [f"v({mode}_ina)", f"v({mode}_inb)", f"i(v.xpa{k}.vprb)", f"i(v.xpb{k}.vprb)"]
+        y = m.y2_from_runs(*m.need(runs[0], *cols), *m.need(runs[1], *cols))
+        keep("re_y_ina_ms", y[:, 0, 0], mode)
+        keep("re_y_inb_ms", y[:, 1, 1], mode)
+        if mode == "df":
+            keep("re_y_cm_ms", m.y_common_mode(y), mode)
+            keep("re_y_dm_ms", m.y_diff_mode(y), mode)
+        keep("herm_min_ms", m.herm_min_eig(y), mode)
+    for name in ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms", "re_y_dm_ms", "herm_min_ms"):
+        _, fk, mode = least[name]
+        print(f"stab: least of {name} at {fk / 1e6:.4g} MHz ({mode})")
+    for name in ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms"):
+        emit(name, least[name][0])
+    emit("re_y_min_ms", m.worst([least[n][0] for n in ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms")],
+                                "min"))
+    emit("re_y_dm_ms", least["re_y_dm_ms"][0])
+    emit("herm_min_ms", least["herm_min_ms"][0])
+
+
 BENCHES = {"ac_se": ac_se, "ac_diff": ac_diff, "noise_se": noise_se, "modes": modes,
-           "balance": balance, "power": power, "ring": ring, "tran": tran, "iip3": iip3}
+           "balance": balance, "power": power, "ring": ring, "tran": tran, "iip3": iip3,
+           "stab": stab, "pair_match": pair_match}
 
 
 def main(argv: list[str]) -> int:

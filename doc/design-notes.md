@@ -201,3 +201,36 @@ noise_se's device table at the two hot corners after attempt 2 (share of F; unde
 M2 is now 56 % of the noise and barely moves with current (its term is about 1.1*gamma*T/290 K at
 any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from +4.1 to
 -0.6 dBm (iip3, the stretch row's limit is -5 dBm), with oa at 0.59 V instead of 0.66 V.
+
+## lna_pair drawn and extracted
+
+- **First draw (layout/lna_pair.py, M1, M2 as the kit's rfnmos, the switch in 50 fingers of
+  10 um): DRC clean and LVS matched at once; pair_s11_se -16.2 dB at ss_cold, its worst corner**
+  (`signoff run signoff/lna_pair.toml`). Magic's extraction put 90 fF from each pin to VSS, against
+  the 50 fF that the top level had estimated: most of it is the switch's interleaved source and
+  drain Metal1 strips (the PCell's own) and the Metal2 bars crossing them. Widening the strips only
+  under their vias took it from 96 to 90 fF; a sparser Metal3 comb on M1 and M2 took da to INA
+  from 56 to 41 fF.
+- **The transient benches ran five times longer on the extracted pair.** Signoff simulates the
+  drawn devices finger by finger: 152 transistors in the pair (50 RF fingers of M1 and M2 with
+  their gate, substrate and NQS networks, 100 switch fingers) where the schematic has a handful of
+  instances with m. power at tt took 107 s instead of 20 s, ring at ss_cold 14.5 min with its kick
+  at 3 us. Fix, in three parts: the switch and its dummy in 20 fingers of 25 um (their gates are
+  DC-fed, so the longer poly costs nothing): 100 extracted devices; the pair's gate resistors from
+  249 to 83 kohm and the followers' from 130 to 87 kohm, so that the gates settle within 2 % by
+  1.7 us at ss_cold, not 5.2 us (F_Rg at 200 MHz rises from 0.013 to 0.039 at ss_hot, and NF
+  peaks at 1 GHz, where it is 0.003: nf_max unchanged at 4.235 dB, noise_se --schematic); and
+  every transient bench measures or kicks at 2 us instead of 6 us, its 2 % settling check kept.
+  tran at ss_cold now takes 5.8 min (10 min at 3 us with 152 devices).
+- **Switch at 20 fingers: LVS failed on the first try.** Rsw and Rdu were placed inward from the
+  gate exit; with the narrower switch, Rsw's inner end crossed the axis and landed on the left
+  dummy's VSS strap, so swd lost its resistor and VSS gained one. Fix: the resistor's outer
+  contact moves outward so that its inner contact stays at |x| >= 7.8 um, with a Metal2 link from
+  the gate exit. LVS merges parallel fingers, so it would not see a wrong finger count (a
+  20-finger layout also matched an ng=50 schematic); the resistor lengths it does check.
+- **The circuit fault no longer reached a simulated netlist.** The planted slip of the first cut
+  (Ccc1 tied to its own source in spice/lna_pair.sp) changed only the schematic once the rows ran
+  on the extracted pair: gain_diff stayed at 20.0 dB at tt under it (`signoff sim ac_diff` on a
+  patched copy). It is kept as a case of signoff/lna_pair.toml, where LVS catches it, and the
+  whole-circuit configuration plants a slip in a block that is still a schematic (a dropped digit
+  in RL2's length: gain_diff 14.5 dB at ss_hot and 14.1 dB at ff_hot on a patched copy).
