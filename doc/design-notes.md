@@ -234,3 +234,15 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
   patched copy). It is kept as a case of signoff/lna_pair.toml, where LVS catches it, and the
   whole-circuit configuration plants a slip in a block that is still a schematic (a dropped digit
   in RL2's length: gain_diff 14.5 dB at ss_hot and 14.1 dB at ff_hot on a patched copy).
+
+## Crossings
+
+- **One DIFF operating point at fs came out wrong.** In a crossings run on an earlier state of the
+  drawn pair (gate resistors of 249 kohm, the switch in 50 fingers), ac_diff's operating point at
+  fs had M2 (read at M4) at 3e-7 mA and M1 at 2.61 mA, so gain_diff read -8.7 dB and Sdd11
+  -1.0 dB; ac_se, stab and tran (which starts from a supply ramp: DIFF 20.9 dB) were normal at the
+  same crossing. The rerun on the current circuit is normal (ac_diff at fs: 1.40 mA in each,
+  20.2 dB, Sdd11 -11.2 dB; doc/crossings.md). The cause was not found: a second DC solution of the
+  operating-point solver is the likely reading, since the transient from power-up did not go
+  there. Every AC bench prints id_m1_ma and id_m2_ma from its operating point, so a recurrence
+  shows in the figures.
