@@ -1,6 +1,7 @@
 """The benches' measurement code on inputs whose answer is known."""
 import math
 import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -131,6 +132,24 @@ def test_attenuator_se(tmp_path, capsys):
     gain = 20 * np.log10(_par(66.93, 116.61) / zpad * 100 / 116.61)
     assert float(out["gain_min_db"]) == pytest.approx(gain, abs=0.01)
     assert float(out["s11_max_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(s11))), abs=0.02)
+
+
+def test_pair_match_reads_the_pad_s11(tmp_path, capsys):
+    # pair_match's figure (SE S11 of the drawn pair at INA) on the same pad behind the SE board
+    run_ngspice(CASES / "atten_se.sp", tmp_path)
+    post.pair_match(tmp_path)
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    f = np.linspace(0.15e9, 1e9, 18)
+    z = _par(16.61 + _par(66.93, 16.61 + 100), _shunt(f))
+    s11 = np.max(20 * np.log10(np.abs((z - 50) / (z + 50))))
+    assert float(out["s11_max_db"]) == pytest.approx(s11, abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["ac_garbled.dat", "ac_header_only.dat", "ac_nan.dat", None])
+def test_pair_match_refuses_bad_or_missing_data(tmp_path, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "ac.dat")
+    assert post.main(["post.py", "pair_match", str(tmp_path)]) == 1
 
 
 def test_attenuator_diff(tmp_path, capsys):

@@ -1,7 +1,8 @@
 # zapduo design notes
 
-Each entry: what failed, its cause, and the fix. All figures are from schematic simulations (no
-block is drawn yet, and there is no model). Where a line names no run: figures in the lna_pair,
+Each entry: what failed, its cause, and the fix. Figures up to the section "lna_pair drawn and
+extracted" are from schematic simulations; from there on each says whether the pair was its
+schematic or its extracted layout (there is no model yet). Where a line names no run: figures in the lna_pair,
 lna_bias and lna_follower sections come from that block's own bench at tt (benches/blocks/core_tb.sp,
 bias_tb.sp, follower_tb.sp), and at other corners from copies of that bench with the corner's
 model sections, temperature and supply edited in its run folder (not committed); figures of the
