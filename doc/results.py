@@ -32,9 +32,16 @@ def load_rows() -> tuple[list[str], list[dict]]:
     return corners, rows
 
 
-def drawn_cells() -> list[str]:
-    cfg = tomllib.loads((ROOT / "signoff" / "zapduo.toml").read_text())
-    return [c["name"] for c in cfg.get("cell", []) if c.get("layout")]
+def extracted_cells(run: pathlib.Path) -> list[str]:
+    """The cells that the run simulated as their extracted layout: signoff leaves each cell's
+    netlist in RUN_DIR/netlists, as CELL.spice when extracted and CELL.schematic.spice when not.
+    (values.csv's netlist column reads "schematic" for every row even where a cell was extracted,
+    so the table takes it from these files.)"""
+    folder = run / "netlists"
+    names = sorted(p.name for p in folder.glob("*.spice")) if folder.is_dir() else []
+    if not names:
+        raise FileNotFoundError(f"{folder}: no netlists")
+    return [n[:-len(".spice")] for n in names if not n.endswith(".schematic.spice")]
 
 
 def pending_keys() -> set[str]:
@@ -64,9 +71,14 @@ def main(argv: list[str]) -> int:
         vals.setdefault((r["row"], corner), []).append(float(r["value"]))
         nets.setdefault(r["row"], set()).add(r["netlist"])
     stamp = datetime.datetime.fromtimestamp(values_csv.stat().st_mtime, datetime.timezone.utc)
-    drawn = drawn_cells()
+    try:
+        drawn = extracted_cells(run)
+    except FileNotFoundError as exc:
+        print(f"results.py: {exc}")
+        return 1
     where = (f"{', '.join(drawn)} as its extracted layout (C only), every other block as a schematic"
              if drawn else "every block as a schematic")
+    netlist = f"{', '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
     out = [BEGIN, "",
            f"From `signoff run signoff/zapduo.toml` of {stamp:%Y-%m-%d %H:%M} UTC: {where} (with "
            "junction areas and the estimated wire loads of the routes outside the drawn blocks), "
@@ -102,7 +114,7 @@ def main(argv: list[str]) -> int:
         status = "met" if ok else ("not met" if any(vals.get((name, c)) for c in corners) else "not built")
         if row.get("stretch"):
             status += " (stretch)"
-        net = ", ".join(sorted(nets.get(name, []))) or "-"
+        net = netlist if nets.get(name) else "-"
         out.append(f"| {name} | {lim} | " + " | ".join(cells) + f" | {status} | {net} |")
     out += ["", END]
     if missing:
