@@ -3,8 +3,20 @@
 #         make tables     regenerate the gm/ID tables (tables/gmid.py)
 #         make blocks     run each block's own bench at typical (benches/blocks/)
 #         make layout     draw the input pair's layout (layout/lna_pair.py -> build/gds/lna_pair.gds)
+#         make logic      the control logic's Icarus benches (rtl/run_bench.sh): failures, unknown_outputs
+#         make flow       the control logic through the stock OpenROAD flow and OpenSTA (flow/run.sh)
+#         make cosim      the control logic for the whole circuit's transient (d_cosim, Icarus):
+#                         build/cosim/zapduo_ctrl_cosim.vvp, before signoff runs
 #         make crossings  outside CI: the shortest benches at the crossings (crossings/crossings.toml),
 #                         ring and tran at the worst, and the table doc/crossings.md
+#         make chars      the model bench at each corner (block characterisation, model, whole
+#                         circuit at 500 MHz) into build/model/CORNER
+#         make sweeps     outside CI, from the model: gain, NF, S11 against source impedance (doc/sweeps.md)
+#         make twotone    outside CI, from the model: two-tone records, checked at 500 MHz against the
+#                         transistors' iip3 bench (doc/twotone.md)
+#         make compare    outside CI, from the model: zapduo beside the usual CG-CS balun LNA (doc/compare.md)
+#         make datasheet  the datasheet's curves, timing diagram and generated blocks (doc/datasheet.md) and
+#                         its Touchstone files (build/datasheet/), from build/signoff/zapduo
 
 PYTHON  ?= python3
 VENV    := .venv
@@ -14,7 +26,7 @@ BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all typical test pytest signoff tables blocks crossings venv layout clean
+.PHONY: all typical test pytest signoff tables blocks crossings venv layout clean chars sweeps twotone compare
 
 all: typical
 
@@ -62,6 +74,65 @@ crossings: venv layout
 	@$(PY) crossings/table.py runs | xargs -P 2 -L 1 crossings/run.sh
 	@$(PY) crossings/table.py worst | xargs -P 2 -L 1 crossings/run.sh
 	$(PY) crossings/table.py write
+
+# The model bench at every locked corner, two at a time, one core each; its characterisations
+# (build/model/CORNER/spec/model/CORNER/char.json) feed the records below.
+CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/zapduo.limits.toml", "rb"))["corner"]))')
+MODEL_RUNS := build/model
+
+chars: venv layout
+	@mkdir -p $(MODEL_RUNS)
+	@echo $(CORNERS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
+	  'rm -rf $(MODEL_RUNS)/{} && signoff sim signoff/zapduo.toml model --corner {} -j 1 --out $(MODEL_RUNS)/{} > $(MODEL_RUNS)/{}.log 2>&1 \
+	   && grep -E "gain_err_db|model_gain_db|tran_gain_db" $(MODEL_RUNS)/{}.log | sed "s/^/{}: /" \
+	   || { echo "model bench failed at {}: $(MODEL_RUNS)/{}.log"; exit 1; }'
+
+sweeps: chars
+	$(PY) model/records.py sweeps $(MODEL_RUNS)
+
+twotone: chars
+	@rm -rf $(MODEL_RUNS)/iip3_tt
+	signoff sim signoff/zapduo.toml iip3 --corner tt -j 1 --out $(MODEL_RUNS)/iip3_tt > $(MODEL_RUNS)/iip3_tt.log 2>&1 \
+	  || { echo "iip3 bench failed: $(MODEL_RUNS)/iip3_tt.log"; exit 1; }
+	$(PY) model/records.py twotone $(MODEL_RUNS)
+
+compare: chars
+	$(PY) model/records.py compare $(MODEL_RUNS)
+
+# The datasheet from a signoff run (DATASHEET_RUN, default build/signoff/zapduo; the lna_pair run
+# beside it) and, where they exist, the model's characterisations (build/model, make chars) and
+# records: the curves (doc/plots.py), the model against the transistors (doc/plot_model.py), the
+# serial port's timing diagram from Icarus (doc/timing.py), then the generated blocks of
+# doc/datasheet.md and the Touchstone files in build/datasheet/ (doc/datasheet.py).
+DATASHEET_RUN ?= build/signoff/zapduo
+.PHONY: datasheet
+
+datasheet: venv
+	$(PY) doc/plots.py $(DATASHEET_RUN)
+	$(PY) doc/plot_model.py $(DATASHEET_RUN) $(or $(MODEL_RUNS),build/model)
+	$(PY) doc/timing.py
+	$(PY) doc/datasheet.py $(DATASHEET_RUN) $(or $(MODEL_RUNS),build/model)
+
+# The control logic: its benches and its flow (also run by signoff as ctrl_bench, ctrl_reset and
+# ctrl_flow), and the compiled copy that benches/tran.sp runs in ngspice through d_cosim.
+.PHONY: logic flow cosim
+logic:
+	@mkdir -p build/logic
+	@rtl/run_bench.sh all > build/logic/bench.log || { cat build/logic/bench.log; exit 1; }
+	@cat build/logic/bench.log
+	@! grep -Eq '^(failures|unknown_outputs) = [1-9]' build/logic/bench.log
+
+flow:
+	flow/run.sh
+
+COSIM_VVP := build/cosim/zapduo_ctrl_cosim.vvp
+cosim: $(COSIM_VVP)
+$(COSIM_VVP): rtl/zapduo_ctrl.sv rtl/tb/zapduo_ctrl_cosim.sv
+	@command -v iverilog >/dev/null || { echo "missing tool: iverilog"; exit 1; }
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+signoff: cosim
+crossings: cosim
 
 clean:
 	rm -rf build

@@ -1,13 +1,32 @@
 * zapduo tran: the whole circuit in transient, a 500 MHz tone at -40 dBm, SE and DIFF side by side
 * M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
 * so that the probes hold when the pair is simulated as its extracted layout.
-* Copy se_: 50 ohm source at INA (EMF 6.32 mV peak: -40 dBm available), INB on its choke, SE = VDD.
+* Copy se_: 50 ohm source at INA (EMF 6.32 mV peak: -40 dBm available), INB on its choke; SE from
+* the control logic: zapduo_ctrl (rtl/zapduo_ctrl.sv) runs in Icarus inside ngspice (d_cosim, the
+* wrapper rtl/tb/zapduo_ctrl_cosim.sv, built by `make cosim`).  A power-on reset (rst_n low until
+* 10 ns after the supply ramp) starts it in DIFF (se = 0, the reset default) on this SE board;
+* then a host writes 0x01 at 25 MHz from 40 ns, and se rises at the eighth SCLK rise (330 ns).
+* The host's SCLK, SEN, SDI and rst_n have 100 ps edges and reach the logic's inputs through
+* 50 ohm and 0.5 pF; se leaves through a 50 ps output stage and se_drive's 1 kohm into the SE pin.
 * Copy df_: balanced 100 ohm source, two 50 ohm legs in antiphase (EMF 4.47 mV peak each, 8.94 mV
-* across: -40 dBm available), SE = 0.  Both start from a 20 ns supply ramp with the tone on; post.py
-* checks that the M1, M2 and follower currents of both copies are within 2 % of their operating
-* point at t_meas (and fails otherwise), then takes the 500 MHz phasors over t_meas..t_stop (ten
-* periods): gain = |v(outp)-v(outn)| over the port voltage, gain_db the worse of the two modes.
+* across: -40 dBm available), SE = 0 through se_drive.  Both start from a 20 ns supply ramp with
+* the tone on.
+* Two passes (parameter logic): an Icarus run serves one analysis only, so the operating point is
+* taken first with the SE copy's pin held at VDD through se_drive (logic = 0: its SE-mode point),
+* then the circuit is re-read with the logic in place (logic = 1) for the one transient.
+* post.py checks that V(se_se) stays low until the write and is near VDD at t_meas (se_before_v,
+* se_after_v), that the M1, M2 and follower currents of both copies are within 2 % of their
+* operating point at t_meas (and fails otherwise), then takes the 500 MHz phasors over
+* t_meas..t_stop (ten periods): gain = |v(outp)-v(outn)| over the port voltage, gain_db the
+* worse of the two modes.
 .param t_meas=2u t_stop={t_meas + 20n} t_save={t_meas - 10n}
+* host timing (SPI mode 0, the control logic's contract): rst_n released at t_rst; SEN high from
+* t_sen; SCLK period tck with its first rise at t_r1; SDI moves on SCLK falls; SEN falls 5 ns after
+* the eighth fall.  V(se_se) must stay low from the end of the supply ramp to 2 ns before the
+* eighth rise (t_se0..t_se1).
+.param logic=0
+.param tck=40n tr=100p t_rst=30n t_sen=40n t_r1=50n
+.param t_r8={t_r1 + 7*tck} t_se0=20n t_se1={t_r8 - 2n}
 .include ../spice/zapduo.sp
 .include board.sp
 
@@ -15,9 +34,46 @@ vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vtm ptm 0 dc {t_meas}
 vts pts 0 dc {t_stop}
 vtv ptv 0 dc {t_save}
+vt0 pt0 0 dc {t_se0}
+vt1 pt1 0 dc {t_se1}
 
 xib1 se_ibias vdd ibias_src
+.if (logic == 1)
+* the host, writing 0x01 (bits 7..1 low, bit 0 high) after the power-on reset
+vhrst h_rst 0 pwl(0 0 {t_rst} 0 {t_rst + tr} {vdd})
+vhsen h_sen 0 pwl(0 0 {t_sen} 0 {t_sen + tr} {vdd} {t_r8 + tck/2 + 5n} {vdd} {t_r8 + tck/2 + 5n + tr} 0)
+vhsck h_sck 0 pwl(0 0
++ {t_r1 - tr/2} 0 {t_r1 + tr/2} {vdd} {t_r1 + tck/2 - tr/2} {vdd} {t_r1 + tck/2 + tr/2} 0
++ {t_r1 + 1*tck - tr/2} 0 {t_r1 + 1*tck + tr/2} {vdd} {t_r1 + 1*tck + tck/2 - tr/2} {vdd} {t_r1 + 1*tck + tck/2 + tr/2} 0
++ {t_r1 + 2*tck - tr/2} 0 {t_r1 + 2*tck + tr/2} {vdd} {t_r1 + 2*tck + tck/2 - tr/2} {vdd} {t_r1 + 2*tck + tck/2 + tr/2} 0
++ {t_r1 + 3*tck - tr/2} 0 {t_r1 + 3*tck + tr/2} {vdd} {t_r1 + 3*tck + tck/2 - tr/2} {vdd} {t_r1 + 3*tck + tck/2 + tr/2} 0
++ {t_r1 + 4*tck - tr/2} 0 {t_r1 + 4*tck + tr/2} {vdd} {t_r1 + 4*tck + tck/2 - tr/2} {vdd} {t_r1 + 4*tck + tck/2 + tr/2} 0
++ {t_r1 + 5*tck - tr/2} 0 {t_r1 + 5*tck + tr/2} {vdd} {t_r1 + 5*tck + tck/2 - tr/2} {vdd} {t_r1 + 5*tck + tck/2 + tr/2} 0
++ {t_r1 + 6*tck - tr/2} 0 {t_r1 + 6*tck + tr/2} {vdd} {t_r1 + 6*tck + tck/2 - tr/2} {vdd} {t_r1 + 6*tck + tck/2 + tr/2} 0
++ {t_r1 + 7*tck - tr/2} 0 {t_r1 + 7*tck + tr/2} {vdd} {t_r1 + 7*tck + tck/2 - tr/2} {vdd} {t_r1 + 7*tck + tck/2 + tr/2} 0)
+vhsdi h_sdi 0 pwl(0 0 {t_r8 - tck/2} 0 {t_r8 - tck/2 + tr} {vdd} {t_r8 + tck/2} {vdd} {t_r8 + tck/2 + tr} 0)
+rhrst h_rst p_rst 50
+rhsen h_sen p_sen 50
+rhsck h_sck p_sck 50
+rhsdi h_sdi p_sdi 50
+chrst p_rst 0 0.5p
+chsen p_sen 0 0.5p
+chsck p_sck 0 0.5p
+chsdi p_sdi 0 0.5p
+* the logic: input buffers switching at VDD/2 (one threshold: no unknown band, which Verilog would
+* see as extra edges), zapduo_ctrl with 1 ns from clock to output (the flow's OpenSTA gives
+* 0.8-1 ns at the slow corner), and an output stage with 50 ps edges
+aadc [p_rst p_sck p_sen p_sdi] [d_rst d_sck d_sen d_sdi] ctl_in
+.model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+actl [d_rst d_sck d_sen d_sdi] [d_sdo d_se] null ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zapduo_ctrl_cosim.vvp"] delay=1n
+adac [d_se] [se_drv] ctl_out
+.model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+* se_drive's 1 kohm into the SE pin
+rse1 se_drv se_se 1k
+.else
 xse1 se_se se_drive level={vdd}
+.endif
 vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg)
 rsa1 se_sa se_exta 50
 xba1 se_ina se_exta 0 board_pin
@@ -41,6 +97,7 @@ cln2 df_outn 0 0.3p
 .control
 set wr_vecnames
 set wr_singlescale
+* pass 1 (logic = 0): the operating point, the SE copy in SE mode
 op
 let op_se_m1 = @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids]
 let op_se_m2 = @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids]
@@ -54,9 +111,30 @@ wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_df_m1 op_df_m2 op_df_fp op_
 let t_meas = v(ptm)
 let t_stop = v(pts)
 let t_save = v(ptv)
-wrdata times.dat t_meas t_stop t_save
-save v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-tran 10p $&t_stop $&t_save 50p
+let t_se0 = v(pt0)
+let t_se1 = v(pt1)
+wrdata times.dat t_meas t_stop t_save t_se0 t_se1
+set tstop = "$&t_stop"
+set tsave = "$&t_save"
+* pass 2 (logic = 1): the control logic drives the SE copy's pin; the one transient
+alterparam logic=1
+reset
+save v(vdd) v(se_se) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+tran 10p $tstop 0 50p
+* the SE pin and the supply over the whole run (se.dat), the rest from t_save on (tran.dat)
+wrdata se.dat v(se_se) v(vdd)
+set tp = $curplot
+let n = length(time)
+let i0 = n - mean(time ge $tsave)*n
+let i1 = n - 1
+let w_time = time[i0,i1]
+let w_se_ina = v(se_ina)[i0,i1]
+let w_se_outp = v(se_outp)[i0,i1]
+let w_se_outn = v(se_outn)[i0,i1]
+let w_df_ina = v(df_ina)[i0,i1]
+let w_df_inb = v(df_inb)[i0,i1]
+let w_df_outp = v(df_outp)[i0,i1]
+let w_df_outn = v(df_outn)[i0,i1]
 let i_se_m1 = @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids]
 let i_se_m2 = @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids]
 let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
@@ -65,6 +143,32 @@ let i_df_m1 = @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids]
 let i_df_m2 = @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids]
 let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let w_se_m1 = i_se_m1[i0,i1]
+let w_se_m2 = i_se_m2[i0,i1]
+let w_se_fp = i_se_fp[i0,i1]
+let w_se_fn = i_se_fn[i0,i1]
+let w_df_m1 = i_df_m1[i0,i1]
+let w_df_m2 = i_df_m2[i0,i1]
+let w_df_fp = i_df_fp[i0,i1]
+let w_df_fn = i_df_fn[i0,i1]
+setplot new
+let time = {$tp}.w_time
+setscale time
+let v(se_ina) = {$tp}.w_se_ina
+let v(se_outp) = {$tp}.w_se_outp
+let v(se_outn) = {$tp}.w_se_outn
+let v(df_ina) = {$tp}.w_df_ina
+let v(df_inb) = {$tp}.w_df_inb
+let v(df_outp) = {$tp}.w_df_outp
+let v(df_outn) = {$tp}.w_df_outn
+let i_se_m1 = {$tp}.w_se_m1
+let i_se_m2 = {$tp}.w_se_m2
+let i_se_fp = {$tp}.w_se_fp
+let i_se_fn = {$tp}.w_se_fn
+let i_df_m1 = {$tp}.w_df_m1
+let i_df_m2 = {$tp}.w_df_m2
+let i_df_fp = {$tp}.w_df_fp
+let i_df_fn = {$tp}.w_df_fn
 wrdata tran.dat v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) i_se_m1 i_se_m2 i_se_fp i_se_fn i_df_m1 i_df_m2 i_df_fp i_df_fn
 .endc
 .end

@@ -147,6 +147,26 @@ def power(d: pathlib.Path) -> None:
     emit("power_mw", float(np.mean(p)) * 1e3)
     _, vibu = m.resample(t, vib - vdd, 10e-12, t0, t1)
     emit("v_ibias_margin_v", -float(np.mean(vibu)) - 0.25)
+    # The datasheet's breakdown, means over the same window; none enters the two figures above.
+    # Currents in mA, drawn from VDD: the pair (M1 + M2, read in M3 and M4), the followers (both
+    # devices, which carry their tails' current), the IBIAS pin's current (the reference draws it
+    # from VDD), and the bias block as the rest of the supply current; each part's power is VDD
+    # times its current, so the parts add up to power_mw.
+    ipin, i1, i2, ifp, ifn = m.need(a, "i(vibp)", "i_dut_m1", "i_dut_m2", "i_dut_fp", "i_dut_fn")
+    mean = lambda x: float(np.mean(m.resample(t, x, 10e-12, t0, t1)[1]))  # noqa: E731
+    i_vdd = -mean(idd)
+    parts = {"i_pair_ma": mean(i1) + mean(i2), "i_fol_ma": mean(ifp) + mean(ifn),
+             "i_ibias_ma": mean(ipin)}
+    parts["i_bias_ma"] = i_vdd - sum(parts.values())
+    for name, amps in parts.items():
+        if not amps > 0:
+            raise m.MeasureError(f"power breakdown: {name} = {amps:g} A is not positive "
+                                 f"(supply {i_vdd:g} A)")
+    v_supply = mean(vdd)
+    emit("i_vdd_ma", i_vdd * 1e3)
+    for name, amps in parts.items():
+        emit(name, amps * 1e3)
+        emit("p" + name[1:-3] + "_mw", v_supply * amps * 1e3)
 
 
 def ring(d: pathlib.Path) -> None:
@@ -165,9 +185,48 @@ def ring(d: pathlib.Path) -> None:
     emit("ratio", m.worst(ratios.values(), "max"))
 
 
+# The SE copy's control line (driven by the control logic in the tran bench): below this share of
+# VDD before the write (DIFF, the reset default), above that one after it (SE).
+SE_LOW = 0.1
+SE_HIGH = 0.9
+
+
+def se_levels(t, v_se, v_dd, before: tuple[float, float], after: tuple[float, float]) -> tuple[float, float]:
+    """Highest V(SE) over the window `before` and lowest over `after` (each (t0, t1) in s, raw
+    samples), checked against the supply's mean over `after`: raises unless the first is below
+    SE_LOW * VDD and the second above SE_HIGH * VDD.  Returns (highest before, lowest after)."""
+    t, v_se, v_dd = (np.real(np.asarray(x, dtype=complex)) for x in (t, v_se, v_dd))
+    if not (t.shape == v_se.shape == v_dd.shape) or t.size < 2:
+        raise m.MeasureError("se levels: time, V(SE) and VDD differ in length or are empty")
+    picks = []
+    for name, (w0, w1) in (("before", before), ("after", after)):
+        if not w1 > w0 or w0 < t[0] or w1 > t[-1] * (1 + 1e-9):
+            raise m.MeasureError(f"se levels: window {name} {w0:g}..{w1:g} s is empty or outside "
+                                 f"the run ({t[0]:g}..{t[-1]:g} s)")
+        sel = (t >= w0) & (t <= w1)
+        if np.count_nonzero(sel) < 2:
+            raise m.MeasureError(f"se levels: fewer than two samples in window {name}")
+        picks.append(sel)
+    v_before = float(np.max(v_se[picks[0]]))
+    v_after = float(np.min(v_se[picks[1]]))
+    vdd = float(np.mean(v_dd[picks[1]]))
+    if not vdd > 0:
+        raise m.MeasureError(f"se levels: supply {vdd:g} V")
+    if not v_before < SE_LOW * vdd:
+        raise m.MeasureError(f"SE was not low before the write: {v_before:.4g} V (VDD {vdd:.4g} V)")
+    if not v_after > SE_HIGH * vdd:
+        raise m.MeasureError(f"SE was not high after the write: {v_after:.4g} V (VDD {vdd:.4g} V)")
+    return v_before, v_after
+
+
 def tran(d: pathlib.Path) -> None:
     a, tm = _tread(d)
     t0, t1 = tm["t_meas"], tm["t_stop"]
+    s = m.read_wrdata(d / "se.dat")
+    ts, v_se, v_dd = m.need(s, "time", "v(se_se)", "v(vdd)")
+    se_before, se_after = se_levels(ts, v_se, v_dd, (tm["t_se0"], tm["t_se1"]), (t0, t1))
+    emit("se_before_v", se_before)
+    emit("se_after_v", se_after)
     _settle(d, a, "se", t0, t1)
     _settle(d, a, "df", t0, t1)
     t = a["time"]

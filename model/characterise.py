@@ -1,0 +1,1027 @@
+"""Block characterisation of zapduo at one corner, for the Python model of the LNA.
+
+    python model/characterise.py --out FILE.json [--dir FOLDER]
+    python model/characterise.py --figures FILE.json      (or - for standard input)
+
+Each block is simulated alone, through the corner's $SIGNOFF_HEADER (models, .temp, .param vdd and
+ibias) and $SIGNOFF_NETLIST (the blocks' subcircuits; lna_pair is its extracted layout there, the
+others are schematics).  The top level, spice/zapduo.sp, is never included: the blocks meet here only
+through ideal sources set to each other's DC points.  Every deck is a plain ngspice deck from
+model/decks/, written into the run folder ($SIGNOFF_DIR, or --dir) and run there with `ngspice -b`,
+one at a time, one thread; results come back through wrdata files.  No device parameter is typed in:
+the only numbers that come from outside the simulations are the board's choke DCR (benches/board.sp,
+`.param dcr`) and the benches' 0.3 pF follower load.
+
+How the blocks are put at their operating point:
+  1. lna_bias alone, fed from the benches' IBIAS source model: vbn, vcas, vsf, vtail.
+  2. lna_pair alone (vbn from an ideal source, pins to VSS through the choke DCR, drains held), then
+     lna_load alone with the pair's currents pulled out of oa, ob, then lna_cascode alone with the
+     same currents pulled out of da, db and oa, ob held at the load's output: the voltage it gives
+     da, db is held at the pair's drains in the next round, until the pair current moves < 0.1 %.
+  3. Small signal, noise and DIFF runs of each block at those points (see each deck's head).
+
+Definitions (SI units; "Id" is the current into a drain):
+  g      dId/dVg at fixed source and drain: DC sweep of vbn +-2 mV (the gate follows vbn at DC through
+         Rg), slope of a quadratic fit at the operating point
+  gmb    -(dId/dVs) - g - gds: DC sweep of the pin (source) +-2 mV, gate and drain fixed
+  gds    dId/dVd: DC sweep of the drain source +-2 mV
+  a2,a3  Id = I0 + g v + a2 v^2 + a3 v^3 + ...: least-squares 5th-order polynomial over vbn +-50 mV
+  alpha  measured i_d/(g v_pin) from the opposite pin (own pin, drain, vbn AC-grounded), SE;
+         rg from the gate node's own admittance (1 A injected into the gate net: Re(Y) at 100 kHz),
+         ccc and cg from a fit of alpha(f) = j w rg ccc/(1 + j w rg cg) over 1 MHz-2 GHz with rg held
+  cgs    the gate's capacitance to its own source pin as it acts in the divider: the gate net's
+         voltage per volt on the own pin, kappa(f) = v_g/v_own (opposite pin, drain, vbn AC-grounded),
+         fitted to j w rg cgs/(1 + j w rg cg') over 1 MHz-2 GHz with rg held (cg' under "extra")
+  r_on   1/(dI_INB/dV_INB - (g2 + gmb2 + gds2)) from the INB sweep, SE
+  c_off  INB's shunt capacitance in DIFF, Im(Y_INB - (2 alpha2 + eta2) g2)/w: the off switch, M2's
+         source and the pin's share of the pair's wiring (c_pin_diff is INA's, with the dummy)
+  gamma  S_id/(4 k T g) at 500 MHz, S_id the sum of the drain-current noise of M1's (M2's) finger
+         devices from the `noise ... 1` summary vectors, pins and drains AC-grounded, gates fed as in
+         the circuit; instances are assigned to M1/M2 by the nets they touch in $SIGNOFF_NETLIST
+  s_rg   gate-bias resistor's noise current density at the gate, measured: its drain-current noise
+         over |i_d/i_gate|^2 of the gate injection run (4kT/rg is under "extra")
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import string
+import subprocess
+import sys
+import time
+
+import numpy as np
+from scipy import optimize
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+BOARD = ROOT / "benches" / "board.sp"
+
+FORMAT = "zapduo-characterisation 1"
+F_NOISE = 500e6            # the frequency of the noise and the 500 MHz figures
+K_BOLTZMANN = 1.380649e-23
+C_LOAD = 0.3e-12           # the benches' follower load, per side
+DC_TOLERANCE = 1e-3        # the pair's DC current must move less than this between two rounds
+DC_ROUNDS = 10             # rounds of pair -> load -> cascode before the DC point counts as failed
+V_DRAIN_START = 0.25       # first guess of the drains' DC voltage (the cascode then sets it)
+STEP_FINE = 0.5e-3         # +-2 mV sweeps in 0.5 mV steps
+SPAN_FINE = 2e-3
+STEP_WIDE = 2.5e-3         # +-50 mV sweep in 2.5 mV steps
+SPAN_WIDE = 50e-3
+TAYLOR_ORDER = 5
+
+
+class CharError(RuntimeError):
+    """A simulation failed, a file is missing or garbled, or a figure is missing or not finite."""
+
+
+# ---------------------------------------------------------------------------------------------
+# The corner and the board
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+
+    @classmethod
+    def from_env(cls, env: dict[str, str] | None = None) -> "Corner":
+        env = os.environ if env is None else env
+        missing = [k for k in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                               "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not env.get(k)]
+        if missing:
+            raise CharError(f"the corner's environment is incomplete: {', '.join(missing)} not set "
+                            "(run as a signoff command bench)")
+        header = pathlib.Path(env["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+        for p in (header, netlist):
+            if not p.is_file():
+                raise CharError(f"{p}: no such file")
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], _number(env["SIGNOFF_VDD"], "SIGNOFF_VDD"),
+                   _number(env["SIGNOFF_TEMP"], "SIGNOFF_TEMP"), header.resolve(), netlist.resolve())
+
+    @property
+    def kelvin(self) -> float:
+        return self.temp + 273.15
+
+
+def _number(text: str, what: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise CharError(f"{what}: not a number: {text!r}") from None
+    if not math.isfinite(x):
+        raise CharError(f"{what}: not finite: {text!r}")
+    return x
+
+
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix (1.5, 220n, 13.8k, 1meg)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not m:
+        raise CharError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+
+
+def board_dcr(path: pathlib.Path = BOARD) -> float:
+    """The choke's DCR from the board model's `.param dcr=...` line."""
+    if not path.is_file():
+        raise CharError(f"{path}: no such file")
+    found = re.findall(r"^\s*\.param\s+dcr\s*=\s*(\S+)", path.read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise CharError(f"{path}: expected one `.param dcr=...`, found {len(found)}")
+    dcr = spice_number(found[0])
+    if not dcr > 0:
+        raise CharError(f"{path}: dcr must be positive, is {dcr}")
+    return dcr
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading wrdata files
+# ---------------------------------------------------------------------------------------------
+
+def read_data(path: str | pathlib.Path, names: tuple[str, ...] | list[str] = (), rows: int | None = None
+              ) -> dict[str, np.ndarray]:
+    """Read a file written by ngspice's wrdata with `set wr_vecnames` and `set wr_singlescale`.
+
+    The first column is the scale (returned as "scale", whatever its name); a complex vector has two
+    columns under one name (real, imaginary).  Every name in `names` must be there, with `rows` rows
+    when given; every value must be finite.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no such data file (did the simulation write it?)")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise CharError(f"{path}: no data rows")
+    head, body = lines[0], lines[1:]
+    if any(len(r) != len(head) for r in body):
+        raise CharError(f"{path}: {len(head)} column names but rows of other widths")
+    try:
+        data = np.array([[float(x) for x in r] for r in body])
+    except ValueError as exc:
+        raise CharError(f"{path}: unreadable number ({exc})") from None
+    if not np.all(np.isfinite(data)):
+        raise CharError(f"{path}: non-finite values")
+    out: dict[str, np.ndarray] = {"scale": data[:, 0]}
+    k = 1
+    while k < len(head):
+        name = head[k].lower()
+        if name in out:
+            raise CharError(f"{path}: column {name} twice")
+        if k + 1 < len(head) and head[k + 1].lower() == name:
+            out[name] = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            out[name] = data[:, k]
+            k += 1
+    missing = [n for n in names if n.lower() not in out]
+    if missing:
+        raise CharError(f"{path}: missing vectors {', '.join(missing)}")
+    if rows is not None and len(body) != rows:
+        raise CharError(f"{path}: {len(body)} rows, {rows} expected")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The netlist: which extracted instance is which device
+# ---------------------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Instance:
+    name: str
+    nodes: list[str]
+    model: str
+
+    @property
+    def kind(self) -> str:
+        if re.fullmatch(r"sg13_(lv|hv)_[np]mos", self.model):
+            return "mos"
+        if self.model in ("rhigh", "rppd", "rsil"):
+            return "res"
+        if self.model.startswith("cap_"):
+            return "cap"
+        return "other"
+
+    def noise_vector(self, path: str) -> str:
+        """The name of this instance's summary noise vector when it sits in instance `path`
+        (the kit's subcircuits hold the device as N<model>, Nr1 or R1)."""
+        inner = {"mos": f"n{self.model}", "res": "nr1", "cap": "r1"}.get(self.kind)
+        if inner is None:
+            raise CharError(f"no noise vector known for {self.name} ({self.model})")
+        prefix = "r" if self.kind == "cap" else "n"
+        return f"onoise_{prefix}.{path}.{self.name}.{inner}"
+
+    def param_path(self, path: str) -> str:
+        """ngspice's @-name of a MOS instance's device when it sits in instance `path`."""
+        if self.kind != "mos":
+            raise CharError(f"{self.name} is not a transistor")
+        return f"n.{path}.{self.name}.n{self.model}"
+
+
+def parse_subckt(text: str, name: str) -> tuple[list[str], list[Instance]]:
+    """Ports and X instances of subcircuit `name` in a SPICE netlist (case-insensitive)."""
+    joined: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    ports: list[str] | None = None
+    insts: list[Instance] = []
+    for line in joined:
+        tok = line.lower().split()
+        if ports is None:
+            if tok[0] == ".subckt" and len(tok) > 1 and tok[1] == name.lower():
+                ports = [t for t in tok[2:] if "=" not in t]
+            continue
+        if tok[0] == ".ends":
+            return ports, insts
+        if tok[0].startswith("x"):
+            k = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
+            if k < 3:
+                raise CharError(f"unreadable instance line in {name}: {line}")
+            insts.append(Instance(tok[0], tok[1:k - 1], tok[k - 1]))
+    if ports is None:
+        raise CharError(f"no subcircuit {name} in the netlist")
+    raise CharError(f"subcircuit {name} has no .ends")
+
+
+@dataclasses.dataclass
+class PairMap:
+    m1: list[Instance]
+    m2: list[Instance]
+    gate1: str
+    gate2: str
+    rg1: Instance
+    rg2: Instance
+    ccc1: list[Instance]
+    ccc2: list[Instance]
+    switch: list[Instance]
+
+
+def map_pair(text: str, name: str = "lna_pair") -> PairMap:
+    """Assign the pair's (possibly extracted and renumbered) instances to M1 and M2 by their nets.
+
+    Ports, in the order of the architecture: ina inb da db vbn se vdd vss.  M1 is every transistor
+    with a diffusion on da, M2 every one with a diffusion on db; the other diffusion must be the own
+    pin (INA for M1, INB for M2) and all of one device's fingers must share one gate net.  The gate
+    resistors join that gate net to vbn; the cross-coupling capacitors join it to the opposite pin;
+    the switch's fingers sit between INB and VSS with their gate on neither device's gate net.
+    """
+    ports, insts = parse_subckt(text, name)
+    if len(ports) != 8:
+        raise CharError(f"{name} has {len(ports)} ports, 8 expected (ina inb da db vbn se vdd vss)")
+    ina, inb, da, db, vbn, _se, _vdd, vss = ports
+    mos = [i for i in insts if i.kind == "mos"]
+
+    def device(drain: str, pin: str, label: str) -> tuple[list[Instance], str]:
+        fingers = [i for i in mos if drain in (i.nodes[0], i.nodes[2])]
+        if not fingers:
+            raise CharError(f"{label}: no transistor has a diffusion on {drain}")
+        gates = {i.nodes[1] for i in fingers}
+        if len(gates) != 1:
+            raise CharError(f"{label}: its fingers have gates on {sorted(gates)}, one net expected")
+        for i in fingers:
+            other = i.nodes[2] if i.nodes[0] == drain else i.nodes[0]
+            if other != pin:
+                raise CharError(f"{label}: {i.name} joins {drain} to {other}, not to {pin}")
+        gate = gates.pop()
+        if gate in ports:
+            raise CharError(f"{label}: its gate is on port {gate}, an inner net expected")
+        return fingers, gate
+
+    m1, g1 = device(da, ina, "M1")
+    m2, g2 = device(db, inb, "M2")
+    if g1 == g2:
+        raise CharError(f"M1 and M2 share the gate net {g1}")
+    if len(m1) != len(m2):
+        raise CharError(f"M1 has {len(m1)} fingers and M2 {len(m2)}")
+
+    def one_resistor(gate: str, label: str) -> Instance:
+        found = [i for i in insts if i.kind == "res" and set(i.nodes[:2]) == {gate, vbn}]
+        if len(found) != 1:
+            raise CharError(f"{label}: {len(found)} resistors between {gate} and {vbn}, one expected")
+        return found[0]
+
+    ccc1 = [i for i in insts if i.kind == "cap" and set(i.nodes[:2]) == {g1, inb}]
+    ccc2 = [i for i in insts if i.kind == "cap" and set(i.nodes[:2]) == {g2, ina}]
+    if not ccc1 or not ccc2:
+        raise CharError("the cross-coupling capacitors (gate of M1 to INB, gate of M2 to INA) are not both there")
+    switch = [i for i in mos if {i.nodes[0], i.nodes[2]} == {inb, vss} and i.nodes[1] not in (g1, g2)]
+    if not switch:
+        raise CharError("no switch finger between INB and VSS")
+    return PairMap(m1, m2, g1, g2, one_resistor(g1, "Rg1"), one_resistor(g2, "Rg2"), ccc1, ccc2, switch)
+
+
+@dataclasses.dataclass
+class FollowerSide:
+    sf: Instance       # the follower transistor: drain at vdd, source at the output
+    tail: Instance     # its tail: drain at the output, source at vss
+    rbias: Instance    # gate bias resistor from vsf to the follower gate
+    cac: Instance      # coupling capacitor from the input to the follower gate
+
+
+def map_follower(text: str, name: str = "lna_follower") -> dict[str, FollowerSide]:
+    """The follower's devices per side by their nets.  Ports: oa ob outp outn vsf vtail vdd vss."""
+    ports, insts = parse_subckt(text, name)
+    if len(ports) != 8:
+        raise CharError(f"{name} has {len(ports)} ports, 8 expected (oa ob outp outn vsf vtail vdd vss)")
+    oa, ob, outp, outn, vsf, vtail, vdd, vss = ports
+
+    def one(found: list[Instance], what: str) -> Instance:
+        if len(found) != 1:
+            raise CharError(f"{name}: {len(found)} instances found for {what}, one expected")
+        return found[0]
+
+    sides = {}
+    for side, vin, vout in (("a", oa, outp), ("b", ob, outn)):
+        sf = one([i for i in insts if i.kind == "mos" and i.nodes[0] == vdd and i.nodes[2] == vout],
+                 f"the follower of {vout}")
+        gate = sf.nodes[1]
+        tail = one([i for i in insts if i.kind == "mos" and i.nodes[0] == vout and i.nodes[2] == vss
+                    and i.nodes[1] == vtail], f"the tail of {vout}")
+        rbias = one([i for i in insts if i.kind == "res" and set(i.nodes[:2]) == {vsf, gate}],
+                    f"the gate bias resistor of {vout}")
+        cac = one([i for i in insts if i.kind == "cap" and set(i.nodes[:2]) == {vin, gate}],
+                  f"the coupling capacitor of {vout}")
+        sides[side] = FollowerSide(sf, tail, rbias, cac)
+    return sides
+
+
+# ---------------------------------------------------------------------------------------------
+# Fits
+# ---------------------------------------------------------------------------------------------
+
+def slope_at(x: np.ndarray, y: np.ndarray, x0: float) -> float:
+    """dy/dx at x0 from a quadratic least-squares fit (a +-2 mV sweep)."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < 3 or len(x) != len(y):
+        raise CharError(f"a slope needs three points or more ({len(x)} x, {len(y)} y)")
+    c = np.polyfit(x - x0, y, 2)
+    return _finite(float(c[1]), "slope")
+
+
+def taylor_fit(v: np.ndarray, i: np.ndarray, order: int = TAYLOR_ORDER) -> tuple[float, float, float, float]:
+    """(I0, g, a2, a3) of a least-squares polynomial of `order` in v (v = 0 at the operating point)."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    if len(v) < order + 2 or len(v) != len(i):
+        raise CharError(f"a polynomial of order {order} needs more than {order + 1} points, got {len(v)}")
+    scale = float(np.max(np.abs(v)))
+    if not scale > 0:
+        raise CharError("the sweep has no span")
+    c = np.polynomial.polynomial.polyfit(v / scale, i, order)
+    coef = [c[k] / scale**k for k in range(4)]
+    return tuple(_finite(float(x), "Taylor coefficient") for x in coef)
+
+
+def gate_node(f: float, y: complex) -> tuple[float, float]:
+    """(rg, cg) of a gate node seen as rg || cg from its admittance y at frequency f."""
+    if not (y.real > 0 and f > 0):
+        raise CharError(f"gate node admittance {y} at {f} Hz: no positive conductance")
+    return 1.0 / y.real, y.imag / (2 * math.pi * f)
+
+
+def divider(f: np.ndarray, rg: float, ccc: float, cg: float) -> np.ndarray:
+    """alpha(f) = j w rg ccc / (1 + j w rg cg)."""
+    jw = 2j * math.pi * np.asarray(f, float)
+    return jw * rg * ccc / (1 + jw * rg * cg)
+
+
+def fit_divider(f: np.ndarray, alpha: np.ndarray, rg: float) -> tuple[float, float]:
+    """(ccc, cg) of alpha(f) = j w rg ccc/(1 + j w rg cg) with rg known: a linear least-squares start
+    (alpha/(j w rg) = ccc - cg alpha) refined on the relative complex error."""
+    f, alpha = np.asarray(f, float), np.asarray(alpha, complex)
+    if len(f) < 3 or len(f) != len(alpha) or not rg > 0:
+        raise CharError("the divider fit needs three frequencies or more and rg > 0")
+    jw = 2j * math.pi * f
+    lhs = alpha / (jw * rg)
+    a = np.column_stack([np.ones_like(alpha), -alpha])
+    a_ri = np.vstack([a.real, a.imag])
+    b_ri = np.concatenate([lhs.real, lhs.imag])
+    # unweighted: every row is a capacitance, of the size of ccc at every frequency
+    (ccc0, cg0), *_ = np.linalg.lstsq(a_ri, b_ri, rcond=None)
+    if not (ccc0 > 0 and cg0 > 0):
+        raise CharError(f"the divider fit found no positive start (ccc {ccc0}, cg {cg0})")
+
+    def resid(p):
+        e = (divider(f, rg, p[0] * ccc0, p[1] * cg0) - alpha) / np.abs(alpha)
+        return np.concatenate([e.real, e.imag])
+
+    sol = optimize.least_squares(resid, [1.0, 1.0])
+    if not (sol.success and np.all(sol.x > 0)):
+        raise CharError(f"the divider fit did not converge to positive values: {sol.message} {sol.x}")
+    return _finite(sol.x[0] * ccc0, "ccc"), _finite(sol.x[1] * cg0, "cg")
+
+
+def single_pole(f: np.ndarray, a0: float, fp: float) -> np.ndarray:
+    return a0 / (1 + 1j * np.asarray(f, float) / fp)
+
+
+def fit_single_pole(f: np.ndarray, a: np.ndarray) -> tuple[float, float]:
+    """(a0, f_p) of A(f) = a0/(1 + j f/f_p): a linear start (A = a0 - j (f/f_p) A) refined on the
+    relative complex error."""
+    f, a = np.asarray(f, float), np.asarray(a, complex)
+    if len(f) < 3 or len(f) != len(a):
+        raise CharError("the single-pole fit needs three frequencies or more")
+    # Re: Re(A) = a0 + (f/fp) Im(A);  Im: Im(A) = -(f/fp) Re(A)
+    m = np.vstack([np.column_stack([np.ones_like(f), f * a.imag]),
+                   np.column_stack([np.zeros_like(f), -f * a.real])])
+    rhs = np.concatenate([a.real, a.imag])
+    w = 1 / np.abs(np.concatenate([a, a]))
+    (a00, inv_fp), *_ = np.linalg.lstsq(m * w[:, None], rhs * w, rcond=None)
+    if not (a00 > 0 and inv_fp > 0):
+        raise CharError(f"the single-pole fit found no pole (a0 {a00}, 1/f_p {inv_fp})")
+    fp0 = 1 / inv_fp
+
+    def resid(p):
+        e = (single_pole(f, p[0] * a00, p[1] * fp0) - a) / np.abs(a)
+        return np.concatenate([e.real, e.imag])
+
+    sol = optimize.least_squares(resid, [1.0, 1.0])
+    if not (sol.success and np.all(sol.x > 0)):
+        raise CharError(f"the single-pole fit did not converge to positive values: {sol.message} {sol.x}")
+    return _finite(sol.x[0] * a00, "a0"), _finite(sol.x[1] * fp0, "f_p")
+
+
+def _finite(x: float, what: str) -> float:
+    if not math.isfinite(x):
+        raise CharError(f"{what} is not finite ({x})")
+    return x
+
+
+# ---------------------------------------------------------------------------------------------
+# The JSON
+# ---------------------------------------------------------------------------------------------
+
+KEYS = {
+    "bias": ["vbn", "vcas", "vsf", "vtail"],
+    "pair": ["id1", "id2", "vda", "vdb", "g1", "g2", "gmb1", "gmb2", "gds1", "gds2",
+             "a2_1", "a3_1", "a2_2", "a3_2", "b2_1", "b3_1", "b2_2", "b3_2", "ccc", "cg", "rg", "ccc2", "cg2", "rg2", "cgs", "cgs2",
+             "cgd", "cgd2", "alpha_500_re", "alpha_500_im", "c_pin_se", "g_pin_se", "c_pin_diff", "g_pin_diff",
+             "c_da", "c_db", "r_on", "c_off", "gamma1", "gamma2", "s_rg"],
+    "cascode": ["g_in", "c_in", "beta_500_re", "beta_500_im", "c_out", "gds"],
+    "load": ["rl_a", "rl_b", "c_a", "c_b", "vo_a", "vo_b"],
+    "follower": ["a0", "f_p", "c_in", "vn2_sf", "vn2_tail", "vn2_bias", "i_tail", "r_out"],
+    "output_stage": ["t1_re", "t1_im", "t3_re", "t3_im", "itone", "f1", "f2"],
+}
+
+
+def validate(doc: dict) -> None:
+    """Raise CharError unless doc is a complete characterisation: the format, the corner, every key
+    of every block as a finite number, noise_f, and an optional "extra" of finite numbers or text."""
+    if not isinstance(doc, dict):
+        raise CharError("the characterisation is not a JSON object")
+    if doc.get("format") != FORMAT:
+        raise CharError(f"format is {doc.get('format')!r}, {FORMAT!r} expected")
+    corner = doc.get("corner")
+    if not isinstance(corner, dict):
+        raise CharError("corner: missing")
+    for k in ("name", "process"):
+        if not isinstance(corner.get(k), str) or not corner[k]:
+            raise CharError(f"corner.{k}: missing")
+    for k in ("vdd", "temp"):
+        _check_number(corner.get(k), f"corner.{k}")
+    for block, keys in KEYS.items():
+        sec = doc.get(block)
+        if not isinstance(sec, dict):
+            raise CharError(f"{block}: missing")
+        for k in keys:
+            _check_number(sec.get(k), f"{block}.{k}")
+    _check_number(doc.get("noise_f"), "noise_f")
+    extra = doc.get("extra", {})
+    if not isinstance(extra, dict):
+        raise CharError("extra: not an object")
+    for k, v in extra.items():
+        if not isinstance(v, str):
+            _check_number(v, f"extra.{k}")
+
+
+def _check_number(x, what: str) -> None:
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise CharError(f"{what}: missing or not a number ({x!r})")
+    if not math.isfinite(x):
+        raise CharError(f"{what}: not finite ({x})")
+
+
+def write_json(doc: dict, path: str | pathlib.Path) -> None:
+    """Validate, then write (the file is written only when the document is complete)."""
+    validate(doc)
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(doc, indent=1, allow_nan=False) + "\n")
+
+
+# How the figures were taken, for the reader of the JSON (under "extra").
+METHODS = {
+    "method_dc": "blocks alone, joined by ideal sources: pair (pins to VSS through the choke DCR) -> load "
+                 "(pair currents pulled) -> cascode (same currents, oa/ob at the load's output) -> drains, "
+                 "until the pair current moves < 0.1 %",
+    "method_g": "DC sweep of vbn +-2 mV (gate follows vbn through Rg at DC), pins and drains held; SE",
+    "method_gmb": "-(dId/dVs) - g - gds, the pin swept +-2 mV, gate and drain fixed",
+    "method_taylor": "5th-order least-squares polynomial of Id over vbn +-50 mV, coefficients at the operating point",
+    "method_alpha": "i_d/(g v_pin) from the opposite pin, own pin and drain AC-grounded, SE; rg = 1/Re(Y_gate) "
+                    "at 100 kHz (1 A into the gate net); ccc, cg fitted over 1 MHz-2 GHz with rg held",
+    "method_cgs": "v_gate/v_own_pin (opposite pin, drain, vbn AC-grounded) fitted to j w rg cgs/(1 + j w rg cg') "
+                  "over 1 MHz-2 GHz with rg held",
+    "method_pins": "Y at the pin with the drains AC-grounded; c_pin_se, c_pin_diff: INA; c_off: INB in DIFF "
+                   "(off switch, M2's source, wiring)",
+    "method_gamma": "sum of the drain-current noise of the instances on da (db) at 500 MHz over 4kTg; pins, "
+                    "drains and vbn AC-grounded, gates through Rg and Ccc as in the circuit; T the corner's",
+    "method_s_rg": "gate resistor's drain-current noise over |i_d/i_gate|^2 of the gate injection run",
+    "method_cascode": "side A; Y_in at da with oa AC-grounded; beta = i(oa)/i(da); c_out and gds (its own, "
+                      "1 MHz) at oa with da AC-grounded",
+    "method_follower": "side A (side B under follower_b_*); inputs held by ideal sources (AC-grounded for "
+                       "noise and r_out); noise referred to the input by |A_f(500 MHz)|; vn2_bias = rhigh + "
+                       "C_ac's series resistance; r_out = 1/Re(Y_out) at 10 MHz",
+}
+
+
+# The figures that the command bench prints: name, (block, key), scale.
+FIGURES = [
+    ("id1_ma", ("pair", "id1"), 1e3), ("id2_ma", ("pair", "id2"), 1e3),
+    ("g1_ms", ("pair", "g1"), 1e3), ("g2_ms", ("pair", "g2"), 1e3),
+    ("gmb1_ms", ("pair", "gmb1"), 1e3), ("gds1_ms", ("pair", "gds1"), 1e3),
+    ("alpha_500_re", ("pair", "alpha_500_re"), 1), ("alpha_500_im", ("pair", "alpha_500_im"), 1),
+    ("ccc_pf", ("pair", "ccc"), 1e12), ("cg_pf", ("pair", "cg"), 1e12), ("cgs_ff", ("pair", "cgs"), 1e15),
+    ("rg_kohm", ("pair", "rg"), 1e-3),
+    ("c_pin_se_ff", ("pair", "c_pin_se"), 1e15), ("c_pin_diff_ff", ("pair", "c_pin_diff"), 1e15),
+    ("r_on_ohm", ("pair", "r_on"), 1), ("gamma1", ("pair", "gamma1"), 1), ("gamma2", ("pair", "gamma2"), 1),
+    ("rl_a_ohm", ("load", "rl_a"), 1), ("vo_a_v", ("load", "vo_a"), 1),
+    ("cascode_g_in_ms", ("cascode", "g_in"), 1e3),
+    ("follower_a0", ("follower", "a0"), 1), ("follower_f_p_ghz", ("follower", "f_p"), 1e-9),
+    ("vn_sf_nv", ("follower", "vn2_sf"), None), ("vn_tail_nv", ("follower", "vn2_tail"), None),
+]
+
+
+def figures(doc: dict) -> list[str]:
+    """`name = number` lines of a few figures of a validated characterisation (noise as nV/rtHz)."""
+    validate(doc)
+    lines = []
+    for name, (block, key), scale in FIGURES:
+        x = doc[block][key]
+        value = math.sqrt(x) * 1e9 if scale is None else x * scale
+        lines.append(f"{name} = {value:.6g}")
+    g1 = doc["pair"]["g1"]
+    lines.append(f"gm_over_id1 = {g1 / doc['pair']['id1']:.6g}")
+    lines.append(f"eta1 = {doc['pair']['gmb1'] / g1:.6g}")
+    return lines
+
+
+# ---------------------------------------------------------------------------------------------
+# Running ngspice
+# ---------------------------------------------------------------------------------------------
+
+_BAD = re.compile(r"\berror\b|aborted|timestep too small|transient op|singular matrix|"
+                  r"gmin stepping failed|source stepping failed|no convergence", re.I)
+
+
+class Sim:
+    """Writes decks from model/decks/ into one folder and runs them there, one at a time."""
+
+    def __init__(self, corner: Corner, folder: pathlib.Path, log=sys.stdout):
+        self.corner = corner
+        self.folder = folder
+        self.log = log
+        self.times: list[tuple[str, float]] = []
+        if shutil.which("ngspice") is None:
+            raise CharError("ngspice is not installed")
+        pdk_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        init = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not init.is_file():
+            raise CharError(f"the kit's ngspice start-up file is missing: {init}")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+        self.env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
+
+    def run(self, template: str, name: str, **values) -> pathlib.Path:
+        """Fill model/decks/<template>.sp, write it as <name>.sp and run it; returns the folder."""
+        src = DECKS / f"{template}.sp"
+        if not src.is_file():
+            raise CharError(f"{src}: no such deck template")
+        try:
+            body = string.Template(src.read_text()).substitute(
+                {k: (f"{v:.12g}" if isinstance(v, float) else str(v)) for k, v in values.items()})
+        except (KeyError, ValueError) as exc:
+            raise CharError(f"{src.name}: a value is missing for {exc}") from None
+        c = self.corner
+        deck = (f"* zapduo characterisation: {name} at corner {c.name} (from model/decks/{src.name})\n"
+                f".include {c.header}\n.include {c.netlist}\n" + body)
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        t0 = time.monotonic()
+        try:
+            out = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.env,
+                                 capture_output=True, text=True, timeout=600)
+        except subprocess.TimeoutExpired:
+            raise CharError(f"{path}: ngspice did not finish in 600 s") from None
+        dt = time.monotonic() - t0
+        self.times.append((name, dt))
+        text = out.stdout + out.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        bad = [ln.strip() for ln in text.splitlines() if _BAD.search(ln)]
+        if out.returncode != 0 or bad:
+            raise CharError(f"{path}: ngspice failed (exit {out.returncode}): "
+                            + ("; ".join(bad[:5]) or text[-800:]))
+        print(f"char: {name} ran in {dt:.2f} s", file=self.log)
+        return self.folder
+
+    def data(self, file: str, names=(), rows: int | None = None) -> dict[str, np.ndarray]:
+        return read_data(self.folder / file, names, rows)
+
+
+# ---------------------------------------------------------------------------------------------
+# The blocks
+# ---------------------------------------------------------------------------------------------
+
+def _at(d: dict[str, np.ndarray], name: str) -> complex | float:
+    """The single value of a one-row data set."""
+    v = d[name]
+    if len(v) != 1:
+        raise CharError(f"{name}: {len(v)} rows, one expected")
+    return v[0].item()
+
+
+def run_bias(sim: Sim) -> dict[str, float]:
+    sim.run("bias", "bias", board=BOARD)
+    d = sim.data("bias.dat", ["v(vbn)", "v(vcas)", "v(vsf)", "v(vtail)", "v(ibias)"], rows=1)
+    return {k: _at(d, f"v({k})") for k in ("vbn", "vcas", "vsf", "vtail", "ibias")}
+
+
+def run_dc(sim: Sim, bias: dict, dcr: float) -> dict:
+    """Rounds of pair -> load -> cascode until the pair's SE current moves < DC_TOLERANCE."""
+    vda = vdb = V_DRAIN_START
+    prev = None
+    for k in range(1, DC_ROUNDS + 1):
+        sim.run("pair_dc", f"pair_dc.{k}", vbn=bias["vbn"], dcr=dcr, vda=vda, vdb=vdb)
+        p = sim.data("pair_dc.dat", ["i(vda_s)", "i(vdb_s)", "v(ina_s)", "v(inb_s)", "i(vda_d)", "i(vdb_d)",
+                                     "v(ina_d)", "v(inb_d)"], rows=1)
+        pair = {"id1": -_at(p, "i(vda_s)"), "id2": -_at(p, "i(vdb_s)"), "v_ina": _at(p, "v(ina_s)"),
+                "v_inb": _at(p, "v(inb_s)"), "id1_diff": -_at(p, "i(vda_d)"), "id2_diff": -_at(p, "i(vdb_d)"),
+                "v_ina_diff": _at(p, "v(ina_d)"), "v_inb_diff": _at(p, "v(inb_d)"), "vda": vda, "vdb": vdb}
+        for key in ("id1", "id2", "id1_diff", "id2_diff"):
+            if not pair[key] > 0:
+                raise CharError(f"pair_dc.{k}: {key} = {pair[key]} A, the pair carries no current")
+        sim.run("load", f"load.{k}", ia=pair["id1"], ib=pair["id2"], fn=F_NOISE)
+        lo = sim.data("load_op.dat", ["v(oa)", "v(ob)"], rows=1)
+        vo_a, vo_b = _at(lo, "v(oa)"), _at(lo, "v(ob)")
+        sim.run("cascode_dc", f"cascode_dc.{k}", vcas=bias["vcas"], ia=pair["id1"], ib=pair["id2"],
+                voa=vo_a, vob=vo_b)
+        c = sim.data("cascode_dc.dat", ["v(da)", "v(db)", "i(voa)", "i(vob)"], rows=1)
+        moved = None if prev is None else max(abs(pair["id1"] / prev["id1"] - 1), abs(pair["id2"] / prev["id2"] - 1))
+        print(f"char: round {k}: id1 {pair['id1'] * 1e3:.5f} mA, id2 {pair['id2'] * 1e3:.5f} mA at da "
+              f"{vda:.5f} V, db {vdb:.5f} V" + ("" if moved is None else f"; moved {moved * 100:.4f} %"),
+              file=sim.log)
+        if moved is not None and moved < DC_TOLERANCE:
+            return {"pair": pair, "rounds": k, "moved": moved, "vo_a": vo_a, "vo_b": vo_b,
+                    "cas_vda": _at(c, "v(da)"), "cas_vdb": _at(c, "v(db)")}
+        prev = pair
+        vda, vdb = _at(c, "v(da)"), _at(c, "v(db)")
+    raise CharError(f"the pair's DC current still moved {moved * 100:.3f} % after {DC_ROUNDS} rounds")
+
+
+def _sweep(sim: Sim, file: str, names: list[str], points: int) -> dict[str, np.ndarray]:
+    return sim.data(file, names, rows=points)
+
+
+def run_pair(sim: Sim, corner: Corner, bias: dict, dc: dict, pmap: PairMap) -> tuple[dict, dict]:
+    pd = dc["pair"]
+    n_fine = int(round(2 * SPAN_FINE / STEP_FINE)) + 1
+    n_wide = int(round(2 * SPAN_WIDE / STEP_WIDE)) + 1
+    vbn = bias["vbn"]
+    v = dict(vbn=vbn, v_ina=pd["v_ina"], v_inb=pd["v_inb"], vda=pd["vda"], vdb=pd["vdb"],
+             gate1=pmap.gate1, gate2=pmap.gate2, fn=F_NOISE, step_f=STEP_FINE, step_w=STEP_WIDE,
+             vbn_f0=vbn - SPAN_FINE, vbn_f1=vbn + SPAN_FINE + STEP_FINE / 10,
+             vbn_w0=vbn - SPAN_WIDE, vbn_w1=vbn + SPAN_WIDE + STEP_WIDE / 10)
+    for key, node in (("vina", "v_ina"), ("vinb", "v_inb"), ("vda", "vda"), ("vdb", "vdb")):
+        v[f"{key}0"] = pd[node] - SPAN_FINE
+        v[f"{key}1"] = pd[node] + SPAN_FINE + STEP_FINE / 10
+    for key, node in (("vina", "v_ina"), ("vinb", "v_inb")):
+        v[f"{key}_w0"] = pd[node] - SPAN_WIDE
+        v[f"{key}_w1"] = pd[node] + SPAN_WIDE + STEP_WIDE / 10
+    sim.run("pair_se", "pair_se", **v)
+    g1n, g2n = f"v(xp.{pmap.gate1})", f"v(xp.{pmap.gate2})"
+
+    op = sim.data("pair_op.dat", ["i(vda)", "i(vdb)", g1n, g2n], rows=1)
+    id1, id2 = -_at(op, "i(vda)"), -_at(op, "i(vdb)")
+    for key, x in (("id1", id1), ("id2", id2)):
+        if abs(x / pd[key] - 1) > 1e-3:
+            raise CharError(f"pair_se: {key} {x} A with the pins held, {pd[key]} A through the DCR")
+
+    fine = _sweep(sim, "pair_vbn_fine.dat", ["i(vda)", "i(vdb)"], n_fine)
+    g1 = slope_at(fine["scale"], -fine["i(vda)"], vbn)
+    g2 = slope_at(fine["scale"], -fine["i(vdb)"], vbn)
+    wide = _sweep(sim, "pair_vbn_wide.dat", ["i(vda)", "i(vdb)"], n_wide)
+    t1 = taylor_fit(wide["scale"] - vbn, -wide["i(vda)"])
+    t2 = taylor_fit(wide["scale"] - vbn, -wide["i(vdb)"])
+    # against the source (gate at vbn, drain held): the common-gate drive, body and vds with it
+    ws1 = _sweep(sim, "pair_vina_wide.dat", ["i(vda)"], n_wide)
+    ws2 = _sweep(sim, "pair_vinb_wide.dat", ["i(vdb)"], n_wide)
+    s1 = taylor_fit(ws1["scale"] - pd["v_ina"], -ws1["i(vda)"])
+    s2 = taylor_fit(ws2["scale"] - pd["v_inb"], -ws2["i(vdb)"])
+    sd = _sweep(sim, "pair_vda.dat", ["i(vda)"], n_fine)
+    gds1 = slope_at(sd["scale"], -sd["i(vda)"], pd["vda"])
+    sd = _sweep(sim, "pair_vdb.dat", ["i(vdb)"], n_fine)
+    gds2 = slope_at(sd["scale"], -sd["i(vdb)"], pd["vdb"])
+    ss = _sweep(sim, "pair_vina.dat", ["i(vda)", "i(vina)"], n_fine)
+    gmb1 = -slope_at(ss["scale"], -ss["i(vda)"], pd["v_ina"]) - g1 - gds1
+    ss = _sweep(sim, "pair_vinb.dat", ["i(vdb)", "i(vinb)"], n_fine)
+    gmb2 = -slope_at(ss["scale"], -ss["i(vdb)"], pd["v_inb"]) - g2 - gds2
+    g_inb = slope_at(ss["scale"], -ss["i(vinb)"], pd["v_inb"])      # current into INB per volt
+    g_sw = g_inb - (g2 + gmb2 + gds2)
+    if not g_sw > 0:
+        raise CharError(f"pair_se: INB's DC conductance {g_inb} S is not above M2's own {g2 + gmb2 + gds2} S")
+    r_on = 1 / g_sw
+
+    w = 2 * math.pi * F_NOISE
+    # alpha: drain current per volt at the opposite pin over g (the pin source is 1 V)
+    sw_b = sim.data("pair_inb_sweep.dat", ["i(vda)", g1n, g2n])
+    sw_a = sim.data("pair_ina_sweep.dat", ["i(vdb)", g1n, g2n])
+    if len(sw_a["scale"]) != len(sw_b["scale"]):
+        raise CharError("pair_se: the two AC sweeps differ in length")
+    alpha1_f, alpha2_f = -sw_b["i(vda)"] / g1, -sw_a["i(vdb)"] / g2
+    fb = sim.data("pair_inb_fn.dat", ["i(vda)", "i(vinb)"], rows=1)
+    fa = sim.data("pair_ina_fn.dat", ["i(vdb)", "i(vina)"], rows=1)
+    alpha1, alpha2 = -_at(fb, "i(vda)") / g1, -_at(fa, "i(vdb)") / g2
+    y_ina_se, y_inb_se = -_at(fa, "i(vina)"), -_at(fb, "i(vinb)")
+    dda = sim.data("pair_da_fn.dat", ["i(vda)", g1n], rows=1)
+    ddb = sim.data("pair_db_fn.dat", ["i(vdb)", g2n], rows=1)
+    c_da = (-_at(dda, "i(vda)")).imag / w
+    c_db = (-_at(ddb, "i(vdb)")).imag / w
+
+    gates = {}
+    for n, node, drain in ((1, g1n, "i(vda)"), (2, g2n, "i(vdb)")):
+        lf = sim.data(f"pair_g{n}_lf.dat", [node], rows=3)
+        rg, _ = gate_node(lf["scale"][0], 1 / lf[node][0])       # 100 kHz
+        _, cg_node = gate_node(lf["scale"][-1], 1 / lf[node][-1])  # 1 MHz
+        fn = sim.data(f"pair_g{n}_fn.dat", [node, drain], rows=1)
+        gates[n] = {"rg": rg, "cg_node": cg_node, "h_500": -_at(fn, drain)}  # drain current per A into the gate
+    ccc1, cg1 = fit_divider(sw_b["scale"], alpha1_f, gates[1]["rg"])
+    ccc2, cg2 = fit_divider(sw_a["scale"], alpha2_f, gates[2]["rg"])
+    # gate-drain capacitance: the gate's voltage per volt on its drain (1 V at the drain, pins and
+    # the other drain held) times the gate node's admittance: vg*(1/rg + jw*cg) = jw*cgd*vd
+    cgd1 = (_at(dda, g1n) * (1 / gates[1]["rg"] + 1j * w * cg1) / (1j * w)).real
+    cgd2 = (_at(ddb, g2n) * (1 / gates[2]["rg"] + 1j * w * cg2) / (1j * w)).real
+    # each gate per volt on its own pin (the pin source is 1 V)
+    cgs1, cg_k1 = fit_divider(sw_a["scale"], sw_a[g1n], gates[1]["rg"])
+    cgs2, cg_k2 = fit_divider(sw_b["scale"], sw_b[g2n], gates[2]["rg"])
+    k500 = int(np.argmin(np.abs(sw_b["scale"] - F_NOISE)))          # the sweep's point nearest 500 MHz
+
+    # DIFF: pins +-0.5 V
+    sim.run("pair_diff", "pair_diff", vbn=vbn, v_ina=pd["v_ina_diff"], v_inb=pd["v_inb_diff"],
+            vda=pd["vda"], vdb=pd["vdb"], fn=F_NOISE)
+    dd = sim.data("pair_diff_fn.dat", ["v(ina)", "v(inb)", "i(vina)", "i(vinb)"], rows=1)
+    y_ina_d = -_at(dd, "i(vina)") / _at(dd, "v(ina)")
+    y_inb_d = -_at(dd, "i(vinb)") / _at(dd, "v(inb)")
+
+    # noise of the drain currents
+    vec_a = [i.noise_vector("xp") for i in pmap.m1] + [pmap.rg1.noise_vector("xp")]
+    vec_b = [i.noise_vector("xp") for i in pmap.m2] + [pmap.rg2.noise_vector("xp")]
+    sim.run("pair_noise", "pair_noise", vbn=vbn, v_ina=pd["v_ina"], v_inb=pd["v_inb"], vda=pd["vda"],
+            vdb=pd["vdb"], fn_lo=F_NOISE * 0.8, fn_hi=F_NOISE * 1.2, vectors_a=" ".join(vec_a),
+            vectors_b=" ".join(vec_b))
+    kt4 = 4 * K_BOLTZMANN * corner.kelvin
+    noise = {}
+    for n, vecs, g in ((1, vec_a, g1), (2, vec_b, g2)):
+        nd = sim.data(f"pair_noise_d{'ab'[n - 1]}.dat", ["onoise_spectrum"] + vecs, rows=3)
+        if abs(nd["scale"][1] / F_NOISE - 1) > 1e-6:
+            raise CharError(f"pair_noise: middle frequency {nd['scale'][1]} Hz, {F_NOISE} Hz expected")
+        s_dev = float(sum(nd[v.lower()][1] ** 2 for v in vecs[:-1]))
+        s_rg_drain = float(nd[vecs[-1].lower()][1] ** 2)
+        s_total = float(nd["onoise_spectrum"][1] ** 2)
+        noise[n] = {"gamma": s_dev / (kt4 * g), "s_id": s_dev, "s_rg": s_rg_drain / abs(gates[n]["h_500"]) ** 2,
+                    "share": s_dev / s_total}
+
+    eta1, eta2 = gmb1 / g1, gmb2 / g2
+    pair = {
+        "id1": id1, "id2": id2, "vda": pd["vda"], "vdb": pd["vdb"], "g1": g1, "g2": g2,
+        "gmb1": gmb1, "gmb2": gmb2, "gds1": gds1, "gds2": gds2,
+        "a2_1": t1[2], "a3_1": t1[3], "a2_2": t2[2], "a3_2": t2[3],
+        "b2_1": s1[2], "b3_1": s1[3], "b2_2": s2[2], "b3_2": s2[3],
+        "ccc": ccc1, "cg": cg1, "rg": gates[1]["rg"], "ccc2": ccc2, "cg2": cg2, "rg2": gates[2]["rg"],
+        "cgs": cgs1, "cgs2": cgs2, "cgd": cgd1, "cgd2": cgd2,
+        "alpha_500_re": alpha1.real, "alpha_500_im": alpha1.imag,
+        "c_pin_se": (y_ina_se - (alpha1 + eta1) * g1).imag / w, "g_pin_se": y_ina_se.real,
+        "c_pin_diff": (y_ina_d - (2 * alpha1 + eta1) * g1).imag / w, "g_pin_diff": y_ina_d.real,
+        "c_da": c_da, "c_db": c_db, "r_on": r_on,
+        "c_off": (y_inb_d - (2 * alpha2 + eta2) * g2).imag / w,
+        "gamma1": noise[1]["gamma"], "gamma2": noise[2]["gamma"], "s_rg": noise[1]["s_rg"],
+    }
+    extra = {
+        "pair_alpha2_500_re": alpha2.real, "pair_alpha2_500_im": alpha2.imag,
+        "pair_alpha_fit_500_re": complex(divider([F_NOISE], gates[1]["rg"], ccc1, cg1)[0]).real,
+        "pair_alpha_fit_500_im": complex(divider([F_NOISE], gates[1]["rg"], ccc1, cg1)[0]).imag,
+        "pair_cg_node1": gates[1]["cg_node"], "pair_cg_node2": gates[2]["cg_node"],
+        "pair_cg_from_kappa1": cg_k1, "pair_cg_from_kappa2": cg_k2,
+        "pair_sweep_f_near_500": float(sw_b["scale"][k500]),
+        "pair_alpha_gate_near_500_re": complex(sw_b[g1n][k500]).real,
+        "pair_alpha_gate_near_500_im": complex(sw_b[g1n][k500]).imag,
+        "pair_kappa_near_500_re": complex(sw_a[g1n][k500]).real,
+        "pair_kappa_near_500_im": complex(sw_a[g1n][k500]).imag,
+        "pair_i0_taylor1": t1[0], "pair_g_taylor1": t1[1], "pair_i0_taylor2": t2[0], "pair_g_taylor2": t2[1],
+        "pair_g_pin_diff_b": y_inb_d.real, "pair_y_inb_se_re": y_inb_se.real,
+        "pair_s_rg2": noise[2]["s_rg"], "pair_s_rg_4kt_over_rg": kt4 / gates[1]["rg"],
+        "pair_s_id1": noise[1]["s_id"], "pair_s_id2": noise[2]["s_id"],
+        "pair_s_id1_share_of_drain_noise": noise[1]["share"], "pair_s_id2_share_of_drain_noise": noise[2]["share"],
+        "pair_g_inb_dc": g_inb, "pair_fingers_m1": len(pmap.m1), "pair_fingers_m2": len(pmap.m2),
+        "pair_switch_fingers": len(pmap.switch),
+        "pair_v_ina_se": pd["v_ina"], "pair_v_inb_se": pd["v_inb"],
+        "pair_v_ina_diff": pd["v_ina_diff"], "pair_v_inb_diff": pd["v_inb_diff"],
+        "pair_id1_diff": pd["id1_diff"], "pair_id2_diff": pd["id2_diff"],
+        "pair_dc_rounds": dc["rounds"], "pair_dc_last_move": dc["moved"],
+        "pair_gate_dc_drop1": vbn - _at(op, g1n), "pair_gate_dc_drop2": vbn - _at(op, g2n),
+        "pair_gate1_net": pmap.gate1, "pair_gate2_net": pmap.gate2,
+        "pair_m1_instances": " ".join(i.name for i in pmap.m1),
+        "pair_m2_instances": " ".join(i.name for i in pmap.m2),
+    }
+    return pair, extra
+
+
+def run_load(sim: Sim, dc: dict) -> dict:
+    """The last round's load run (at the final pair currents): its data files are still there."""
+    w = 2 * math.pi * F_NOISE
+    out = {"vo_a": dc["vo_a"], "vo_b": dc["vo_b"]}
+    for side, node in (("a", "v(oa)"), ("b", "v(ob)")):
+        z1 = -_at(sim.data(f"load_{side}_1m.dat", [node], rows=1), node)
+        zn = -_at(sim.data(f"load_{side}_fn.dat", [node], rows=1), node)
+        out[f"rl_{side}"] = 1 / (1 / z1).real
+        out[f"c_{side}"] = (1 / zn).imag / w
+    return out
+
+
+def run_cascode(sim: Sim, bias: dict, dc: dict) -> tuple[dict, dict]:
+    sim.run("cascode_ac", "cascode_ac", vcas=bias["vcas"], vda=dc["cas_vda"], vdb=dc["cas_vdb"],
+            voa=dc["vo_a"], vob=dc["vo_b"], fn=F_NOISE)
+    w = 2 * math.pi * F_NOISE
+    op = sim.data("cascode_op.dat", ["i(vcda)", "i(vcdb)", "i(voa)", "i(vob)"], rows=1)
+    res = {}
+    for s, vin, vout, key in (("a", "i(vcda)", "i(voa)", "id1"), ("b", "i(vcdb)", "i(vob)", "id2")):
+        i_dc = _at(op, vin)
+        if abs(i_dc / dc["pair"][key] - 1) > 2e-3:
+            raise CharError(f"cascode_ac: side {s} carries {i_dc} A with da held, the pair {dc['pair'][key]} A")
+        d = sim.data(f"cascode_in_{s}.dat", [vin, vout], rows=1)
+        y_in = -_at(d, vin)
+        beta = -_at(d, vout) / _at(d, vin)
+        y1 = -_at(sim.data(f"cascode_out_{s}_1m.dat", [vout], rows=1), vout)
+        yn = -_at(sim.data(f"cascode_out_{s}_fn.dat", [vout], rows=1), vout)
+        res[s] = {"g_in": y_in.real, "c_in": y_in.imag / w, "beta_500_re": beta.real, "beta_500_im": beta.imag,
+                  "c_out": yn.imag / w, "gds": y1.real}
+    extra = {f"cascode_b_{k}": v for k, v in res["b"].items()}
+    extra.update({"cascode_vda": dc["cas_vda"], "cascode_vdb": dc["cas_vdb"]})
+    return res["a"], extra
+
+
+def run_follower(sim: Sim, bias: dict, dc: dict, fmap: dict[str, FollowerSide]) -> tuple[dict, dict]:
+    def vectors(s: FollowerSide) -> list[str]:
+        return [s.sf.noise_vector("xf"), s.tail.noise_vector("xf"), s.rbias.noise_vector("xf"),
+                s.cac.noise_vector("xf")]
+
+    va, vb = vectors(fmap["a"]), vectors(fmap["b"])
+    sim.run("follower", "follower", vsf=bias["vsf"], vtail=bias["vtail"], voa=dc["vo_a"], vob=dc["vo_b"],
+            fn=F_NOISE, fn_lo=F_NOISE * 0.8, fn_hi=F_NOISE * 1.2, cload=C_LOAD,
+            tail_a=fmap["a"].tail.param_path("xf"), tail_b=fmap["b"].tail.param_path("xf"),
+            vectors_a=" ".join(va), vectors_b=" ".join(vb))
+    w = 2 * math.pi * F_NOISE
+    op = sim.data("follower_op.dat", ["id_tail_a", "id_tail_b"], rows=1)
+    res = {}
+    for s, out, vin, vecs in (("a", "v(outp)", "i(voa)", va), ("b", "v(outn)", "i(vob)", vb)):
+        sw = sim.data(f"follower_{s}_sweep.dat", [out])
+        a0_fit, f_p = fit_single_pole(sw["scale"], sw[out])
+        if abs(sw["scale"][0] / 1e7 - 1) > 1e-6:
+            raise CharError(f"follower: sweep starts at {sw['scale'][0]} Hz, 10 MHz expected")
+        fn = sim.data(f"follower_{s}_fn.dat", [out, vin], rows=1)
+        zo = _at(sim.data(f"follower_{s}_zout.dat", [out], rows=1), out)
+        nd = sim.data(f"follower_noise_{s}.dat", ["onoise_spectrum", "inoise_spectrum"] + vecs, rows=3)
+        gain2 = (nd["onoise_spectrum"][1] / nd["inoise_spectrum"][1]) ** 2     # |A_f(500 MHz)|^2
+        part = {v: nd[v.lower()][1] ** 2 / gain2 for v in vecs}
+        i_tail = _at(op, f"id_tail_{s}")
+        if not i_tail > 0:
+            raise CharError(f"follower: tail {s} carries {i_tail} A")
+        res[s] = {"a0": abs(sw[out][0]), "f_p": f_p, "c_in": (-_at(fn, vin)).imag / w,
+                  "vn2_sf": part[vecs[0]], "vn2_tail": part[vecs[1]], "vn2_bias": part[vecs[2]] + part[vecs[3]],
+                  "i_tail": i_tail, "r_out": 1 / (1 / zo).real,
+                  "a0_fit": a0_fit, "a_500": abs(_at(fn, out)), "vn2_total": nd["inoise_spectrum"][1] ** 2}
+    main = {k: res["a"][k] for k in KEYS["follower"]}
+    extra = {f"follower_b_{k}": v for k, v in res["b"].items()}
+    extra.update({"follower_a0_fit": res["a"]["a0_fit"], "follower_a_500": res["a"]["a_500"],
+                  "follower_vn2_total": res["a"]["vn2_total"]})
+    return main, extra
+
+
+OUT_F1, OUT_F2 = 500e6, 510e6      # the output stage's two tones (the iip3 bench's)
+OUT_TONE = 0.3e-3                  # A per tone into da: about the pair's current at -30 dBm a tone
+OUT_WINDOW = 100e-9                # one period of f2 - f1: every tone and product on a DFT bin
+
+
+def phasor(t: np.ndarray, x: np.ndarray, f: float) -> complex:
+    """Amplitude phasor X of x(t) = Re(X exp(j 2 pi f t)) over a uniform window of whole periods."""
+    if len(t) < 16 or not np.all(np.isfinite(x)):
+        raise CharError("output_2tone: too few or non-finite samples")
+    return complex(2 * np.mean(x * np.exp(-2j * np.pi * f * t)))
+
+
+def run_output_stage(sim: Sim, bias: dict, dc: dict, pair: dict) -> dict:
+    """The output stage's (cascode, load, follower) fundamental and third-order transfer from the
+    pair's drain current to OUTP: V(f1) = t1*X1, V(2f1 - f2) = t3*X1^2*conj(X2), X the tones'
+    amplitude phasors of the current drawn from da (sin drives: X = -j*I)."""
+    t_stop = 2 * OUT_WINDOW
+    sim.run("output_2tone", "output_2tone", vcas=bias["vcas"], vsf=bias["vsf"], vtail=bias["vtail"],
+            id1=pair["id1"], id2=pair["id2"], vda=dc["cas_vda"], vdb=dc["cas_vdb"],
+            rda=1 / pair["gds1"], rdb=1 / pair["gds2"], cda=pair["c_da"], cdb=pair["c_db"],
+            itone=OUT_TONE, f1=OUT_F1, f2=OUT_F2, cload=C_LOAD, tstop=t_stop, tsave=t_stop - OUT_WINDOW)
+    d = sim.data("output_2tone.dat", ["v(outp)"])
+    t, v = d["scale"], d["v(outp)"]
+    keep = t < t[0] + OUT_WINDOW * (1 - 1e-9)
+    t, v = t[keep], v[keep]
+    if abs((t[-1] - t[0]) / OUT_WINDOW - 1) > 0.01:
+        raise CharError(f"output_2tone: window {t[-1] - t[0]} s, {OUT_WINDOW} s expected")
+    x = -1j * OUT_TONE
+    v1 = phasor(t, v, OUT_F1)
+    v3 = phasor(t, v, 2 * OUT_F1 - OUT_F2)
+    t1, t3 = v1 / x, v3 / (x * x * np.conj(x))
+    return {"t1_re": t1.real, "t1_im": t1.imag, "t3_re": t3.real, "t3_im": t3.imag,
+            "itone": OUT_TONE, "f1": OUT_F1, "f2": OUT_F2}
+
+
+def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout) -> dict:
+    sim = Sim(corner, folder, log)
+    netlist = corner.netlist.read_text()
+    pmap = map_pair(netlist)
+    fmap = map_follower(netlist)
+    dcr = board_dcr()
+    t0 = time.monotonic()
+    bias = run_bias(sim)
+    dc = run_dc(sim, bias, dcr)
+    pair, extra = run_pair(sim, corner, bias, dc, pmap)
+    load = run_load(sim, dc)
+    cascode, ex_c = run_cascode(sim, bias, dc)
+    follower, ex_f = run_follower(sim, bias, dc, fmap)
+    output = run_output_stage(sim, bias, dc, pair)
+    extra.update(ex_c)
+    extra.update(ex_f)
+    extra.update(METHODS)
+    extra.update({"board_dcr": dcr, "bias_v_ibias": bias["ibias"], "ngspice_runs": len(sim.times),
+                  "ngspice_seconds": sum(t for _, t in sim.times), "wall_seconds": time.monotonic() - t0})
+    return {
+        "format": FORMAT,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "bias": {k: bias[k] for k in KEYS["bias"]},
+        "pair": pair,
+        "cascode": cascode,
+        "load": load,
+        "follower": follower,
+        "output_stage": output,
+        "noise_f": F_NOISE,
+        "extra": extra,
+    }
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", help="the characterisation (JSON) to write")
+    ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    ap.add_argument("--figures", metavar="JSON", help="print a few figures of a characterisation (- for stdin)")
+    args = ap.parse_args(argv)
+    try:
+        if args.figures:
+            text = sys.stdin.read() if args.figures == "-" else pathlib.Path(args.figures).read_text()
+            try:
+                doc = json.loads(text)
+            except json.JSONDecodeError as exc:
+                raise CharError(f"{args.figures}: not JSON ({exc})") from None
+            print("\n".join(figures(doc)))
+            return 0
+        if not args.out:
+            ap.error("--out or --figures is required")
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise CharError("no run folder: give --dir or run as a signoff command bench ($SIGNOFF_DIR)")
+        corner = Corner.from_env()
+        doc = characterise(corner, pathlib.Path(folder).resolve())
+        write_json(doc, args.out)
+        print(f"char: {args.out} written ({doc['extra']['ngspice_runs']} ngspice runs, "
+              f"{doc['extra']['ngspice_seconds']:.1f} s of simulation)")
+        return 0
+    except CharError as exc:
+        print(f"characterise: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+* lna_follower alone: vsf and vtail from lna_bias, inputs oa, ob held at lna_load's DC output by
+* ideal sources (1 V AC on one side at a time), the benches' 0.3 pF on each output (cload).
+*   AC:     A_f = v(out)/v(in) over 10 MHz-3 GHz and at 500 MHz; input admittance -i(vin) at 500 MHz
+*   r_out:  1 A into the output at 10 MHz, inputs AC-grounded
+*   noise:  at each output, referred to the input source (onoise and inoise give |A_f|)
+vvdd vdd 0 dc {vdd}
+vvsf vsf 0 dc $vsf
+vvtail vtail 0 dc $vtail
+voa oa 0 dc $voa ac 0
+vob ob 0 dc $vob ac 0
+xf oa ob outp outn vsf vtail vdd 0 lna_follower
+clp outp 0 $cload
+cln outn 0 $cload
+iop 0 outp dc 0 ac 0
+ion 0 outn dc 0 ac 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let id_tail_a = @$tail_a[ids]
+let id_tail_b = @$tail_b[ids]
+wrdata follower_op.dat id_tail_a id_tail_b v(outp) v(outn) i(vvdd)
+alter voa ac=1
+ac dec 10 1e7 3e9
+wrdata follower_a_sweep.dat v(outp)
+ac lin 1 $fn $fn
+wrdata follower_a_fn.dat v(outp) i(voa)
+alter voa ac=0
+alter vob ac=1
+ac dec 10 1e7 3e9
+wrdata follower_b_sweep.dat v(outn)
+ac lin 1 $fn $fn
+wrdata follower_b_fn.dat v(outn) i(vob)
+alter vob ac=0
+alter iop ac=1
+ac lin 1 1e7 1e7
+wrdata follower_a_zout.dat v(outp)
+alter iop ac=0
+alter ion ac=1
+ac lin 1 1e7 1e7
+wrdata follower_b_zout.dat v(outn)
+alter ion ac=0
+alter voa ac=1
+noise v(outp) voa lin 3 $fn_lo $fn_hi 1
+setplot previous
+wrdata follower_noise_a.dat onoise_spectrum inoise_spectrum $vectors_a
+alter voa ac=0
+alter vob ac=1
+noise v(outn) vob lin 3 $fn_lo $fn_hi 1
+setplot previous
+wrdata follower_noise_b.dat onoise_spectrum inoise_spectrum $vectors_b
+.endc
+.end

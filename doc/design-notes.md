@@ -247,3 +247,22 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
   operating-point solver is the likely reading, since the transient from power-up did not go
   there. Every AC bench prints id_m1_ma and id_m2_ma from its operating point, so a recurrence
   shows in the figures.
+
+## The model
+
+- **The first cut of the model read 0.25 to 0.5 dB high against the transistors** (SE gain at
+  500 MHz, `make chars` at the five corners: model 21.18 dB against 20.85 dB at tt, 0.49 dB at
+  ff_hot; limit 1 dB). Comparing its node voltages with the whole circuit's at tt (an AC deck
+  copied from the model bench, printing v(da), v(db), v(oa), v(ob) per volt at INA) showed the
+  output nodes 0.3 dB high and M2's drain 0.5 dB high. Two causes:
+  - the cascode's input conductance, measured with its output held (gm3 + gmb3 + gds3), was
+    stamped as its transconductance and its gds added again: the channel current now uses
+    g_in - gds3 (0.07 dB);
+  - the pair's gate-drain capacitance was in the gate node's capacitance to ground: the
+    characterisation holds the drains, but in the circuit each drain swings 1.1 to 1.4 times the
+    pin voltage against its gate, so Cgd (48 fF at tt) pulls the gate as a Miller capacitance and
+    alpha falls from 0.92 to about 0.90 on the CS side. The characterisation now reads Cgd (the
+    gate's voltage per volt on its drain, times the gate node's admittance) and the model puts it
+    between gate and drain.
+  Since then: 0.01 to 0.05 dB at the five corners, and NF at 500 MHz within 0.02 dB of the
+  whole circuit's .noise (the same runs).
