@@ -90,10 +90,13 @@ chars: venv layout
 sweeps: chars
 	$(PY) model/records.py sweeps $(MODEL_RUNS)
 
+# The transistors' iip3 bench at tt, at its own -25 dBm a tone and at -35 dBm (vtone 11.26 mV),
+# one run each, side by side.
 twotone: chars
-	@rm -rf $(MODEL_RUNS)/iip3_tt
-	signoff sim signoff/zapduo.toml iip3 --corner tt -j 1 --out $(MODEL_RUNS)/iip3_tt > $(MODEL_RUNS)/iip3_tt.log 2>&1 \
-	  || { echo "iip3 bench failed: $(MODEL_RUNS)/iip3_tt.log"; exit 1; }
+	@rm -rf $(MODEL_RUNS)/iip3_tt $(MODEL_RUNS)/iip3_tt_35
+	@printf '%s\n' "iip3_tt" "iip3_tt_35 --at vtone=11.26m" | xargs -P 2 -L 1 sh -c \
+	  'signoff sim signoff/zapduo.toml iip3 --corner tt -j 1 --out $(MODEL_RUNS)/$$0 "$$@" > $(MODEL_RUNS)/$$0.log 2>&1 \
+	   || { echo "iip3 bench failed: $(MODEL_RUNS)/$$0.log"; exit 1; }'
 	$(PY) model/records.py twotone $(MODEL_RUNS)
 
 compare: chars

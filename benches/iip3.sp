@@ -8,6 +8,9 @@
 * -25 dBm per tone M1's mean current moves by about 3 %), then takes a 100 ns rectangular-window DFT
 * (every tone and IM3 product on a bin) of v(outp)-v(outn) and of the source EMF:
 * IIP3 = P_tone + (P_fund - P_IM3)/2, the weaker fundamental against the stronger product.
+* vtone: the EMF per tone (35.6 mV: -25 dBm available from 50 ohm); `make twotone` also runs it at
+* 11.26 mV (-35 dBm) through `--at vtone=11.26m`.
+.param vtone=35.6m
 .param t_meas=2u t_stop={t_meas + 100n} t_on={t_meas - 300n} t_save={t_on - 60n}
 .include ../spice/zapduo.sp
 .include board.sp
@@ -22,8 +25,8 @@ vf2 pf2 0 dc 510meg
 
 xib ibias vdd ibias_src
 xse se se_drive level={vdd}
-vs1 sa s2 dc 0 sin(0 35.6m 500meg {t_on})
-vs2 s2 0 dc 0 sin(0 35.6m 510meg {t_on})
+vs1 sa s2 dc 0 sin(0 {vtone} 500meg {t_on})
+vs2 s2 0 dc 0 sin(0 {vtone} 510meg {t_on})
 rsa sa exta 50
 xba ina exta 0 board_pin
 xbb inb 0 board_choke

@@ -119,6 +119,10 @@ set tsave = "$&t_save"
 * pass 2 (logic = 1): the control logic drives the SE copy's pin; the one transient
 alterparam logic=1
 reset
+* With XSPICE devices in the circuit ngspice lowers the truncation-error factor trtol from its
+* default 7 to 1 for the whole circuit, which made this transient two to three times slower than
+* the same analogue circuit without the logic; xtrtol keeps the default of every other bench.
+set xtrtol=7
 save v(vdd) v(se_se) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $tstop 0 50p
 * the SE pin and the supply over the whole run (se.dat), the rest from t_save on (tran.dat)

@@ -605,17 +605,8 @@ def block_ctrl_ports(cx: Context) -> list[str]:
 
 
 def row_source(cx: Context, row: dict, run_has: bool) -> str:
-    fig = row.get("figure", "")
-    bench = fig.split(".")[0]
-    if not run_has:
-        return "-"
-    if bench == "model":
-        return f"model against the transistors ({cx.netlist})"
-    if bench in ("ctrl_bench", "ctrl_reset"):
-        return "register-level simulation (Icarus)"
-    if bench == "ctrl_flow":
-        return "the OpenROAD flow (slow and fast Liberty, 5 % derate)"
-    return cx.netlist
+    """What a row's figure was simulated on (as the README's table says it)."""
+    return results.source_of(row.get("figure", ""), cx.netlist) if run_has else "-"
 
 
 def benches_configured() -> set[str]:
@@ -692,6 +683,47 @@ def block_table(cx: Context) -> list[str]:
                   "signoff/zapduo.limits.toml and signoff/lna_pair.limits.toml (the "
                   "specification's, locked) and the project's own rows of signoff/zapduo.toml "
                   "(ibias_margin, stab_re_y)."]
+
+
+def deck_emf(deck: str) -> float:
+    """The source EMF across the input port of an AC deck: the AC magnitudes of its vsa (and vsb,
+    the other leg in antiphase) sources."""
+    text = (ROOT / "benches" / deck).read_text()
+    total = 0.0
+    for name in ("vsa", "vsb"):
+        mm = re.search(rf"^{name}\s+\S+\s+\S+\s+dc\s+\S+\s+ac\s+(\S+)(\s+180)?\s*$", text, re.M)
+        if mm:
+            total += spice_number(mm.group(1))
+    if not total > 0:
+        raise DatasheetError(f"benches/{deck}: no AC source vsa found")
+    return total
+
+
+def block_gain_source(cx: Context) -> list[str]:
+    """Gain from the source: |V(OUTP) - V(OUTN)| over half the source's EMF (the port voltage of a
+    matched input; the S21 of a matched output), from ac_se and ac_diff at each corner."""
+    rows = []
+    for bench, mode, deck in (("ac_se", "SE, 50 ohm", "ac_se.sp"), ("ac_diff", "DIFF, 100 ohm", "ac_diff.sp")):
+        emf = deck_emf(deck)
+        lo, at500 = [], []
+        for c in CORNERS:
+            path = cx.run.bench(bench, c) / "ac.dat"
+            try:
+                a = m.read_wrdata(path)
+                f, vp, vn = m.need(a, "frequency", "v(outp)", "v(outn)")
+            except m.MeasureError as exc:
+                raise DatasheetError(f"{path}: {exc}") from None
+            g = 20 * np.log10(np.abs(vp - vn) / (emf / 2))
+            lo.append(f"{float(np.min(g[m.in_band(f.real, *BAND)])):.1f}")
+            at500.append(f"{float(np.real(m.at_freq(f.real, g, 500e6))):.1f}")
+        rows.append(f"| {mode}, least over 0.15-1 GHz | " + " | ".join(lo) + " | [Z] |")
+        rows.append(f"| {mode}, at 500 MHz | " + " | ".join(at500) + " | [Z] |")
+    return (["Gain from the source (dB): |V(OUTP) - V(OUTN)| over half the source's EMF, the port "
+             "voltage a matched input would have; it differs from the voltage gain above by the "
+             f"input's mismatch, and so between the modes. From the ac_se and ac_diff data of [Z] "
+             f"({cx.netlist}).", "",
+             "| mode and source | " + " | ".join(CORNERS) + " | source |",
+             "|---|" + "---|" * (len(CORNERS) + 1)] + rows)
 
 
 def block_curves(cx: Context) -> list[str]:
@@ -852,10 +884,19 @@ def iip3_beside_transistors(cx: Context) -> list[str]:
             if not math.isfinite(model):
                 raise DatasheetError("doc/twotone.md: the IIP3 at 500 MHz, tt, is not a number")
             tran = row_values(cx, "iip3", "min")["tt"]
-            return ["", f"  At 500 MHz and tt the model's IIP3 (doc/twotone.md) is {model:.1f} dBm; "
-                    f"the transistors' (the iip3 bench of [Z]: a transient two-tone at 500 and 510 "
-                    f"MHz, {cx.netlist}) {tran:.1f} dBm. The model is {model - tran:+.1f} dB from "
-                    "the transistors there, so its two-tone records stand as the model's alone."]
+            out = ["", f"  At 500 MHz and tt the model's IIP3 (doc/twotone.md) is {model:.1f} dBm; "
+                   f"the transistors' iip3 row (the iip3 bench of [Z]: a transient two-tone at 500 "
+                   f"and 510 MHz, -25 dBm a tone, {cx.netlist}) {tran:.1f} dBm: the model is "
+                   f"{model - tran:+.1f} dB from the row's figure."]
+            for _, h2, r2 in md_tables(p.read_text()):
+                if h2 and h2[0] == "tone (dBm)":
+                    low = next((r for r in r2 if r[0] == "-35"), None)
+                    if low is not None and math.isfinite(cell_number(low[2])):
+                        out[-1] += (f" At -35 dBm a tone the transistors give "
+                                    f"{cell_number(low[2]):.1f} dBm (doc/twotone.md's check, its "
+                                    "own run), where their products are still third order as the "
+                                    "model's are; between -35 and -25 dBm they grow faster.")
+            return out
     raise DatasheetError("doc/twotone.md: no IIP3 table with tt at 500 MHz")
 
 
@@ -1188,6 +1229,7 @@ def make(run_path: pathlib.Path, model_runs: pathlib.Path, doc: pathlib.Path,
         "pins": block_pins(cx),
         "ctrl_ports": block_ctrl_ports(cx),
         "table": block_table(cx),
+        "gain_source": block_gain_source(cx),
         "curves": block_curves(cx),
         "model": block_model(cx),
         "records": block_records(cx),

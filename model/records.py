@@ -37,7 +37,7 @@ import zapduo as z  # noqa: E402
 CORNERS = [c["name"] for c in tomllib.loads(
     (ROOT / "signoff" / "zapduo.limits.toml").read_text())["corner"]]
 BAND = np.linspace(0.15e9, 1.0e9, 35)
-IIP3_CHECK_DB = 3.0          # model against the transistors' iip3 bench at 500 MHz, tt
+IIP3_CHECK_DB = 1.0          # model against the transistors' iip3 bench at 500 MHz, tt, -35 dBm
 
 
 def db(x) -> np.ndarray:
@@ -185,28 +185,47 @@ def twotone(runs: pathlib.Path) -> int:
         fig.tight_layout()
         fig.savefig(ROOT / "doc" / "img" / "model_twotone.png", dpi=90)
         lines += ["![two-tone](img/model_twotone.png)", ""]
-        model_iip3 = cir.two_tone(500e6, 510e6, -25.0)["iip3_dbm"]
-        log = runs / "iip3_tt" / "spec" / "iip3" / "tt" / "post.log"
-        tran = None
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
+        model_iip3 = cir.two_tone(500e6, 510e6, -35.0)["iip3_dbm"]
+        tran = {}
+        for run, level in (("iip3_tt_35", -35), ("iip3_tt", -25)):
+            logs = sorted((runs / run / "spec" / "iip3").glob("tt*/post.log"))
+            for line in (logs[0].read_text(errors="replace").splitlines() if logs else []):
                 mm = re.fullmatch(r"iip3_dbm = (\S+)", line.strip())
                 if mm:
-                    tran = float(mm.group(1))
-        if tran is None:
-            failures.append(f"- the transistors' iip3 bench at tt: no iip3_dbm in {log}")
-            lines += [f"Check at 500 MHz: the transistors' iip3 run ({log}) has no figure.", ""]
-        else:
-            err = model_iip3 - tran
+                    tran[level] = float(mm.group(1))
+            if level not in tran:
+                failures.append(f"- the transistors' iip3 bench at tt, {level} dBm a tone: no "
+                                f"iip3_dbm in {runs.name}/{run}")
+        lines += ["Check at 500 MHz, tt, against the transistors' iip3 bench (a transient two-tone "
+                  "on lna_pair extracted and the rest schematic, runs "
+                  f"`{runs.name}/iip3_tt_35` at -35 dBm a tone and `{runs.name}/iip3_tt` at the "
+                  "row's -25 dBm). The model is third order; its IIP3 does not depend on the "
+                  "input level.", ""]
+        rows = []
+        for level in (-35, -25):
+            if level in tran:
+                err = model_iip3 - tran[level]
+                rows.append([f"{level}", fmt(model_iip3), fmt(tran[level]), f"{err:+.2f}"])
+            else:
+                rows.append([f"{level}", fmt(model_iip3), "not run", "-"])
+        lines += table(["tone (dBm)", "model IIP3 (dBm)", "transistors' IIP3 (dBm)",
+                        "model - transistors (dB)"], rows)
+        if -35 in tran:
+            err = model_iip3 - tran[-35]
             ok = abs(err) <= IIP3_CHECK_DB
-            lines += [f"Check at 500 MHz, tt, -25 dBm per tone: model {model_iip3:.2f} dBm, "
-                      f"transistors (the iip3 bench, a transient two-tone on lna_pair extracted and "
-                      f"the rest schematic, `{runs.name}/iip3_tt`) {tran:.2f} dBm: difference "
-                      f"{err:+.2f} dB, {'within' if ok else 'OUTSIDE'} the record's "
-                      f"+-{IIP3_CHECK_DB:.0f} dB.", ""]
+            lines += [f"At -35 dBm a tone, where the transistors' products are still third order, "
+                      f"the model is {err:+.2f} dB off: {'within' if ok else 'OUTSIDE'} the "
+                      f"record's +-{IIP3_CHECK_DB:.0f} dB."]
             if not ok:
-                failures.append(f"- IIP3 at 500 MHz, tt: model {model_iip3:.2f} dBm against the "
-                                f"transistors' {tran:.2f} dBm ({err:+.2f} dB)")
+                failures.append(f"- IIP3 at 500 MHz, tt, -35 dBm a tone: model {model_iip3:.2f} dBm "
+                                f"against the transistors' {tran[-35]:.2f} dBm ({err:+.2f} dB)")
+        if -35 in tran and -25 in tran:
+            lines += [f"The transistors' own IIP3 falls by {tran[-35] - tran[-25]:.1f} dB from -35 "
+                      "to -25 dBm a tone: between the two levels their products grow faster than "
+                      "the third power of the input (about 0.1 V a tone at each follower's output at "
+                      "-25 dBm), which a third-order model does not follow. The row iip3 is judged on "
+                      "the transistors, not on the model."]
+        lines += [""]
     return finish("twotone", lines, failures)
 
 

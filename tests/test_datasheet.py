@@ -218,8 +218,46 @@ def test_device_area(tmp_path):
 
 # ---- the timing diagram's VCD ------------------------------------------------------------------
 
-def test_vcd_reader_times_vectors_and_scopes():
-    w, last = timing.read_vcd(CASES / "timing_small.vcd")
+# A small value-change dump written here (two scopes, a vector with x and z, a comment between
+# values), and a garbled one (an unknown value character).
+VCD_SMALL = """$date today $end
+$timescale 10ps $end
+$scope module t $end
+$var reg 1 ! clk $end
+$var wire 4 " bus [3:0] $end
+$upscope $end
+$scope module t2 $end
+$var reg 1 # clk $end
+$upscope $end
+$enddefinitions $end
+$comment a comment between values $end
+#0
+$dumpvars
+0!
+bxxxx "
+$end
+#100
+1!
+b0101 "
+#250
+0!
+#400
+1!
+b1z10 "
+"""
+VCD_GARBLED = """$timescale 1ns $end
+$var reg 1 ! a $end
+$enddefinitions $end
+#0
+0!
+#5
+q!
+"""
+
+
+def test_vcd_reader_times_vectors_and_scopes(tmp_path):
+    (tmp_path / "small.vcd").write_text(VCD_SMALL)
+    w, last = timing.read_vcd(tmp_path / "small.vcd")
     assert w["clk"] == [(0.0, "0"), (1.0, "1"), (2.5, "0"), (4.0, "1")]
     assert w["bus"] == [(0.0, "xxxx"), (1.0, "0101"), (4.0, "1z10")]
     assert last == pytest.approx(4.0)
@@ -230,8 +268,9 @@ def test_vcd_reader_times_vectors_and_scopes():
 
 
 def test_vcd_reader_refuses_garbage(tmp_path):
+    (tmp_path / "garbled.vcd").write_text(VCD_GARBLED)
     with pytest.raises(timing.VcdError):
-        timing.read_vcd(CASES / "timing_garbled.vcd")
+        timing.read_vcd(tmp_path / "garbled.vcd")
     with pytest.raises(timing.VcdError):
         timing.read_vcd(tmp_path / "none.vcd")
 

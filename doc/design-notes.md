@@ -266,3 +266,44 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
     between gate and drain.
   Since then: 0.01 to 0.05 dB at the five corners, and NF at 500 MHz within 0.02 dB of the
   whole circuit's .noise (the same runs).
+
+## The control logic
+
+- **Nothing was stored in the whole circuit's transient at first.** The adc_bridge that turns the
+  host's SCLK into a logic level has an unknown band between its two thresholds; a 100 ps edge
+  through it gave the Verilog model two rising edges per SCLK rise (0 to X to 1), so the bit
+  count ran twice as fast and the eighth rise never came with SEN high. Fix: one threshold, at
+  VDD/2 (in_low = in_high).
+- **An operating point before the transient broke the co-simulation.** Icarus runs its compiled
+  model once per process ("This VVP simulation has already run and can not be reused"), and
+  `op` had used it. Fix: benches/tran.sp runs in two passes: the operating point with the logic
+  out (logic=0, the SE pin held at VDD: the SE-mode point the 2 % settling check needs), then
+  `alterparam logic=1`, `reset` and the one transient with the logic in.
+- **The flow put hold buffers on ctrl[7] to SDO, and left paths through the registers' clears
+  untimed.** SDO shows ctrl[7] from SEN rise, and ctrl changes only on an SCLK rise that the host
+  does not sample SDO on; the path launched on the rise and captured on the next rise was given a
+  hold check it does not need. Fix: flow/zapduo_ctrl.sdc drops hold on rise-launched paths to SDO
+  (with its reason), and flow/sta.tcl times the clear arcs (SEN and rst_n act asynchronously).
+- **A 45 um core could not take the platform's power straps.** Fix: a 90 um core (99 cells).
+- **The model's IIP3 was 5.8 dB above the transistors' at first** (+5.2 dBm against the iip3
+  bench's -0.5 dBm at tt, 500/510 MHz, `make twotone`). It took only the pair's Taylor
+  coefficients against Vgs. Two things were missing:
+  - the output stage: the cascode, load and follower alone, their drain nodes fed with the
+    pair's current (a diagnostic transient of those blocks with two tones of current) make IM3
+    of the same size as the pair's. The characterisation now runs that two-tone (0.3 mA a tone
+    into da, with the pair's gds and drain capacitance beside it, 100 ns window) and the model
+    adds its third-order product, from each branch's channel current, to the pair's;
+  - the common-gate drive: M1 is driven at its source, so its body and vds move with it. A
+    +-50 mV sweep of the source (gate and drain held) gives a cubic coefficient of -0.18 A/V^3,
+    twice the one against the gate (0.09 A/V^3, tt). The characterisation now gives both
+    (a2, a3 against the gate; b2, b3 against the source) and the model uses each where it drives.
+  With both, the model reads +2.3 dBm at tt. The transistors give +2.5 dBm at -35 dBm a tone and
+  -0.5 dBm at the row's -25 dBm: their products grow faster than third order between the two,
+  which the third-order model does not follow. `make twotone` compares at -35 dBm (within 1 dB)
+  and prints both.
+- **The whole circuit's transient became two to three times slower with the logic in it** (tran
+  at ff_hot 12.9 min in a CI run, against about 5 min before). With any XSPICE device in the
+  circuit ngspice lowers the truncation-error factor trtol from 7 to 1 for the whole circuit (its
+  log: "Reducing trtol to 1 for xspice 'A' devices"). Fix: `set xtrtol=7` in benches/tran.sp
+  keeps every other bench's default: 4.7 min at ff_hot on one core, and the same gain_db
+  (19.479 dB) as with trtol 1.
