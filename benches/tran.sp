@@ -9,8 +9,10 @@
 * The host's SCLK, SEN, SDI and rst_n have 100 ps edges and reach the logic's inputs through
 * 50 ohm and 0.5 pF; se leaves through a 50 ps output stage and se_drive's 1 kohm into the SE pin.
 * Copy df_: balanced 100 ohm source, two 50 ohm legs in antiphase (EMF 4.47 mV peak each, 8.94 mV
-* across: -40 dBm available), SE = 0 through se_drive.  Both start from a 20 ns supply ramp with
-* the tone on.
+* across: -40 dBm available), SE = 0 through se_drive.  Both start from a 20 ns supply ramp; the
+* tones start at t_on, 300 ns before the measurement (the DC block and choke settle in well under
+* 100 ns), and the time step is at most 100 ps (20 points a period at 500 MHz: gain_db within
+* 0.003 dB of a 50 ps step at ff_hot, in half the time).
 * Two passes (parameter logic): an Icarus run serves one analysis only, so the operating point is
 * taken first with the SE copy's pin held at VDD through se_drive (logic = 0: its SE-mode point),
 * then the circuit is re-read with the logic in place (logic = 1) for the one transient.
@@ -19,7 +21,7 @@
 * operating point at t_meas (and fails otherwise), then takes the 500 MHz phasors over
 * t_meas..t_stop (ten periods): gain = |v(outp)-v(outn)| over the port voltage, gain_db the
 * worse of the two modes.
-.param t_meas=2u t_stop={t_meas + 20n} t_save={t_meas - 10n}
+.param t_meas=2u t_stop={t_meas + 20n} t_save={t_meas - 10n} t_on={t_meas - 300n}
 * host timing (SPI mode 0, the control logic's contract): rst_n released at t_rst; SEN high from
 * t_sen; SCLK period tck with its first rise at t_r1; SDI moves on SCLK falls; SEN falls 5 ns after
 * the eighth fall.  V(se_se) must stay low from the end of the supply ramp to 2 ns before the
@@ -74,7 +76,7 @@ rse1 se_drv se_se 1k
 .else
 xse1 se_se se_drive level={vdd}
 .endif
-vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg)
+vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg {t_on})
 rsa1 se_sa se_exta 50
 xba1 se_ina se_exta 0 board_pin
 xbb1 se_inb 0 board_choke
@@ -84,8 +86,8 @@ cln1 se_outn 0 0.3p
 
 xib2 df_ibias vdd ibias_src
 xse2 df_se se_drive level=0
-vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg)
-vsb2 df_sb 0 dc 0 sin(0 -4.47m 500meg)
+vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg {t_on})
+vsb2 df_sb 0 dc 0 sin(0 -4.47m 500meg {t_on})
 rsa2 df_sa df_exta 50
 rsb2 df_sb df_extb 50
 xba2 df_ina df_exta 0 board_pin
@@ -124,7 +126,7 @@ reset
 * the same analogue circuit without the logic; xtrtol keeps the default of every other bench.
 set xtrtol=7
 save v(vdd) v(se_se) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-tran 10p $tstop 0 50p
+tran 10p $tstop 0 100p
 * the SE pin and the supply over the whole run (se.dat), the rest from t_save on (tran.dat)
 wrdata se.dat v(se_se) v(vdd)
 set tp = $curplot

@@ -183,6 +183,22 @@ MHz to 1 GHz, IM3 against input power, and the check against the transistors' ii
 times wider at the same current, on SE and balanced feeds). The model is third order: at the iip3
 row's -25 dBm a tone the transistors' products already grow faster than that (doc/twotone.md).
 
+What these records show (all from the model, `make chars`, `make sweeps`, `make twotone` and
+`make compare` of 2026-12-23, lna_pair extracted in its characterisation):
+- The characterised divider alpha is 0.91 to 0.93 (Ccc 2.0 pF against a gate node of 2.2 pF) and
+  eta = gmb/g 0.11 to 0.13, so a = (alpha + eta)*g*Rs is near 0.94 at tt: the match sits close to
+  a = 1, and gamma of the RF fingers is 0.81 to 0.86.
+- Source resistance per leg at tt: SE S11 is under -9 dB from 35 to 100 ohm (-8.3 dB at 25 ohm)
+  and the most NF over the band moves from 4.2 dB (25 ohm) to 3.6 dB (50 and 70 ohm); DIFF NF
+  is 2.0 to 2.6 dB, lowest at 50 to 70 ohm a leg.
+- The CG-CS balun LNA at the same current (tt): SE NF 2.65 dB against zapduo's 3.57 dB, but S11
+  -5.7 dB (its CG branch has a third of the transconductance a 50 ohm match needs) and a 17.6
+  degree SE phase error at 1 GHz; on a balanced feed its two branches cancel (gain -8.9 to
+  -1.4 dB, Sdd11 -0.2 dB), where zapduo gives 20.4 to 21.3 dB and -11.1 dB.
+- IIP3 at 500 MHz: +2.3 dBm at tt, -4.4 dBm at ss_hot and -5.0 dBm at ff_hot (third order, SE):
+  the output stage's products grow at the low supply and high current of the hot corners. The
+  iip3 row (a stretch row) is specified at tt only.
+
 ## Control logic
 
 rtl/zapduo_ctrl.sv: one 8-bit register over a serial port (SCLK up to 50 MHz; SEN high frames a

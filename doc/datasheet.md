@@ -429,8 +429,10 @@ Gain of an SE board left in DIFF, from the MODEL (model/zapduo.py: the DIFF circ
 3. On an SE board, write 0x01 (one 8-bit frame); on a DIFF board, leave 0x00 or write it.
 
 The benches measure from 2 us after a 20 ns supply ramp, once every bias current is within 2 % of
-its operating point (each transient bench checks it). The time from writing `se` to a settled
-input was not measured.
+its operating point (each transient bench checks it). In the tran bench the SE copy starts in
+DIFF, a host writes 0x01 over the serial port and `se` rises at 0.33 us; at 2 us every current is
+within 2 % of its operating point. The time from writing `se` to a settled input was not measured
+as such.
 
 ## S-parameter files
 
@@ -444,9 +446,11 @@ input was not measured.
 
 ## Not run, not built
 
-- NF in DIFF mode: no bench runs .noise in DIFF.
+- NF in DIFF mode: no transistor bench runs .noise in DIFF; the model gives it (doc/sweeps.md).
 - Large-signal figures beyond the two-tone IIP3 at tt (compression, blocking): not simulated.
-- The mode switch's settling time (from writing `se` to a settled input): not measured.
+- The mode switch's settling time (from writing `se` to a settled input): not measured as a
+  time; the tran bench's SE copy writes `se` at 0.33 us and finds every current within 2 % of its
+  operating point at 2 us.
 - A start-up from a reference with a real compliance limit: not run.
 - Layout of the cascode, loads, bias and followers: not drawn; their area is an estimate.
 - The extraction of lna_pair is capacitance only: the metal's resistance is not simulated.

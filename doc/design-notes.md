@@ -307,3 +307,14 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
   log: "Reducing trtol to 1 for xspice 'A' devices"). Fix: `set xtrtol=7` in benches/tran.sp
   keeps every other bench's default: 4.7 min at ff_hot on one core, and the same gain_db
   (19.479 dB) as with trtol 1.
+- **nf_typ (stretch, 3.5 dB at tt) with the model's terms.** At tt and 1 GHz (`make chars`) the
+  model's F - 1 is 1.27: M2 0.80, the two loads 0.32, the followers 0.085, the switch 0.034, M1
+  0.03 (cancelled). M2's term gamma*g*(1 + a)^2/(G_dp^2*Rs) has its least over g at a = 1, and
+  a is 0.94 already (alpha 0.92, eta 0.12), so more pair current does not lower it; the loads'
+  term falls only with RL, which the headroom rule on I*RL holds; gamma of the RF fingers is
+  0.81 to 0.86. The row stays missed (3.61 dB, extracted pair) and listed in signoff/pending.
+  Then the tones of tran start 300 ns before the measurement instead of at power-up, and its time
+  step is at most 100 ps instead of 50 ps: 2.3 min at ff_hot on one core, gain_db 19.476 dB
+  against 19.479 dB (a 500 ps step gave 0.6 min but 19.33 dB, numerical damping; 200 ps 19.46 dB).
+  In the CI run before this, tran at ff_hot took 14.5 min with the other benches beside it and
+  set CI's length (16 min).
