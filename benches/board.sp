@@ -34,10 +34,10 @@ rpar vdd ibias 1meg
 cpar vdd ibias 0.2p
 .ends ibias_src
 
-* se_drive: the SE control line, a logic level through 1 kohm with 50 ps edges.  level is the
-* final level (VDD for single-ended mode, 0 for DIFF); in a transient it rises 50 ps after the
-* supply ramp ends.
-.subckt se_drive se level=0
-vse drv 0 dc {level} pwl(0 0 20n 0 20.05n {level})
-rse drv se 1k
-.ends se_drive
+* ctl_drive: a control line (SE or GS), a logic level through 1 kohm with 50 ps edges.  level is
+* the final level (VDD for SE = single-ended or GS = low gain, 0 for DIFF or high gain); in a
+* transient it rises 50 ps after the supply ramp ends.
+.subckt ctl_drive pin level=0
+vctl drv 0 dc {level} pwl(0 0 20n 0 20.05n {level})
+rctl drv pin 1k
+.ends ctl_drive

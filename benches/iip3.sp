@@ -24,13 +24,14 @@ vf1 pf1 0 dc 500meg
 vf2 pf2 0 dc 510meg
 
 xib ibias vdd ibias_src
-xse se se_drive level={vdd}
+xse se ctl_drive level={vdd}
 vs1 sa s2 dc 0 sin(0 {vtone} 500meg {t_on})
 vs2 s2 0 dc 0 sin(0 {vtone} 510meg {t_on})
 rsa sa exta 50
 xba ina exta 0 board_pin
 xbb inb 0 board_choke
-xdut ina inb outp outn ibias se vdd 0 zapduo
+xdut ina inb outp outn ibias se gs vdd 0 zapduo
+xgs gs ctl_drive level=0
 clp outp 0 0.3p
 cln outn 0 0.3p
 
@@ -38,8 +39,8 @@ cln outn 0 0.3p
 set wr_vecnames
 set wr_singlescale
 op
-let op_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
-let op_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
+let op_dut_m1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_dut_m2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids])
 let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn
@@ -50,10 +51,10 @@ let t_on = v(pto)
 let f1 = v(pf1)
 let f2 = v(pf2)
 wrdata times.dat t_meas t_stop t_save t_on f1 f2
-save v(sa) v(outp) v(outn) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(sa) v(outp) v(outn) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $&t_stop $&t_save 10p
-let i_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
-let i_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
+let i_dut_m1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_dut_m2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids])
 let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(sa) v(outp) v(outn) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn

@@ -8,12 +8,13 @@
 
 vvdd vdd 0 dc {vdd}
 xib ibias vdd ibias_src
-xse se se_drive level={vdd}
+xse se ctl_drive level={vdd}
 vsa sa 0 dc 0 ac 1
 rsa sa exta 50 temp=-10.15
 xba ina exta 0 board_pin
 xbb inb 0 board_choke
-xdut ina inb outp outn ibias se vdd 0 zapduo
+xdut ina inb outp outn ibias se gs vdd 0 zapduo
+xgs gs ctl_drive level=0
 clp outp 0 0.3p
 cln outn 0 0.3p
 

@@ -10,13 +10,13 @@
 
 vvdd vdd 0 dc {vdd}
 xib ibias vdd ibias_src
-xse se se_drive level={vdd}
+xse se ctl_drive level={vdd}
 vsa sa 0 dc 0 ac 1
 rsa sa exta 50
 xba ina exta 0 board_pin
 xbb inb 0 board_choke
 xpair ina inb da db vbn se vdd 0 lna_pair
-xcas da db oa ob vcas 0 lna_cascode
+xcas da db oa ob vcas 0 vdd 0 lna_cascode
 xload oa ob vdd 0 lna_load
 xbias ibias vbn vcas vsf vtail vdd 0 lna_bias
 * Wiring outside the pair, as estimated in spice/zapduo.sp: the pad-to-pair routes (30 fF each; the

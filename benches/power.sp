@@ -21,12 +21,13 @@
 vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 xib ibref vdd ibias_src
 vibp ibref ibias dc 0
-xse se se_drive level={vdd}
+xse se ctl_drive level={vdd}
 vsa sa 0 dc 0
 rsa sa exta 50
 xba ina exta 0 board_pin
 xbb inb 0 board_choke
-xdut ina inb outp outn ibias se vdd 0 zapduo
+xdut ina inb outp outn ibias se gs vdd 0 zapduo
+xgs gs ctl_drive level=0
 clp outp 0 0.3p
 cln outn 0 0.3p
 * carriers of the window's times into the data (their DC value is the parameter)
@@ -37,8 +38,8 @@ vts pts 0 dc {t_stop}
 set wr_vecnames
 set wr_singlescale
 op
-let op_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
-let op_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
+let op_dut_m1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_dut_m2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids])
 let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn
@@ -59,10 +60,10 @@ echo "v_outn_dc_v = $&v_outn_dc"
 echo "v_ina_dc_mv = $&v_ina_dc"
 echo "v_inb_dc_mv = $&v_inb_dc"
 echo "v_ibias_v = $&v_ibias_dc"
-save v(vdd) i(vvdd) v(ibias) i(vibp) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) i(vvdd) v(ibias) i(vibp) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 0.2n $&t_stop
-let i_dut_m1 = @n.xdut.xcas.xm3.nsg13_lv_nmos[ids]
-let i_dut_m2 = @n.xdut.xcas.xm4.nsg13_lv_nmos[ids]
+let i_dut_m1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_dut_m2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids])
 let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(vdd) i(vvdd) v(ibias) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn i(vibp)

@@ -31,23 +31,25 @@ vvdd vdd 0 dc {vdd}
 
 * copy se_
 xib1 se_ibias vdd ibias_src
-xse1 se_se se_drive level={vdd}
+xse1 se_se ctl_drive level={vdd}
 vsa1 se_sa 0 dc 0 ac 1
 vsb1 se_sb 0 dc 0 ac 0
 xpa1 se_ina se_sa 0 stab_port
 xpb1 se_inb se_sb 0 stab_port
-xse_dut se_ina se_inb se_outp se_outn se_ibias se_se vdd 0 zapduo
+xse_dut se_ina se_inb se_outp se_outn se_ibias se_se se_gs vdd 0 zapduo
+xgs1 se_gs ctl_drive level=0
 clp1 se_outp 0 0.3p
 cln1 se_outn 0 0.3p
 
 * copy df_
 xib2 df_ibias vdd ibias_src
-xse2 df_se se_drive level=0
+xse2 df_se ctl_drive level=0
 vsa2 df_sa 0 dc 0 ac 1
 vsb2 df_sb 0 dc 0 ac 0
 xpa2 df_ina df_sa 0 stab_port
 xpb2 df_inb df_sb 0 stab_port
-xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se vdd 0 zapduo
+xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se df_gs vdd 0 zapduo
+xgs2 df_gs ctl_drive level=0
 clp2 df_outp 0 0.3p
 cln2 df_outn 0 0.3p
 

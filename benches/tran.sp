@@ -7,14 +7,14 @@
 * 10 ns after the supply ramp) starts it in DIFF (se = 0, the reset default) on this SE board;
 * then a host writes 0x01 at 25 MHz from 40 ns, and se rises at the eighth SCLK rise (330 ns).
 * The host's SCLK, SEN, SDI and rst_n have 100 ps edges and reach the logic's inputs through
-* 50 ohm and 0.5 pF; se leaves through a 50 ps output stage and se_drive's 1 kohm into the SE pin.
+* 50 ohm and 0.5 pF; se leaves through a 50 ps output stage and ctl_drive's 1 kohm into the SE pin.
 * Copy df_: balanced 100 ohm source, two 50 ohm legs in antiphase (EMF 4.47 mV peak each, 8.94 mV
-* across: -40 dBm available), SE = 0 through se_drive.  Both start from a 20 ns supply ramp; the
+* across: -40 dBm available), SE = 0 through ctl_drive.  Both start from a 20 ns supply ramp; the
 * tones start at t_on, 300 ns before the measurement (the DC block and choke settle in well under
 * 100 ns), and the time step is at most 100 ps (20 points a period at 500 MHz: gain_db within
 * 0.003 dB of a 50 ps step at ff_hot, in half the time).
 * Two passes (parameter logic): an Icarus run serves one analysis only, so the operating point is
-* taken first with the SE copy's pin held at VDD through se_drive (logic = 0: its SE-mode point),
+* taken first with the SE copy's pin held at VDD through ctl_drive (logic = 0: its SE-mode point),
 * then the circuit is re-read with the logic in place (logic = 1) for the one transient.
 * post.py checks that V(se_se) stays low until the write and is near VDD at t_meas (se_before_v,
 * se_after_v), that the M1, M2 and follower currents of both copies are within 2 % of their
@@ -71,28 +71,30 @@ actl [d_rst d_sck d_sen d_sdi] [d_sdo d_se] null ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zapduo_ctrl_cosim.vvp"] delay=1n
 adac [d_se] [se_drv] ctl_out
 .model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-* se_drive's 1 kohm into the SE pin
+* ctl_drive's 1 kohm into the SE pin
 rse1 se_drv se_se 1k
 .else
-xse1 se_se se_drive level={vdd}
+xse1 se_se ctl_drive level={vdd}
 .endif
 vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg {t_on})
 rsa1 se_sa se_exta 50
 xba1 se_ina se_exta 0 board_pin
 xbb1 se_inb 0 board_choke
-xse_dut se_ina se_inb se_outp se_outn se_ibias se_se vdd 0 zapduo
+xse_dut se_ina se_inb se_outp se_outn se_ibias se_se se_gs vdd 0 zapduo
+xgs1 se_gs ctl_drive level=0
 clp1 se_outp 0 0.3p
 cln1 se_outn 0 0.3p
 
 xib2 df_ibias vdd ibias_src
-xse2 df_se se_drive level=0
+xse2 df_se ctl_drive level=0
 vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg {t_on})
 vsb2 df_sb 0 dc 0 sin(0 -4.47m 500meg {t_on})
 rsa2 df_sa df_exta 50
 rsb2 df_sb df_extb 50
 xba2 df_ina df_exta 0 board_pin
 xbb2 df_inb df_extb 0 board_pin
-xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se vdd 0 zapduo
+xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se df_gs vdd 0 zapduo
+xgs2 df_gs ctl_drive level=0
 clp2 df_outp 0 0.3p
 cln2 df_outn 0 0.3p
 
@@ -101,12 +103,12 @@ set wr_vecnames
 set wr_singlescale
 * pass 1 (logic = 0): the operating point, the SE copy in SE mode
 op
-let op_se_m1 = @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids]
-let op_se_m2 = @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids]
+let op_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_se_m2 = (@n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids])
 let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_df_m1 = @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids]
-let op_df_m2 = @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids]
+let op_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_df_m2 = (@n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids])
 let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_df_m1 op_df_m2 op_df_fp op_df_fn
@@ -125,7 +127,7 @@ reset
 * default 7 to 1 for the whole circuit, which made this transient two to three times slower than
 * the same analogue circuit without the logic; xtrtol keeps the default of every other bench.
 set xtrtol=7
-save v(vdd) v(se_se) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) v(se_se) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $tstop 0 100p
 * the SE pin and the supply over the whole run (se.dat), the rest from t_save on (tran.dat)
 wrdata se.dat v(se_se) v(vdd)
@@ -141,12 +143,12 @@ let w_df_ina = v(df_ina)[i0,i1]
 let w_df_inb = v(df_inb)[i0,i1]
 let w_df_outp = v(df_outp)[i0,i1]
 let w_df_outn = v(df_outn)[i0,i1]
-let i_se_m1 = @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids]
-let i_se_m2 = @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids]
+let i_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_se_m2 = (@n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids])
 let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_df_m1 = @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids]
-let i_df_m2 = @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids]
+let i_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_df_m2 = (@n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids])
 let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 let w_se_m1 = i_se_m1[i0,i1]

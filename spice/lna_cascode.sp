@@ -1,20 +1,52 @@
-* lna_cascode: common-gate cascode of zapduo's input pair
-*
-* da, db: drains of M1, M2 (lna_pair).  oa, ob: outputs to lna_load and lna_follower.  vcas: common
-* gate bias from lna_bias, which puts da, db 0.21 to 0.25 V above VSS over the corners (vcas
-* 0.84 V at tt).
+* lna_cascode: steering cascode of zapduo, with the switched gain step
 
-.subckt lna_cascode da db oa ob vcas vss
+.subckt lna_cascode da db oa ob vcas gs vdd vss
 
-* 100u/0.13u, the pair's current (1.40 mA each at tt, 1.08 to 1.62 mA over the corners); lna_bias
-* holds a replica at 1/12.5 (M3r, 8u) that sets vcas.  At 1.25 mA: gm/ID 12.5 at L 0.13
-* (gmid_nmos_tt, vgs 0.525): 11.3 uA/um; in the circuit (VSB 0.25 V) Vgs is 0.58 V and
-* gm + gmb = 16.6 mS -> 60 ohm at da, which keeps the da pole (~0.15 pF) near 18 GHz.
-* VDS (op, schematic): 0.34 V at tt, 0.36 V at ss_cold, 0.22 V at ss_hot and 0.19 V at ff_hot,
-* where the shaped current is highest; Vdsat is about 0.15 V.
-* 25 fingers of 4 um (as M3r's two fingers in lna_bias), written finger by finger with rfmode=1:
-* what the kit's RF MOS extracts to (gate resistance, substrate network, NQS); one mismatch draw.
-XM3 oa vcas da vss sg13_lv_nmos w=4u l=0.13u ng=1 m=25 rfmode=1
-XM4 ob vcas db vss sg13_lv_nmos w=4u l=0.13u ng=1 m=25 rfmode=1
+* each side 100u in four groups of 25u (5 fingers of 5u, rfmode=1 as the kit's rf mos extracts)
+* fixed group: 1.40 mA x 1/4 at tt, gm + gmb 16.6 mS for the whole side
+XM3 oa vcas da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=5 rfmode=1
+XM4 ob vcas db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=5 rfmode=1
+* steered groups to the output, on in high gain
+XM3O oa go da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
+XM4O ob go db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
+* steered groups to vdd, on in low gain: k = 3/4, 12 dB
+XM3D vdd gd da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
+XM4D vdd gd db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
+
+* gate feeds, shared by both sides: 200k x 0.25 pf, 50 ns ramp
+XRGO so go vss rhigh w=0.5u l=62u b=0
+XRGD sd gd vss rhigh w=0.5u l=62u b=0
+* vcas-level switches, ron << 200k
+XMPO so ao vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMNO so ao vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMPD sd ad vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMND sd ad vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* driver: early edge e, late edge l (rc delay 0.5m x 0.49p)
+XMN1 gsb gs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP1 gsb gs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMN2 e gsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP2 e gsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XRD e dl vss rhigh w=0.5u l=155u b=0
+XCD dl vss cap_cmim w=18u l=18u
+* long channel: little crowbar on the slow edge
+XMN3 dlb dl vss vss sg13_lv_nmos w=1u l=1u ng=1
+XMP3 dlb dl vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMN4 l dlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP4 l dlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* output groups: on until the late edge of gs rise, back at the early edge of its fall
+* ao = e and l
+XMN5 aob e n5 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMN6 n5 l vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP5 aob e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMP6 aob l vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMN7 ao aob vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP7 ao aob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* dump groups: on at the early edge of gs rise, off at the late edge of its fall
+* ad = not (e or l)
+XMP8 n8 e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMP9 ad l n8 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMN8 ad e vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMN9 ad l vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends lna_cascode

@@ -8,10 +8,10 @@
 * The blocks are listed to signoff as cells and simulated from their own files; this file holds
 * only their connection and the estimated wire loads.
 
-.subckt zapduo ina inb outp outn ibias se vdd vss
+.subckt zapduo ina inb outp outn ibias se gs vdd vss
 
 xpair ina inb da db vbn se vdd vss lna_pair
-xcas da db oa ob vcas vss lna_cascode
+xcas da db oa ob vcas gs vdd vss lna_cascode
 xload oa ob vdd vss lna_load
 xbias ibias vbn vcas vsf vtail vdd vss lna_bias
 xfol oa ob outp outn vsf vtail vdd vss lna_follower

@@ -33,7 +33,7 @@ vcas vcas 0 {vcas_v}
 
 * ---------------- SE copy ----------------
 xpair_se ina_se inb_se da_se db_se vbn se_se vdd_se 0 lna_pair
-xcas_se da_se db_se oa_se ob_se vcas 0 lna_cascode
+xcas_se da_se db_se oa_se ob_se vcas 0 vdd_se 0 lna_cascode
 xload_se oa_se ob_se vdd_se 0 lna_load
 cfa_se oa_se 0 150f
 cfb_se ob_se 0 150f
@@ -59,7 +59,7 @@ cpad_b_se inb_se 0 0.15p
 
 * ---------------- DIFF copy ----------------
 xpair_df ina_df inb_df da_df db_df vbn se_df vdd_df 0 lna_pair
-xcas_df da_df db_df oa_df ob_df vcas 0 lna_cascode
+xcas_df da_df db_df oa_df ob_df vcas 0 vdd_df 0 lna_cascode
 xload_df oa_df ob_df vdd_df 0 lna_load
 cfa_df oa_df 0 150f
 cfb_df ob_df 0 150f

@@ -24,6 +24,7 @@ S11_BAND = (0.15e9, 1.0e9)
 NF_BAND = (0.2e9, 1.0e9)
 MODE_F = 500e6
 PHASE_F = 1.0e9
+STEP_F = 500e6
 
 
 def emit(name: str, value: float) -> None:
@@ -32,27 +33,38 @@ def emit(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
-def ac_se(d: pathlib.Path) -> None:
-    a = m.read_wrdata(d / "ac.dat")
+def _ac_se_run(d: pathlib.Path, name: str):
+    a = m.read_wrdata(d / name)
     f, vin, vp, vn, iin = m.need(a, "frequency", "v(ina)", "v(outp)", "v(outn)", "i(v.xba.vprb)")
-    f = f.real
-    g = m.gain_db(vp, vn, vin)
-    s = m.db20(m.s11(vin, iin))
-    emit("gain_min_db", m.worst(g[m.in_band(f, *GAIN_BAND)], "min"))
-    emit("s11_max_db", m.worst(s[m.in_band(f, *S11_BAND)], "max"))
-    emit("gain_500m_db", float(m.at_freq(f, g, 500e6)))
+    return f.real, m.gain_db(vp, vn, vin), m.db20(m.s11(vin, iin))
+
+
+def _ac_diff_run(d: pathlib.Path, name: str):
+    a = m.read_wrdata(d / name)
+    f, va, vb, vp, vn, ia, ib = m.need(a, "frequency", "v(ina)", "v(inb)", "v(outp)", "v(outn)",
+                                       "i(v.xba.vprb)", "i(v.xbb.vprb)")
+    return f.real, m.gain_db(vp, vn, va - vb), m.db20(m.sdd11(va, vb, ia, ib))
+
+
+def _ac_both_gains(d: pathlib.Path, run) -> None:
+    """High gain (ac.dat) and low gain (ac_low.dat): least gain and most S11 over their bands,
+    the gain at 500 MHz, and the step between the two gains there."""
+    g500 = {}
+    for tag, name in (("", "ac.dat"), ("_low", "ac_low.dat")):
+        f, g, s = run(d, name)
+        emit(f"gain_min{tag}_db", m.worst(g[m.in_band(f, *GAIN_BAND)], "min"))
+        emit(f"s11_max{tag}_db", m.worst(s[m.in_band(f, *S11_BAND)], "max"))
+        g500[tag] = float(m.at_freq(f, g, STEP_F))
+        emit(f"gain_500m{tag}_db", g500[tag])
+    emit("step_db", g500[""] - g500["_low"])
+
+
+def ac_se(d: pathlib.Path) -> None:
+    _ac_both_gains(d, _ac_se_run)
 
 
 def ac_diff(d: pathlib.Path) -> None:
-    a = m.read_wrdata(d / "ac.dat")
-    f, va, vb, vp, vn, ia, ib = m.need(a, "frequency", "v(ina)", "v(inb)", "v(outp)", "v(outn)",
-                                       "i(v.xba.vprb)", "i(v.xbb.vprb)")
-    f = f.real
-    g = m.gain_db(vp, vn, va - vb)
-    s = m.db20(m.sdd11(va, vb, ia, ib))
-    emit("gain_min_db", m.worst(g[m.in_band(f, *GAIN_BAND)], "min"))
-    emit("s11_max_db", m.worst(s[m.in_band(f, *S11_BAND)], "max"))
-    emit("gain_500m_db", float(m.at_freq(f, g, 500e6)))
+    _ac_both_gains(d, _ac_diff_run)
 
 
 def pair_match(d: pathlib.Path) -> None:

@@ -3,7 +3,7 @@
 *   input: 1 V at da (oa AC-grounded): Y_in = -i(vcda); current gain to oa beta = -i(voa)/i(vcda)
 *   output: 1 V at oa (da AC-grounded): Y_out = -i(voa): c_out at 500 MHz, gds at 1 MHz
 vvcas vcas 0 dc $vcas
-xc da db oa ob vcas 0 lna_cascode
+xc da db oa ob vcas 0 vdd 0 lna_cascode
 vcda da 0 dc $vda ac 0
 vcdb db 0 dc $vdb ac 0
 voa oa 0 dc $voa ac 0

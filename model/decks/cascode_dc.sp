@@ -2,7 +2,7 @@
 * (da, db), the drains oa, ob held at lna_load's DC output.  Gives the voltage at da, db that the
 * cascode sets for that current.
 vvcas vcas 0 dc $vcas
-xc da db oa ob vcas 0 lna_cascode
+xc da db oa ob vcas 0 vdd 0 lna_cascode
 ida da 0 dc $ia
 idb db 0 dc $ib
 voa oa 0 dc $voa

@@ -9,7 +9,7 @@ vvdd vdd 0 dc {vdd}
 vvcas vcas 0 dc $vcas
 vvsf vsf 0 dc $vsf
 vvtail vtail 0 dc $vtail
-xc da db oa ob vcas 0 lna_cascode
+xc da db oa ob vcas 0 vdd 0 lna_cascode
 xl oa ob vdd 0 lna_load
 xf oa ob outp outn vsf vtail vdd 0 lna_follower
 clp outp 0 $cload
