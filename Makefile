@@ -1,22 +1,4 @@
-# zapduo: make            simulate the whole LNA at typical in both modes (gain, S11, NF, phase)
-#         make test       the project's tests, then signoff run on each configuration in signoff/
-#         make tables     regenerate the gm/ID tables (tables/gmid.py)
-#         make blocks     run each block's own bench at typical (benches/blocks/)
-#         make layout     draw the input pair's layout (layout/lna_pair.py -> build/gds/lna_pair.gds)
-#         make logic      the control logic's Icarus benches (rtl/run_bench.sh): failures, unknown_outputs
-#         make flow       the control logic through the stock OpenROAD flow and OpenSTA (flow/run.sh)
-#         make cosim      the control logic for the whole circuit's transient (d_cosim, Icarus):
-#                         build/cosim/zapduo_ctrl_cosim.vvp, before signoff runs
-#         make crossings  outside CI: the shortest benches at the crossings (crossings/crossings.toml),
-#                         ring and tran at the worst, and the table doc/crossings.md
-#         make chars      the model bench at each corner (block characterisation, model, whole
-#                         circuit at 500 MHz) into build/model/CORNER
-#         make sweeps     outside CI, from the model: gain, NF, S11 against source impedance (doc/sweeps.md)
-#         make twotone    outside CI, from the model: two-tone records, checked at 500 MHz against the
-#                         transistors' iip3 bench (doc/twotone.md)
-#         make compare    outside CI, from the model: zapduo beside the usual CG-CS balun LNA (doc/compare.md)
-#         make datasheet  the datasheet's curves, timing diagram and generated blocks (doc/datasheet.md) and
-#                         its Touchstone files (build/datasheet/), from build/signoff/zapduo
+# zapduo: make runs the typical benches; README lists the targets
 
 PYTHON  ?= python3
 VENV    := .venv
@@ -102,6 +84,16 @@ twotone: chars
 compare: chars
 	$(PY) model/records.py compare $(MODEL_RUNS)
 
+# settle bench at the five corners, three at a time, then doc/settle.md and doc/img/settle.png
+SETTLE_RUNS := build/settle
+.PHONY: settle
+settle: venv layout cosim
+	@mkdir -p $(SETTLE_RUNS)
+	@echo $(CORNERS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
+	  'rm -rf $(SETTLE_RUNS)/{} && signoff sim signoff/zapduo.toml settle --corner {} -j 1 --out $(SETTLE_RUNS)/{} > $(SETTLE_RUNS)/{}.log 2>&1 \
+	   || echo "settle bench failed at {}: $(SETTLE_RUNS)/{}.log"'
+	$(PY) doc/settle.py $(SETTLE_RUNS)
+
 # The datasheet from a signoff run (DATASHEET_RUN, default build/signoff/zapduo; the lna_pair run
 # beside it) and, where they exist, the model's characterisations (build/model, make chars) and
 # records: the curves (doc/plots.py), the model against the transistors (doc/plot_model.py), the
@@ -116,8 +108,7 @@ datasheet: venv
 	$(PY) doc/timing.py
 	$(PY) doc/datasheet.py $(DATASHEET_RUN) $(or $(MODEL_RUNS),build/model)
 
-# The control logic: its benches and its flow (also run by signoff as ctrl_bench, ctrl_reset and
-# ctrl_flow), and the compiled copy that benches/tran.sp runs in ngspice through d_cosim.
+# control logic: benches, flow, d_cosim build
 .PHONY: logic flow cosim
 logic:
 	@mkdir -p build/logic

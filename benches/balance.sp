@@ -1,6 +1,4 @@
-* zapduo balance: single-ended mode at 1 GHz: output phase and amplitude imbalance
-* Run by signoff with device mismatch (fixed seeds).  Set-up as ac_se.
-* Figures: phase_err_deg = |180 - phase(outp/outn)|, amp_err_db = |20 log |outp/outn|| (post.py).
+* zapduo balance: se output phase and amplitude imbalance at 1 ghz, with mismatch
 .include ../spice/zapduo.sp
 .include board.sp
 

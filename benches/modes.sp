@@ -1,7 +1,4 @@
-* zapduo modes: the two modes side by side, AC around 500 MHz: |SE gain - DIFF gain|
-* Copy se_: single-ended (50 ohm at INA, INB on its choke, SE = VDD); copy df_: differential (two
-* 50 ohm legs in antiphase, SE = 0).  Each copy has its own supply, bias source and board.
-* Figures: delta_db, gain_se_db, gain_diff_db (post.py).
+* zapduo modes: se and diff side by side, ac around 500 mhz
 .include ../spice/zapduo.sp
 .include board.sp
 

@@ -1,8 +1,4 @@
-* zapduo pair_match: SE input match of lna_pair alone, AC 0.1-1.2 GHz: S11 at INA re 50 ohm
-* The pair is the cell under test (its extracted netlist once drawn); the cascode, loads and bias are
-* their schematics from spice/.  50 ohm source at INA through the board; INB on its choke and pad
-* only; SE = VDD through 1 kohm.  The followers are left out: the cascode stands between them and the
-* input.  Figure: s11_max_db (post.py), the most over 0.15-1 GHz.
+* zapduo pair_match: se input match of lna_pair with its cascode, loads and bias
 .include ../spice/lna_cascode.sp
 .include ../spice/lna_load.sp
 .include ../spice/lna_bias.sp
@@ -19,9 +15,7 @@ xpair ina inb da db vbn se vdd 0 lna_pair
 xcas da db oa ob vcas 0 vdd 0 lna_cascode
 xload oa ob vdd 0 lna_load
 xbias ibias vbn vcas vsf vtail vdd 0 lna_bias
-* Wiring outside the pair, as estimated in spice/zapduo.sp: the pad-to-pair routes (30 fF each; the
-* pair's own wiring and its caps' bottom plates are in its extracted netlist), the pair-to-cascode
-* straps, and the cascode-load-follower routes with the followers' coupling-cap bottom plates.
+* wire loads outside the pair, as in the top level
 cw_ina ina 0 30f
 cw_inb inb 0 30f
 cw_da da 0 10f

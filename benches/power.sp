@@ -1,19 +1,4 @@
-* zapduo power: supply power with the bench current, from a transient after a 20 ns supply ramp
-* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
-* so that the probes hold when the pair is simulated as its extracted layout.
-* Single-ended set-up as ac_se, no signal.  The operating point gives the M1, M2 and follower
-* currents; post.py measures only once each is within 2 % of it (t_meas), and fails otherwise.
-* power_mw = mean of VDD * I(VDD) over t_meas..t_stop; the IBIAS source draws from VDD, so the
-* bench current is included.  v_ibias_margin_v = VDD - 0.25 V - V(IBIAS), mean over the same window.
-* tail_vds_v and sf_vgs_v: the follower tail's drain-source and the follower's gate-source voltage
-* at the operating point (outp side).
-* The datasheet's power breakdown, means over the same window as power_mw (post.py): the pair
-* (M1 + M2, read in M3 and M4), the followers (both sides, read in the follower devices, which
-* carry their tails' current), the IBIAS pin's current (vibp, in series with the reference: the
-* reference draws it from VDD, so it is part of power_mw), and the bias block as the rest of the
-* supply current (the switch driver's leakage with it).  The pins' DC levels at the operating
-* point: v_outp_dc_v, v_outn_dc_v, v_ina_dc_mv, v_inb_dc_mv (SE mode: INB shorted by the switch),
-* v_ibias_v.  None of them enters power_mw or v_ibias_margin_v.
+* zapduo power: supply power with the bench current, transient after a 20 ns supply ramp
 .param t_meas=2u t_stop={t_meas + 200n}
 .include ../spice/zapduo.sp
 .include board.sp
@@ -30,7 +15,7 @@ xdut ina inb outp outn ibias se gs vdd 0 zapduo
 xgs gs ctl_drive level=0
 clp outp 0 0.3p
 cln outn 0 0.3p
-* carriers of the window's times into the data (their DC value is the parameter)
+* window times
 vtm ptm 0 dc {t_meas}
 vts pts 0 dc {t_stop}
 

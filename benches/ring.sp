@@ -1,20 +1,4 @@
-* zapduo ring: stability of the cross-coupled pair, five port set-ups, one transient
-* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
-* so that the probes hold when the pair is simulated as its extracted layout.
-* Each copy starts from a 20 ns supply ramp.  At t_kick, once every copy's M1, M2 and follower
-* currents are within 2 % of their operating point (post.py fails the bench otherwise), a zero-area
-* current kick (+0.2 mA for 100 ps, then -0.2 mA for 100 ps) enters the INA pin.  OUTP, OUTN and
-* the input pins' common mode are high-passed at 50 MHz; ratio = peak-to-peak 150-200 ns after the
-* kick over peak-to-peak in the 20 ns after it, worst of all; a direct response at the numerical
-* floor fails (post.py).  Data are kept from 150 ns before the kick; the time step is at most
-* 100 ps (ten points a period at 1 GHz) and trapezoidal, which adds no damping of its own.
-* Set-ups:
-*   s1: SE (50 ohm at INA, INB on its choke, SE = VDD)
-*   s2: DIFF with both 50 ohm legs to ground (SE = 0)
-*   s3: DIFF with a floating 100 ohm source across the DC blocks (1 Gohm to ground keeps the DC
-*       point defined, as board leakage would)
-*   s4: an SE board left in DIFF, the reset default (50 ohm at INA, INB on its choke, SE = 0)
-*   s5: a DIFF board in SE (both 50 ohm legs to ground, SE = VDD)
+* zapduo ring: zero-area kick into ina, five port set-ups, one transient
 .param t_kick=2u t_stop={t_kick + 210n} t_save={t_kick - 150n}
 .include ../spice/zapduo.sp
 .include board.sp
@@ -24,7 +8,7 @@ vtk ptk 0 dc {t_kick}
 vts pts 0 dc {t_stop}
 vtv ptv 0 dc {t_save}
 
-* set-up s1
+* s1: se
 xib1 s1_ibias vdd ibias_src
 xse1 s1_se ctl_drive level={vdd}
 rsa1 s1_exta 0 50
@@ -36,7 +20,7 @@ xgs1 s1_gs ctl_drive level=0
 clp1 s1_outp 0 0.3p
 cln1 s1_outn 0 0.3p
 
-* set-up s2
+* s2: diff, legs grounded
 xib2 s2_ibias vdd ibias_src
 xse2 s2_se ctl_drive level=0
 rsa2 s2_exta 0 50
@@ -49,7 +33,7 @@ xgs2 s2_gs ctl_drive level=0
 clp2 s2_outp 0 0.3p
 cln2 s2_outn 0 0.3p
 
-* set-up s3
+* s3: diff, floating 100 ohm source
 xib3 s3_ibias vdd ibias_src
 xse3 s3_se ctl_drive level=0
 rsd3 s3_exta s3_extb 100
@@ -62,7 +46,7 @@ xgs3 s3_gs ctl_drive level=0
 clp3 s3_outp 0 0.3p
 cln3 s3_outn 0 0.3p
 
-* set-up s4
+* s4: se board left in diff
 xib4 s4_ibias vdd ibias_src
 xse4 s4_se ctl_drive level=0
 rsa4 s4_exta 0 50
@@ -74,7 +58,7 @@ xgs4 s4_gs ctl_drive level=0
 clp4 s4_outp 0 0.3p
 cln4 s4_outn 0 0.3p
 
-* set-up s5
+* s5: diff board in se
 xib5 s5_ibias vdd ibias_src
 xse5 s5_se ctl_drive level={vdd}
 rsa5 s5_exta 0 50

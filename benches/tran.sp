@@ -1,32 +1,8 @@
-* zapduo tran: the whole circuit in transient, a 500 MHz tone at -40 dBm, SE and DIFF side by side
-* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
-* so that the probes hold when the pair is simulated as its extracted layout.
-* Copy se_: 50 ohm source at INA (EMF 6.32 mV peak: -40 dBm available), INB on its choke; SE from
-* the control logic: zapduo_ctrl (rtl/zapduo_ctrl.sv) runs in Icarus inside ngspice (d_cosim, the
-* wrapper rtl/tb/zapduo_ctrl_cosim.sv, built by `make cosim`).  A power-on reset (rst_n low until
-* 10 ns after the supply ramp) starts it in DIFF (se = 0, the reset default) on this SE board;
-* then a host writes 0x01 at 25 MHz from 40 ns, and se rises at the eighth SCLK rise (330 ns).
-* The host's SCLK, SEN, SDI and rst_n have 100 ps edges and reach the logic's inputs through
-* 50 ohm and 0.5 pF; se leaves through a 50 ps output stage and ctl_drive's 1 kohm into the SE pin.
-* Copy df_: balanced 100 ohm source, two 50 ohm legs in antiphase (EMF 4.47 mV peak each, 8.94 mV
-* across: -40 dBm available), SE = 0 through ctl_drive.  Both start from a 20 ns supply ramp; the
-* tones start at t_on, 300 ns before the measurement (the DC block and choke settle in well under
-* 100 ns), and the time step is at most 100 ps (20 points a period at 500 MHz: gain_db within
-* 0.003 dB of a 50 ps step at ff_hot, in half the time).
-* Two passes (parameter logic): an Icarus run serves one analysis only, so the operating point is
-* taken first with the SE copy's pin held at VDD through ctl_drive (logic = 0: its SE-mode point),
-* then the circuit is re-read with the logic in place (logic = 1) for the one transient.
-* post.py checks that V(se_se) stays low until the write and is near VDD at t_meas (se_before_v,
-* se_after_v), that the M1, M2 and follower currents of both copies are within 2 % of their
-* operating point at t_meas (and fails otherwise), then takes the 500 MHz phasors over
-* t_meas..t_stop (ten periods): gain = |v(outp)-v(outn)| over the port voltage, gain_db the
-* worse of the two modes.
+* zapduo tran: whole circuit, 500 MHz at -40 dBm, se and diff side by side
 .param t_meas=2u t_stop={t_meas + 20n} t_save={t_meas - 10n} t_on={t_meas - 300n}
-* host timing (SPI mode 0, the control logic's contract): rst_n released at t_rst; SEN high from
-* t_sen; SCLK period tck with its first rise at t_r1; SDI moves on SCLK falls; SEN falls 5 ns after
-* the eighth fall.  V(se_se) must stay low from the end of the supply ramp to 2 ns before the
-* eighth rise (t_se0..t_se1).
+* 0: op pass, 1: logic in
 .param logic=0
+* host timing, se low window
 .param tck=40n tr=100p t_rst=30n t_sen=40n t_r1=50n
 .param t_r8={t_r1 + 7*tck} t_se0=20n t_se1={t_r8 - 2n}
 .include ../spice/zapduo.sp
@@ -39,9 +15,10 @@ vtv ptv 0 dc {t_save}
 vt0 pt0 0 dc {t_se0}
 vt1 pt1 0 dc {t_se1}
 
+* se copy, its pins from the logic
 xib1 se_ibias vdd ibias_src
 .if (logic == 1)
-* the host, writing 0x01 (bits 7..1 low, bit 0 high) after the power-on reset
+* host writes 0x01
 vhrst h_rst 0 pwl(0 0 {t_rst} 0 {t_rst + tr} {vdd})
 vhsen h_sen 0 pwl(0 0 {t_sen} 0 {t_sen + tr} {vdd} {t_r8 + tck/2 + 5n} {vdd} {t_r8 + tck/2 + 5n + tr} 0)
 vhsck h_sck 0 pwl(0 0
@@ -54,6 +31,7 @@ vhsck h_sck 0 pwl(0 0
 + {t_r1 + 6*tck - tr/2} 0 {t_r1 + 6*tck + tr/2} {vdd} {t_r1 + 6*tck + tck/2 - tr/2} {vdd} {t_r1 + 6*tck + tck/2 + tr/2} 0
 + {t_r1 + 7*tck - tr/2} 0 {t_r1 + 7*tck + tr/2} {vdd} {t_r1 + 7*tck + tck/2 - tr/2} {vdd} {t_r1 + 7*tck + tck/2 + tr/2} 0)
 vhsdi h_sdi 0 pwl(0 0 {t_r8 - tck/2} 0 {t_r8 - tck/2 + tr} {vdd} {t_r8 + tck/2} {vdd} {t_r8 + tck/2 + tr} 0)
+* pins, 50 ohm and 0.5 pf
 rhrst h_rst p_rst 50
 rhsen h_sen p_sen 50
 rhsck h_sck p_sck 50
@@ -62,29 +40,32 @@ chrst p_rst 0 0.5p
 chsen p_sen 0 0.5p
 chsck p_sck 0 0.5p
 chsdi p_sdi 0 0.5p
-* the logic: input buffers switching at VDD/2 (one threshold: no unknown band, which Verilog would
-* see as extra edges), zapduo_ctrl with 1 ns from clock to output (the flow's OpenSTA gives
-* 0.8-1 ns at the slow corner), and an output stage with 50 ps edges
+* one threshold at vdd/2
 aadc [p_rst p_sck p_sen p_sdi] [d_rst d_sck d_sen d_sdi] ctl_in
 .model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-actl [d_rst d_sck d_sen d_sdi] [d_sdo d_se] null ctl
+* zapduo_ctrl in icarus
+actl [d_rst d_sck d_sen d_sdi] [d_sdo d_gs d_se] null ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zapduo_ctrl_cosim.vvp"] delay=1n
+* se and gs out, as ctl_drive
 adac [d_se] [se_drv] ctl_out
+adacg [d_gs] [gs_drv] ctl_out
 .model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-* ctl_drive's 1 kohm into the SE pin
 rse1 se_drv se_se 1k
+rgs1 gs_drv se_gs 1k
 .else
+* op pass: se mode, high gain
 xse1 se_se ctl_drive level={vdd}
+xgs1 se_gs ctl_drive level=0
 .endif
 vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg {t_on})
 rsa1 se_sa se_exta 50
 xba1 se_ina se_exta 0 board_pin
 xbb1 se_inb 0 board_choke
 xse_dut se_ina se_inb se_outp se_outn se_ibias se_se se_gs vdd 0 zapduo
-xgs1 se_gs ctl_drive level=0
 clp1 se_outp 0 0.3p
 cln1 se_outn 0 0.3p
 
+* diff copy
 xib2 df_ibias vdd ibias_src
 xse2 df_se ctl_drive level=0
 vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg {t_on})
@@ -101,7 +82,7 @@ cln2 df_outn 0 0.3p
 .control
 set wr_vecnames
 set wr_singlescale
-* pass 1 (logic = 0): the operating point, the SE copy in SE mode
+* pass 1: operating point
 op
 let op_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
 let op_se_m2 = (@n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids])
@@ -120,17 +101,14 @@ let t_se1 = v(pt1)
 wrdata times.dat t_meas t_stop t_save t_se0 t_se1
 set tstop = "$&t_stop"
 set tsave = "$&t_save"
-* pass 2 (logic = 1): the control logic drives the SE copy's pin; the one transient
+* pass 2: logic in, transient
 alterparam logic=1
 reset
-* With XSPICE devices in the circuit ngspice lowers the truncation-error factor trtol from its
-* default 7 to 1 for the whole circuit, which made this transient two to three times slower than
-* the same analogue circuit without the logic; xtrtol keeps the default of every other bench.
 set xtrtol=7
-save v(vdd) v(se_se) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) v(se_se) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $tstop 0 100p
-* the SE pin and the supply over the whole run (se.dat), the rest from t_save on (tran.dat)
-wrdata se.dat v(se_se) v(vdd)
+* se pin whole run, rest from t_save
+wrdata se.dat v(se_se) v(se_gs) v(vdd)
 set tp = $curplot
 let n = length(time)
 let i0 = n - mean(time ge $tsave)*n

@@ -1,8 +1,4 @@
 #!/bin/sh
-# One run of `make crossings`: crossings/run.sh NAME BENCH...
-# Runs the benches at the corner NAME of crossings/crossings.toml, one core, into
-# build/crossings/NAME (emptied first by signoff); its output goes to build/crossings/logs/NAME.log
-# and its exit status to build/crossings/logs/NAME.rc, which crossings/table.py reads.
 name=$1
 shift
 mkdir -p build/crossings/logs

@@ -36,8 +36,8 @@ DOC = ROOT / "doc" / "crossings.md"
 
 SHORT = ("ac_se", "ac_diff", "noise_se", "power", "modes")   # at every crossing
 LONG = ("ring", "tran")                                      # at the worst ones
-REFERENCES = ("tt", "ss_hot")       # locked corners run beside them: the DCR and IBIAS bases
-WORST_ROWS = ("nf", "s11_diff")     # the rows whose least margin names the worst crossings
+REFERENCES = ("tt", "ss_hot")       # locked corners beside them
+WORST_ROWS = ("nf", "s11_diff")     # rows naming the worst
 CURRENTS = ("id_m1_ma", "id_m2_ma")  # printed by ac_se and ac_diff
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -47,8 +47,7 @@ class TableError(ValueError):
     """A run, figure or file that the table needs is missing or unreadable."""
 
 
-# ---- inputs -----------------------------------------------------------------------------------
-
+# inputs
 def read_toml(path: pathlib.Path) -> dict:
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -59,8 +58,7 @@ def read_toml(path: pathlib.Path) -> dict:
 
 
 def corners(config: pathlib.Path, limits: pathlib.Path) -> tuple[list[dict], list[dict], dict]:
-    """(crossings, references, locked): the corners that the crossings configuration itself
-    defines, the reference corners as the limits file defines them, and all of its corners."""
+    """(crossings, references, locked) corners."""
     own = read_toml(config).get("corner", [])
     if not own:
         raise TableError(f"{config}: no corner")
@@ -72,7 +70,7 @@ def corners(config: pathlib.Path, limits: pathlib.Path) -> tuple[list[dict], lis
 
 
 def rows(limits: pathlib.Path, project: pathlib.Path) -> list[dict]:
-    """Every row with a min or max: the specification's, then the project's (marked own)."""
+    """Rows with a min or max, the project's marked own."""
     out = []
     for path, own in ((limits, False), (project, True)):
         for r in read_toml(path).get("spec", []):
@@ -85,7 +83,7 @@ def rows(limits: pathlib.Path, project: pathlib.Path) -> list[dict]:
 
 
 def default_dcr(board: pathlib.Path) -> float:
-    """The choke DCR that the board model sets where no corner does (board.sp's .param dcr)."""
+    """The choke DCR of board.sp."""
     if not board.is_file():
         raise TableError(f"{board}: no such file")
     m = re.search(r"^\.param\s+dcr\s*=\s*(\S+)\s*$", board.read_text(), re.M)
@@ -95,8 +93,7 @@ def default_dcr(board: pathlib.Path) -> float:
 
 
 def parse_figures(text: str, where: str) -> dict[str, float]:
-    """The "name = number" lines of a log; a figure line whose value is not a finite number
-    fails."""
+    """The "name = number" lines of a log."""
     out = {}
     for line in text.splitlines():
         m = FIGURE.match(line.strip())
@@ -112,20 +109,15 @@ def parse_figures(text: str, where: str) -> dict[str, float]:
     return out
 
 
-# ngspice's own words for a failed analysis, at the start of a log line
+# ngspice failures
 NGSPICE_FAILED = re.compile(r"^\s*(error|fatal|doAnalyses:|.*simulation\(s\) aborted|.*timestep too small)",
                             re.I)
-# signoff's words for a bench or row that gave no value
+# signoff's no-value lines
 SIGNOFF_FAILED = re.compile(r"(not measured|exited with|gave no value)")
 
 
 def read_run(out: pathlib.Path, name: str, benches: tuple[str, ...]) -> dict[str, dict[str, float]]:
-    """{bench: {figure: value}} of one run, from build/crossings/NAME/spec/BENCH/NAME/.
-
-    signoff sim exits 1 for a missed row as for a failed bench, so its status (NAME.rc) only shows
-    that the run was made; a run fails on a line of its output that says a bench or row gave no
-    value, a missing bench folder, an ngspice error in a bench's log, a post script that could
-    not measure, or a bench that printed nothing."""
+    """{bench: {figure: value}} of one run."""
     rc = out / "logs" / f"{name}.rc"
     if not rc.is_file():
         raise TableError(f"{name}: not run (no {rc})")
@@ -159,18 +151,16 @@ def read_run(out: pathlib.Path, name: str, benches: tuple[str, ...]) -> dict[str
 
 
 def needed(rws: list[dict], bench: str) -> set[str]:
-    """The figures of a bench that the table can't do without: those that rows name, and the
-    pair currents of the AC benches."""
+    """Figures of a bench that the table needs."""
     out = {r["figure"].split(".", 1)[1] for r in rws if r["figure"].split(".", 1)[0] == bench}
     if bench in ("ac_se", "ac_diff"):
         out |= set(CURRENTS)
     return out
 
 
-# ---- judging against the limits ----------------------------------------------------------------
-
+# judging
 def margin(row: dict, value: float) -> float:
-    """Distance from the limit, positive when met: value - min, max - value (the smaller)."""
+    """Distance from the limit, positive when met."""
     m = math.inf
     if "min" in row:
         m = min(m, value - row["min"])
@@ -190,14 +180,12 @@ def limit_text(row: dict) -> str:
 
 
 def binding(row: dict) -> bool:
-    """A row that holds at every corner: not a stretch row, not one set at named corners only."""
+    """Whether a row holds at every corner."""
     return not row.get("stretch") and "corners" not in row
 
 
 def applies(row: dict, corner: dict, locked: dict) -> bool:
-    """Whether a row is judged at a corner: a row set at named corners only is judged where the
-    process, supply and temperature are those of one of its corners (tt's rows at the crossings
-    of the passives, the DCR and the bench current at tt); any other row everywhere."""
+    """Whether a row is judged at a corner."""
     if "corners" not in row:
         return True
     key = lambda c: (c["process"], c["vdd"], c["temp"])  # noqa: E731
@@ -231,8 +219,7 @@ def worst(figs: dict[str, dict], rws: list[dict], names: list[str]) -> dict[str,
     return out
 
 
-# ---- the table ---------------------------------------------------------------------------------
-
+# the table
 def describe(c: dict, dcr0: float) -> str:
     s = f"{c['process']}, {c['vdd']:g} V, {c['temp']:g} C"
     pas = [f"{k} {c[k]}" for k in ("res", "cap", "hbt") if k in c]
@@ -247,8 +234,7 @@ def fmt(v: float) -> str:
 
 
 def config_cells(config: pathlib.Path) -> dict[str, str | None]:
-    """{cell: its layout, or None for a schematic} of the configuration and what it includes
-    (paths from the project's root)."""
+    """{cell: its layout or None} of the configuration and its includes."""
     out, todo, seen = {}, [pathlib.Path(config)], set()
     while todo:
         path = todo.pop()
@@ -275,9 +261,7 @@ def netlist_words(cl: dict[str, str | None]) -> str:
 
 
 def digest(out: pathlib.Path, names: list[str], cl: dict[str, str | None]) -> str:
-    """A digest of the simulated circuit (cells.spice and the top level in run.sp, without
-    comments), which must be the same in every run; and each run's netlists folder must hold each
-    cell as the configuration names it (CELL.spice for a layout, CELL.schematic.spice else)."""
+    """Digest of the simulated circuit, the same in every run."""
     seen = set()
     for n in names:
         for c, lay in cl.items():
@@ -293,7 +277,7 @@ def digest(out: pathlib.Path, names: list[str], cl: dict[str, str | None]) -> st
             top = re.search(r"^\.subckt zapduo .*?^\.ends", run.read_text(), re.M | re.S | re.I)
             if not top:
                 raise TableError(f"{run}: no zapduo subcircuit")
-            # comment lines left out: signoff heads each bench's copy with the bench's name
+            # signoff's header comments left out
             text = "\n".join(ln for ln in (cells.read_text() + "\n" + top.group(0)).splitlines()
                               if not ln.lstrip().startswith("*"))
             seen.add(hashlib.sha256(text.encode()).hexdigest()[:12])
@@ -306,7 +290,7 @@ def digest(out: pathlib.Path, names: list[str], cl: dict[str, str | None]) -> st
 def write(doc: pathlib.Path, out: pathlib.Path = OUT, config: pathlib.Path = CONFIG,
           limits: pathlib.Path = LIMITS, project: pathlib.Path = PROJECT,
           board: pathlib.Path = BOARD) -> list[str]:
-    """Write the table; returns the failures (runs or figures missing), which it also lists."""
+    """Write the table; returns the failures."""
     crossings, refs, locked = corners(config, limits)
     rws = rows(limits, project)
     dcr0 = default_dcr(board)
@@ -426,7 +410,7 @@ def write(doc: pathlib.Path, out: pathlib.Path = OUT, config: pathlib.Path = CON
         L.append(f"- {' and '.join(LONG)} ran at: {', '.join(long_names)}")
     L.append("")
 
-    # currents at each DCR
+    # currents at each dcr
     L.append("## M1 and M2 currents at each choke DCR")
     L.append("")
     L.append("Mismatch = (I(M1) - I(M2)) over their mean.")
@@ -457,7 +441,7 @@ def write(doc: pathlib.Path, out: pathlib.Path = OUT, config: pathlib.Path = CON
         L.append("| " + " | ".join(cells) + " |")
     L.append("")
 
-    # every figure, bench by bench
+    # every figure
     L.append("## Every figure")
     L.append("")
     L.append("A missed limit is in bold with the row's name; a row in brackets is a stretch row or "
@@ -508,7 +492,7 @@ def _rel(path: pathlib.Path) -> str:
 
 
 def _scope(r: dict) -> str:
-    """The last cell of a non-binding miss: why the row does not bind at a crossing."""
+    """Scope cell of a non-binding miss."""
     where = f"{', '.join(r['corners'])} only" if "corners" in r else "every corner"
     return f" {'stretch, ' if r.get('stretch') else ''}{where} |"
 

@@ -597,6 +597,7 @@ def block_ctrl_ports(cx: Context) -> list[str]:
              "sdi": "serial data in, MSB first, sampled on SCLK rise",
              "sdo": "serial data out: the old word, MSB first, changes on SCLK fall",
              "se": "bit 0 of the word, to the IP's SE pin",
+             "gs": "bit 1 of the word, to the IP's GS pin: 1 = low gain",
              "ctrl": "the stored word"}
     out = [f"Ports of `zapduo_ctrl` as rtl/zapduo_ctrl.sv declares them (read from the source of "
            f"{when(utc(src))}):", "", "| port | direction | width | function |", "|---|---|---|---|"]

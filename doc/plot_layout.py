@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the layout of lna_pair as a small PNG for the documents.
-
-    plot_layout.py [GDS] [PNG]     defaults: build/gds/lna_pair.gds, doc/img/lna_pair_layout.png
-
-The PNG is generated (from the GDS that `make layout` writes) and says so in its corner; rerun this
-after a change to layout/lna_pair.py.  Only the layers that show the plan are drawn: Activ, GatPoly,
-PolyRes, Metal1 to Metal5, TopMetal1, MIM and NWell.
-"""
+"""Draw the layout of lna_pair as a PNG for the documents."""
 from __future__ import annotations
 
 import pathlib
@@ -20,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# (layer, datatype): (name, colour, opacity), drawn bottom up
+# drawn bottom up
 SHOWN = {
     (31, 0): ("NWell", "#c8a2c8", 0.35),
     (1, 0): ("Activ", "#2e8b57", 0.45),

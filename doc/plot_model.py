@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the model against the transistors for the datasheet (doc/img/model_vs_tran.png).
-
-    doc/plot_model.py [RUN] [MODEL_RUNS]     RUN defaults to build/signoff/zapduo,
-                                             MODEL_RUNS to build/model
-
-At tt and ss_hot: the model's (model/zapduo.py) SE and DIFF gain, S11 (SE, re 50 ohm) and Sdd11
-(DIFF, re 100 ohm) and SE noise figure over 0.1-1.2 GHz, from the characterisation of the same
-signoff run (RUN/spec/model/CORNER/char.json) where the run holds the `model` bench, else from
-the `make chars` runs (MODEL_RUNS/CORNER/spec/model/CORNER/char.json, said so in the title),
-beside the transistors' curves of RUN (ac_se, ac_diff and noise_se data, through the benches' own
-measurement code).
-
-When the model is not built (no model/zapduo.py) or no characterisation exists at either corner,
-it says so, removes a plot left from an earlier run, and exits 0: the datasheet then says
-"not built" or "not run".  A characterisation found at one corner and not the other, a garbled
-one, or missing transistor data fails (exit 1).
-"""
+"""Plot the model against the transistors for the datasheet."""
 from __future__ import annotations
 
 import datetime

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the datasheet's main curves from a signoff run.
-
-    doc/plots.py [RUN_DIR]     RUN_DIR defaults to build/signoff/zapduo
-
-Reads the data that the ac_se, ac_diff and noise_se decks wrote at each corner
-(RUN_DIR/spec/BENCH/CORNER/*.dat), computes gain, S11/Sdd11 and NF with the benches' own
-measurement code, and writes doc/img/gain.png, doc/img/match.png and doc/img/nf.png, each
-titled with the run's date and with what was simulated (the drawn blocks as their extracted
-layouts, read from signoff/zapduo.toml; the others as schematics).
-"""
+"""Plot the datasheet's gain, match and NF curves from a signoff run."""
 from __future__ import annotations
 
 import datetime

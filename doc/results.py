@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Write the README's results table from a signoff run.
-
-    doc/results.py [RUN_DIR]     RUN_DIR defaults to build/signoff/zapduo
-
-Reads RUN_DIR/spec/values.csv (every figure of every row at every corner and sample) and the
-rows and limits of signoff/zapduo.limits.toml and signoff/zapduo.toml, and replaces the text
-between the README's results markers with a table: each row, its limit, its value at each corner
-(the worst sample where a row has mismatch samples), met or not, and the netlist it came from.
-Fails if the run lacks a row's figure at one of the row's corners, other than for rows that are
-listed as not built yet in signoff/pending.
-"""
+"""Write the README's results, model and logic blocks from a signoff run."""
 from __future__ import annotations
 
 import csv
@@ -34,10 +24,7 @@ def load_rows() -> tuple[list[str], list[dict]]:
 
 
 def extracted_cells(run: pathlib.Path) -> list[str]:
-    """The cells that the run simulated as their extracted layout: signoff leaves each cell's
-    netlist in RUN_DIR/netlists, as CELL.spice when extracted and CELL.schematic.spice when not.
-    (values.csv's netlist column reads "schematic" for every row even where a cell was extracted,
-    so the table takes it from these files.)"""
+    """The cells that the run simulated as their extracted layout."""
     folder = run / "netlists"
     names = sorted(p.name for p in folder.glob("*.spice")) if folder.is_dir() else []
     if not names:

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's serial-port timing diagram from an Icarus run of the control logic.
-
-    doc/timing.py [WORK_DIR]     WORK_DIR defaults to build/datasheet/timing
-
-Compiles rtl/zapduo_ctrl.sv with the document's host, doc/timing_tb.sv (iverilog -g2012), runs
-it (vvp), reads the VCD that it writes, and draws doc/img/serial_timing.png: rst_n, SCLK, SEN,
-SDI, SDO, se and the stored word over a reset and two frames at 50 MHz.  Each frame is decoded
-from the waveform as a host reads it (SDI and SDO at each SCLK rise while SEN is high) and the
-words are written on the plot.  Exits non-zero if a tool is missing, the compile warns, the run
-fails, a signal is missing from the VCD, or the waveform does not show what the datasheet says
-of it: the word stored on each frame's eighth rise is the word sent, SDO reads back the word
-stored before the frame (0x00 after reset), and se is bit 0 of the stored word.
-"""
+"""The datasheet's serial-port timing diagram, from an Icarus run of the control logic."""
 from __future__ import annotations
 
 import pathlib
@@ -26,7 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "doc" / "timing_tb.sv", ROOT / "rtl" / "zapduo_ctrl.sv"]
-SIGNALS = ["rst_n", "sclk", "sen", "sdi", "sdo", "se", "ctrl"]
+SIGNALS = ["rst_n", "sclk", "sen", "sdi", "sdo", "se", "gs", "ctrl"]
+LABELS = {"se": "se (ctrl[0])", "gs": "gs (ctrl[1])", "ctrl": "ctrl[7:0]"}
+DRIVEN = ("sdo", "se", "gs")
 PNG = ROOT / "doc" / "img" / "serial_timing.png"
 
 
@@ -35,9 +25,7 @@ class VcdError(ValueError):
 
 
 def read_vcd(path: pathlib.Path) -> tuple[dict[str, list[tuple[float, str]]], float]:
-    """Value changes of every signal of a VCD: {name: [(time in ns, value), ...]} with values as
-    strings ('0', '1', 'x', 'z', or a vector's bits), and the last time stamp in ns.  A signal
-    dumped under several scopes keeps its first definition."""
+    """{name: [(t_ns, value), ...]} and the last time, ns; first scope wins."""
     if not path.is_file():
         raise VcdError(f"{path}: no VCD")
     toks = path.read_text().split()
@@ -107,7 +95,7 @@ def read_vcd(path: pathlib.Path) -> tuple[dict[str, list[tuple[float, str]]], fl
 
 
 def value_at(changes: list[tuple[float, str]], t: float, before: bool = False) -> str:
-    """A signal's value at time t (just before t's own changes if `before`)."""
+    """Value at t, or just before it."""
     v = "x"
     for tc, val in changes:
         if tc < t or (tc == t and not before):
@@ -118,7 +106,7 @@ def value_at(changes: list[tuple[float, str]], t: float, before: bool = False) -
 
 
 def edges(changes: list[tuple[float, str]], rising: bool) -> list[float]:
-    """Times of the 0->1 (rising) or 1->0 changes of a one-bit signal."""
+    """0->1 or 1->0 times."""
     out, prev = [], None
     for t, v in changes:
         if prev is not None and (prev, v) == (("0", "1") if rising else ("1", "0")):
@@ -128,8 +116,7 @@ def edges(changes: list[tuple[float, str]], rising: bool) -> list[float]:
 
 
 def frames(w: dict) -> list[dict]:
-    """Each SEN-high interval with its SCLK rises, the word on SDI and on SDO at those rises
-    (MSB first; SDO as a host samples it, just before the rise), and the stored word after it."""
+    """Each SEN-high frame as a host reads it."""
     sen_up, sen_dn = edges(w["sen"], True), edges(w["sen"], False)
     out = []
     for t0 in sen_up:
@@ -148,7 +135,7 @@ def frames(w: dict) -> list[dict]:
 
 
 def check(fr: list[dict], w: dict) -> list[str]:
-    """What the datasheet says of the diagram, against the waveform."""
+    """The datasheet's claims against the waveform."""
     bad = []
     if len(fr) != 2:
         return [f"{len(fr)} frames in the VCD, 2 expected"]
@@ -163,6 +150,9 @@ def check(fr: list[dict], w: dict) -> list[str]:
         se = value_at(w["se"], f["sen"][1])
         if f["ctrl"] is not None and se != str(f["ctrl"] & 1):
             bad.append(f"frame {n}: se = {se}, bit 0 of the word is {f['ctrl'] & 1}")
+        gs = value_at(w["gs"], f["sen"][1])
+        if f["ctrl"] is not None and gs != str(f["ctrl"] >> 1 & 1):
+            bad.append(f"frame {n}: gs = {gs}, bit 1 of the word is {f['ctrl'] >> 1 & 1}")
         old = f["ctrl"] if f["ctrl"] is not None else -1
     return bad
 
@@ -190,13 +180,12 @@ def simulate(work: pathlib.Path) -> pathlib.Path:
 
 
 def draw(w: dict, t_end: float, fr: list[dict], path: pathlib.Path) -> None:
-    fig, ax = plt.subplots(figsize=(9, 3.9), dpi=90)
+    fig, ax = plt.subplots(figsize=(9, 4.3), dpi=90)
     n = len(SIGNALS)
     for row, name in enumerate(SIGNALS):
         y0 = (n - 1 - row) * 1.5
         ch = w[name] + [(t_end, w[name][-1][1])]
-        ax.text(-4, y0 + 0.45, name.upper() if name not in ("se", "ctrl") else
-                ("se (ctrl[0])" if name == "se" else "ctrl[7:0]"), ha="right", va="center",
+        ax.text(-4, y0 + 0.45, LABELS.get(name, name.upper()), ha="right", va="center",
                 fontsize=8)
         for (ta, va), (tb, _) in zip(ch, ch[1:]):
             if tb <= ta:
@@ -212,19 +201,19 @@ def draw(w: dict, t_end: float, fr: list[dict], path: pathlib.Path) -> None:
                 ax.plot([ta, ta], [y0, y0 + 0.9], "k", lw=0.9)
             elif va in ("0", "1"):
                 y = y0 + (0.9 if va == "1" else 0)
-                ax.plot([ta, tb], [y, y], "b" if name in ("sdo", "se") else "k", lw=1.1)
+                ax.plot([ta, tb], [y, y], "b" if name in DRIVEN else "k", lw=1.1)
             else:
                 ax.fill_between([ta, tb], y0, y0 + 0.9, color="0.75", hatch="///", lw=0)
         for (ta, va), (tb, vb) in zip(ch, ch[1:-1]):
             if name != "ctrl" and {va, vb} == {"0", "1"}:
-                ax.plot([tb, tb], [y0, y0 + 0.9], "b" if name in ("sdo", "se") else "k", lw=1.1)
+                ax.plot([tb, tb], [y0, y0 + 0.9], "b" if name in DRIVEN else "k", lw=1.1)
     y_clk = (n - 2) * 1.5
     for k, f in enumerate(fr, 1):
         for i, t in enumerate(f["rises"], 1):
             ax.text(t, y_clk + 1.0, str(i), ha="center", fontsize=6, color="0.3")
             ax.axvline(t, color="0.85", lw=0.5, zorder=0)
         t8 = f["rises"][-1]
-        ax.annotate("stored", (t8, (n - 7) * 1.5 + 0.9), (t8 + 8, (n - 7) * 1.5 + 1.25),
+        ax.annotate("stored", (t8, 0.9), (t8 + 8, 1.25),
                     fontsize=7, color="r", arrowprops={"arrowstyle": "->", "color": "r", "lw": 0.7})
         mid = (f["sen"][0] + f["sen"][1]) / 2
         sdi = "?" if f["sdi"] is None else f"0x{f['sdi']:02X}"
@@ -240,7 +229,7 @@ def draw(w: dict, t_end: float, fr: list[dict], path: pathlib.Path) -> None:
     ax.set_title("zapduo_ctrl serial port: reset, then two 8-bit frames, MSB first\n"
                  "(Icarus run of rtl/zapduo_ctrl.sv with doc/timing_tb.sv; drawn by doc/timing.py)",
                  fontsize=9)
-    fig.subplots_adjust(left=0.11, right=0.99, top=0.86, bottom=0.13)
+    fig.subplots_adjust(left=0.11, right=0.99, top=0.87, bottom=0.12)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
     plt.close(fig)

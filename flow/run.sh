@@ -1,14 +1,4 @@
 #!/usr/bin/env bash
-# ctrl_flow: zapduo_ctrl (rtl/zapduo_ctrl.sv) through the kit's stock OpenROAD-flow-scripts
-# (ihp-sg13g2; flow/config.mk, flow/zapduo_ctrl.sdc), then OpenSTA on the routed block at the slow
-# and at the fast Liberty corner, one corner loaded at a time (flow/sta.tcl).  Prints:
-#   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-#     worst setup (with recovery) and hold (with removal) slack, 5 % derate, extracted parasitics
-#   route_violations   the detailed router's violations, counted in its DRC report
-#   cells              the routed block's standard cells, fillers and taps aside
-# Works in $SIGNOFF_DIR when signoff runs it, else in build/logic/flow; writes nothing into the
-# flow's own folder ($FLOW_HOME).  One core.  Exits non-zero, saying why, if a tool is missing, the
-# flow fails, or a report or figure is missing or can't be read.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -44,8 +34,7 @@ for f in "$results/6_final.v" "$results/6_final.spef" "$results/6_final.odb" "$r
   [ -f "$f" ] || fail "missing $f"
 done
 
-# Detailed-routing violations: one "violation type" entry each in the router's DRC report.
-# The router's own final count (its metrics file) must agree.
+# route violations, two counts agree
 violations=$(grep -c '^[[:space:]]*violation type' "$reports/5_route_drc.rpt" || true)
 [[ $violations =~ ^[0-9]+$ ]] || fail "can't count violations in $reports/5_route_drc.rpt"
 metric=$(sed -nE 's/.*"detailedroute__route__drc_errors": *([0-9]+).*/\1/p' "$logs/5_2_route.json")
@@ -56,7 +45,7 @@ cells=$(grep -cE '^\s*sg13g2_[a-z0-9_]+ ' "$results/6_final.v" || true)
 fillers=$(grep -cE '^\s*sg13g2_(fill|decap|antenna)[a-z0-9_]* ' "$results/6_final.v" || true)
 cells=$(( cells - fillers ))
 
-# OpenSTA, one corner at a time.
+# sta, one corner at a time
 declare -A setup hold
 for corner in slow fast; do
   case $corner in
@@ -73,7 +62,7 @@ for corner in slow fast; do
   if grep -qE '^(Error|\[ERROR)' "$log"; then
     grep -E '^(Error|\[ERROR)' "$log"; fail "OpenSTA reported errors at the $corner corner (log: $log)"
   fi
-  value() {  # the one number printed as "NAME = X" in $log
+  value() {  # one "NAME = X" in $log
     local v
     v=$(sed -nE "s/^$1 = (-?[0-9]+(\.[0-9]+)?)\$/\1/p" "$log")
     [ "$(printf '%s\n' "$v" | grep -c .)" = 1 ] || fail "$corner: no single numeric '$1' in $log"

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""lna_pair layout: the capacitor-cross-coupled common-gate input pair of zapduo with its mode switch
-(spice/lna_pair.sp), on IHP SG13G2.
-
-    lna_pair.py OUT.gds
-
-The devices are the kit's PCells (library SG13_dev), each made by KLayout's Python, written to its
-own GDS beside OUT.gds (folder pcells/) and read back into gdstk; this script places them and draws
-the wiring, the tap rings and the labels by hand.
-
-Floorplan (x = 0 is the pair's axis; the left half is drawn once and mirrored for the right):
-
-    top     da (M3)                  db (M3)              outer substrate ring (p+ tap, VSS)
-            M1 rfnmos | axis | M2 rfnmos               drains up (M3 comb), sources down (M3 comb)
-            S bus -> INA trunk (M4) | INB trunk        gate: M2 out to the gate stack and Rg
-    Rg1     Ccc1 cap_cmim  feeds (M5) cross  Ccc2      Rg2   (each feed to the opposite trunk)
-    (rhigh) MDU (INA-VSS) |  trunks   |  MSW (INB-VSS)       each in its own p+ tap ring
-            Rdu (gdu-VSS)          driver   Rsw (swd-swg)
-    bottom  vbn bus (M3), pins ina inb (M4), se vdd (M2), vss (M1 ring)
-"""
+"""Layout of lna_pair, the input pair of zapduo, on IHP SG13G2."""
 from __future__ import annotations
 
 import math
@@ -27,36 +9,35 @@ import sys
 
 import gdstk
 
-# ---- sizes: keep equal to spice/lna_pair.sp (each a one-line edit) ----------------------------
-M_WF, M_NF, M_L = 5.2, 25, 0.13    # M1, M2: rfnmos, 25 fingers of 5.2u/0.13u (gate ring, guard ring)
-CCC = 36.5                         # Ccc1, Ccc2: cap_cmim side, um (2.0 pF)
-RG_W, RG_L = 0.5, 25.7             # Rg1, Rg2: rhigh gate bias, 83 kohm
-SW_W, SW_NF, SW_L = 500.0, 20, 0.13  # MSW, MDU: nmos, 20 fingers of 25u
-RS_W, RS_L = 0.5, 15.0             # Rsw, Rdu: rhigh switch gate feed, 49 kohm
-INV_WN, INV_WP, INV_L = 1.0, 2.0, 0.13  # the two driver inverters
+# sizes, as spice/lna_pair.sp
+M_WF, M_NF, M_L = 5.2, 25, 0.13    # m1, m2 rfnmos
+CCC = 36.5                         # ccc side, 2.0 pf
+RG_W, RG_L = 0.5, 25.7             # rg, 83 kohm
+SW_W, SW_NF, SW_L = 500.0, 20, 0.13  # msw, mdu
+RS_W, RS_L = 0.5, 15.0             # rsw, rdu, 49 kohm
+INV_WN, INV_WP, INV_L = 1.0, 2.0, 0.13  # driver inverters
 
-# ---- floorplan (um) ------------------------------------------------------------------------------
-TRUNK = (2.0, 4.0)       # |x| of the INA (left) and INB (right) trunks, Metal4
-FEED_W = 2.0             # width of the Ccc feeds, Metal5
-FEED_DY = 3.0            # feed of Ccc1 this far above the caps' centre line, Ccc2's as far below
-GAP_IN = 6.0             # |x| of the inner edge of the caps' Metal5 and of the switches' Activ
-M_IN = 5.0               # |x| of the inner edge of M1 and M2 (their guard rings)
-RING_W = 0.6             # tap ring width (Activ, Metal1)
-RING_GAP = 1.0           # tap ring to the switch's Activ (1.4 on the gate side)
-BAR_W = 2.0              # source and drain buses, Metal3
-STRAP = (6.0, 7.0)       # |x| of the Metal1 straps from the switch tap rings down to the outer ring (VSS)
-RS_IN = 7.8              # least |x| of Rdu's and Rsw's inner contacts: Rsw's (swd) pad 0.67 clear of the strap
+# floorplan, um
+TRUNK = (2.0, 4.0)       # ina, inb trunks, metal4
+FEED_W = 2.0             # ccc feeds, metal5
+FEED_DY = 3.0            # feed offset from centre
+GAP_IN = 6.0             # caps' and switches' inner edge
+M_IN = 5.0               # m1, m2 inner edge
+RING_W = 0.6             # tap ring width
+RING_GAP = 1.0           # tap ring to switch activ
+BAR_W = 2.0              # metal3 buses
+STRAP = (6.0, 7.0)       # vss straps, metal1
+RS_IN = 7.8              # rsw pad clear of the strap
 GRID = 0.005
 
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-# via between METALS[i] and METALS[i+1]: (layer, size, space, enclosure below, enclosure above)
-# Space 0.29: the larger spacing of via arrays (V1.b1..V4.b1); enclosure 0.05 on every side (Vn.c1).
+# layer, size, space (vn.b1), enclosures (vn.c1)
 VIAS = [("v1", 0.19, 0.29, 0.05, 0.05), ("v2", 0.19, 0.29, 0.05, 0.05), ("v3", 0.19, 0.29, 0.05, 0.05),
         ("v4", 0.19, 0.29, 0.05, 0.05), ("tv1", 0.42, 0.42, 0.10, 0.42)]
-CONT = (0.16, 0.20, 0.07)  # contact size, space (Cnt.b1), Activ enclosure
+CONT = (0.16, 0.20, 0.07)  # size, space, enclosure
 
 
 def snap(v: float) -> float:
@@ -70,7 +51,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space, enc):
-    """As many square cuts as fit in the box, enc from its sides, centred on the grid."""
+    """Square cuts filling the box, centred on the grid."""
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
     starts = []
@@ -88,7 +69,7 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, enc):
 
 
 def stack(cell, lo, hi, x0, y0, x1, y1):
-    """Metal pads from lo to hi (names in METALS) in the box, with the vias between them."""
+    """Metal pads from lo to hi with their vias."""
     a, b = METALS.index(lo), METALS.index(hi)
     for k in range(a, b + 1):
         rect(cell, METALS[k], x0, y0, x1, y1)
@@ -98,7 +79,7 @@ def stack(cell, lo, hi, x0, y0, x1, y1):
 
 
 def tap_ring(cell, x0, y0, x1, y1, w=RING_W):
-    """A p+ substrate tap ring (Activ, pSD, contacts, Metal1) around the inner box."""
+    """P+ substrate tap ring around the box."""
     sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w), (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
     for s in sides:
         rect(cell, "activ", *s)
@@ -114,15 +95,13 @@ def label(cell, text, layer, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[layer][0], texttype=25))
 
 
-# ---- the kit's PCells ----------------------------------------------------------------------------
 def pcells(folder: pathlib.Path, wanted: dict) -> dict:
-    """{name: gdstk.Cell}: each PCell made by KLayout's Python, one at a time, flattened into a cell of
-    that name, written to folder/NAME.gds and read back."""
+    """{name: gdstk.Cell} of the kit's PCells, made by KLayout."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
-    os.environ["KLAYOUT"] = "1"  # the PCell library's '#ifdef KLAYOUT' parameter set
-    import pya  # noqa: E402  (the klayout package's pya)
-    import sg13g2_pycell_lib  # noqa: F401,E402  (registers the library SG13_dev)
+    os.environ["KLAYOUT"] = "1"  # klayout parameter set
+    import pya  # noqa: E402
+    import sg13g2_pycell_lib  # noqa: F401,E402
 
     folder.mkdir(parents=True, exist_ok=True)
     cells = {}
@@ -154,7 +133,6 @@ def um(v: float) -> str:
     return f"{v:.4g}u"
 
 
-# ---- the drawing ---------------------------------------------------------------------------------
 def build(out: pathlib.Path) -> None:
     dev = pcells(out.parent / "pcells", {
         "pair_rfnmos": ("rfnmos", {"w": um(M_WF * M_NF), "l": um(M_L), "ng": str(M_NF)}),
@@ -171,16 +149,16 @@ def build(out: pathlib.Path) -> None:
     half = lib.new_cell("lna_pair_half")
     top = lib.new_cell("lna_pair")
 
-    # -- geometry read from the PCells --
+    # pcell geometry
     rf = dev["pair_rfnmos"]
     (rf_x0, rf_y0), (rf_x1, rf_y1) = rf.bounding_box()
-    stripes = sorted(boxes(rf, "m2"), key=lambda b: b[0][1])            # source/drain Metal2, bottom up
+    stripes = sorted(boxes(rf, "m2"), key=lambda b: b[0][1])            # s/d metal2, bottom up
     if len(stripes) != M_NF + 1:
         raise SystemExit(f"lna_pair.py: rfnmos has {len(stripes)} Metal2 stripes, not {M_NF + 1}")
     ring_m1 = [p for p in rf.polygons if (p.layer, p.datatype) == LAYER["m1"] and len(p.points) > 4]
-    gate_ring = min(ring_m1, key=lambda p: p.area())                      # the gate ring (inside the guard ring)
+    gate_ring = min(ring_m1, key=lambda p: p.area())                      # gate ring
     (g_x0, g_y0), (g_x1, g_y1) = gate_ring.bounding_box()
-    g_side = sorted({round(x, 3) for x, _ in gate_ring.points})[1] - g_x0  # width of its sides
+    g_side = sorted({round(x, 3) for x, _ in gate_ring.points})[1] - g_x0  # side width
     s_x0, s_x1 = stripes[0][0][0], stripes[0][1][0]
 
     cap = dev["pair_ccc"]
@@ -188,12 +166,12 @@ def build(out: pathlib.Path) -> None:
     (t_x0, t_y0), (t_x1, t_y1) = boxes(cap, "tm1")[0]                    # top plate
 
     rg = dev["pair_rg"]
-    rg_pads = sorted(boxes(rg, "m1"), key=lambda b: b[0][1])               # (bottom, top) contact pads
+    rg_pads = sorted(boxes(rg, "m1"), key=lambda b: b[0][1])               # bottom, top pads
     (rg_x0, rg_y0), (rg_x1, rg_y1) = rg.bounding_box()
 
     sw = dev["pair_sw"]
     (a_x0, a_y0), (a_x1, a_y1) = max(boxes(sw, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
-    sd = sorted(boxes(sw, "m1"), key=lambda b: b[0][0])                    # source/drain strips, left to right
+    sd = sorted(boxes(sw, "m1"), key=lambda b: b[0][0])                    # s/d strips
     gates = sorted(boxes(sw, "poly"), key=lambda b: b[0][0])
     if len(sd) != SW_NF + 1 or len(gates) != SW_NF or SW_NF % 2:
         raise SystemExit("lna_pair.py: the switch PCell is not the even-fingered device expected")
@@ -201,43 +179,41 @@ def build(out: pathlib.Path) -> None:
     rs = dev["pair_rs"]
     rs_pads = sorted(boxes(rs, "m1"), key=lambda b: b[0][1])
 
-    # -- vertical plan, bottom up --
-    y_vbn = (2.0, 3.0)                               # vbn bus, Metal3
-    y_r = 14.0                                       # centre line of Rdu and Rsw
-    y_s = 19.0                                       # switch Activ bottom
+    # vertical plan
+    y_vbn = (2.0, 3.0)                               # vbn bus
+    y_r = 14.0                                       # rdu, rsw axis
+    y_s = 19.0                                       # switch activ bottom
     sw_h = a_y1 - a_y0
-    ring_s = (y_s - 1.4, y_s + sw_h + RING_GAP)      # inner box of the switch tap rings (y)
-    y_c = ring_s[1] + RING_W + 1.2 - c_y0            # cap origin: its Metal5 1.2 above the ring
-    cap_hi = y_c + c_y1                              # top of the caps' Metal5
-    y_sb = (cap_hi + 1.0, cap_hi + 1.0 + BAR_W)      # rfnmos source bus
+    ring_s = (y_s - 1.4, y_s + sw_h + RING_GAP)      # switch tap rings
+    y_c = ring_s[1] + RING_W + 1.2 - c_y0            # cap origin
+    cap_hi = y_c + c_y1                              # cap top
+    y_sb = (cap_hi + 1.0, cap_hi + 1.0 + BAR_W)      # source bus
     y_m = y_sb[1] + 1.5 - rf_y0                      # rfnmos origin
-    y_db = (y_m + rf_y1 + 0.7, y_m + rf_y1 + 0.7 + BAR_W)  # rfnmos drain bus
-    y_top = y_db[1] + 1.0                            # inner top of the outer ring
-    # Rg: its top contact level with the gate exit, its bottom contact on the vbn bus riser
+    y_db = (y_m + rf_y1 + 0.7, y_m + rf_y1 + 0.7 + BAR_W)  # drain bus
+    y_top = y_db[1] + 1.0                            # outer ring top
+    # rg level with the gate exit
     g_mid = (g_y0 + g_y1) / 2
     y_gate = y_m + g_mid
     y_rg = y_gate - (rg_pads[1][0][1] + rg_pads[1][1][1]) / 2
     if y_rg + rg_pads[0][0][1] < y_vbn[1] + 0.5:
         raise SystemExit("lna_pair.py: Rg reaches below the vbn bus; lengthen the pair's column")
 
-    # -- horizontal plan (left half) --
+    # horizontal plan, left half
     x_m = -M_IN - (rf_x1 - rf_x0) - rf_x0            # rfnmos origin
-    x_c = -GAP_IN - c_x1                             # cap origin: its Metal5 inner edge at -GAP_IN
-    x_rg = x_c + c_x0 - 2.5 - rg_x1                  # Rg origin: 2.5 um outside the cap's Metal5
-    x_out = x_rg + rg_x0 - 1.5                       # inner edge of the outer ring
-    x_sw = -GAP_IN - a_x1                            # switch origin: its Activ inner edge at -GAP_IN
+    x_c = -GAP_IN - c_x1                             # cap origin
+    x_rg = x_c + c_x0 - 2.5 - rg_x1                  # rg origin
+    x_out = x_rg + rg_x0 - 1.5                       # outer ring edge
+    x_sw = -GAP_IN - a_x1                            # switch origin
     ring_x = (x_sw + a_x0 - RING_GAP, -GAP_IN + RING_GAP)
 
-    # ---------------- left half: M1, Ccc1, Rg1, MDU, Rdu ----------------
+    # left half: m1, ccc1, rg1, mdu, rdu
     h = half
     h.add(gdstk.Reference(rf, (x_m, y_m)))
     h.add(gdstk.Reference(cap, (x_c, y_c)))
     h.add(gdstk.Reference(rg, (x_rg, y_rg)))
     h.add(gdstk.Reference(sw, (x_sw, y_s - a_y0)))
 
-    # M1: Metal3 comb on the source/drain Metal2 stripes: source bars run down to the source bus,
-    # drain bars up to the drain bus.  Bars alternate S, D across the device; four bars 0.95 um apart
-    # (Magic's extraction: da to ina 41 fF, against 56 fF with eight bars 0.245 um apart).
+    # m1 metal3 comb, sparse for low da-ina
     n_bar, bar_w, bar_sp = 4, 0.5, 0.95
     span = n_bar * bar_w + (n_bar - 1) * bar_sp
     bx0 = snap(x_m + (s_x0 + s_x1) / 2 - span / 2)
@@ -258,33 +234,32 @@ def build(out: pathlib.Path) -> None:
         else:
             rect(h, "m3", xa, lo, xb, y_db[1])
     bus_x1 = bx0 + span
-    rect(h, "m3", bx0, y_sb[0], -TRUNK[0], y_sb[1])          # source bus, on to the INA trunk
-    rect(h, "m3", bx0, y_db[0], bus_x1, y_db[1])               # drain bus (da)
+    rect(h, "m3", bx0, y_sb[0], -TRUNK[0], y_sb[1])          # source bus
+    rect(h, "m3", bx0, y_db[0], bus_x1, y_db[1])               # drain bus, da
     stack(h, "m3", "m4", -TRUNK[1], y_sb[0], -TRUNK[0], y_sb[1])
-    # INA trunk, Metal4, from the source bus down to the pin at the bottom
+    # ina trunk
     rect(h, "m4", -TRUNK[1], 0.3, -TRUNK[0], y_sb[1])
 
-    # M1 gate: Metal2 on the gate ring's outer side, out to the gate stack and Rg1
+    # m1 gate out
     gx0 = x_m + g_x0
-    gx1 = gx0 + g_side - 0.05                                   # 0.21 um clear of the stripes' Metal2
+    gx1 = gx0 + g_side - 0.05                                   # clear of the stripes
     rect(h, "m2", gx0, y_m + g_y0 + 0.4, gx1, y_m + g_y1 - 0.4)
     cuts(h, "v1", gx0 + 0.01, y_m + g_y0 + 0.4, gx0 + g_side - 0.01, y_m + g_y1 - 0.4, 0.19, 0.29, 0.03)
     x_rgc = x_rg + (rg_pads[1][0][0] + rg_pads[1][1][0]) / 2
     rect(h, "m2", x_rgc - 0.25, y_gate - 0.25, gx1, y_gate + 0.25)
     rect(h, "v1", x_rgc - 0.095, y_gate - 0.095, x_rgc + 0.095, y_gate + 0.095)
-    # gate stack Metal2 -> TopMetal1, left of M1's guard ring, and the TopMetal1 strap down onto Ccc1's
-    # top plate (PLUS on the gate)
+    # gate stack, strap to ccc1 top plate
     xs = x_m + rf_x0 - 1.2
     stack(h, "m2", "tm1", xs - 1.64, y_gate - 0.82, xs, y_gate + 0.82)
     rect(h, "tm1", xs - 1.64, y_c + t_y1 - 4.0, xs, y_gate + 0.82)
     if not (x_c + t_x0 < xs - 1.64 and xs < x_c + t_x1):
         raise SystemExit("lna_pair.py: the gate strap misses Ccc's top plate")
 
-    # M1's guard ring to the outer ring (Metal1 straps at both ends of its top side)
+    # guard ring to outer ring
     for xa, xb in ((x_m + rf_x0, x_m + rf_x0 + 0.9), (x_m + rf_x1 - 0.9, x_m + rf_x1)):
         rect(h, "m1", xa, y_m + rf_y1 - 0.35, xb, y_top + 0.3)
 
-    # Rg1: bottom contact down to the vbn bus
+    # rg1 to the vbn bus
     x_rgb = x_rg + (rg_pads[0][0][0] + rg_pads[0][1][0]) / 2
     y_rgb = y_rg + (rg_pads[0][0][1] + rg_pads[0][1][1]) / 2
     rect(h, "v1", x_rgb - 0.095, y_rgb - 0.095, x_rgb + 0.095, y_rgb + 0.095)
@@ -292,8 +267,7 @@ def build(out: pathlib.Path) -> None:
     stack(h, "m2", "m3", x_rgb - 0.5, y_vbn[0], x_rgb + 0.5, y_vbn[1])
     rect(h, "m3", x_rgb - 0.5, y_vbn[0], 0.0, y_vbn[1])         # vbn bus, to the axis
 
-    # MDU: gate bar (poly and Metal1) below the fingers, source and drain Metal2 bars, drain Metal3
-    # on to the INA trunk, tap ring to VSS
+    # mdu
     oy = y_s - a_y0
     gy0, gy1 = oy + gates[0][0][1] - 0.44, oy + gates[0][0][1] + 0.03
     rect(h, "poly", x_sw + gates[0][0][0] - 0.085, gy0, x_sw + gates[-1][1][0] + 0.085, gy1)
@@ -305,41 +279,37 @@ def build(out: pathlib.Path) -> None:
     ya, yb = oy + a_y0, oy + a_y1
     mid = (ya + yb) / 2
     for k, ((xa, _), (xb, _)) in enumerate(sd):
-        # Via1 on the sources in the lower half, on the drains in the upper; the strip is widened to
-        # 0.21 um only where its vias sit (Magic's extraction, 20 fingers of 25 um: ina to vss 89 fF,
-        # 94 fF when widened along its whole length)
+        # strip widened at its vias only
         xc = x_sw + (xa + xb) / 2
         lo, hi = (ya + 0.1, mid - 0.2) if k % 2 == 0 else (mid + 0.2, yb - 0.1)
         rect(h, "m1", xc - 0.105, lo - 0.04, xc + 0.105, hi + 0.04)
         cuts(h, "v1", xc - 0.105, lo, xc + 0.105, hi, 0.19, 0.29, 0.01)
     rx0, rx1 = ring_x
-    rect(h, "m2", rx0 - RING_W, ya + 0.1, rx1 + RING_W, mid - 0.2)     # source bar (VSS), onto the ring
+    rect(h, "m2", rx0 - RING_W, ya + 0.1, rx1 + RING_W, mid - 0.2)     # source bar, vss
     for xa, xb in ((rx0 - RING_W, rx0), (rx1, rx1 + RING_W)):
         cuts(h, "v1", xa, ya + 0.1, xb, mid - 0.2, 0.19, 0.29, 0.05)
-    rect(h, "m2", x_sw + a_x0, mid + 0.2, x_sw + a_x1, yb - 0.1)     # drain bar (INA)
+    rect(h, "m2", x_sw + a_x0, mid + 0.2, x_sw + a_x1, yb - 0.1)     # drain bar, ina
     cuts(h, "v2", x_sw + a_x0, mid + 0.2, x_sw + a_x1, yb - 0.1, 0.19, 0.29, 0.05)
     rect(h, "m3", x_sw + a_x0, mid + 0.2, -TRUNK[0], yb - 0.1)
     stack(h, "m3", "m4", -TRUNK[1], mid + 0.2, -TRUNK[0], yb - 0.1)
     tap_ring(h, rx0, ring_s[0], rx1, ring_s[1])
 
-    # Rdu (Rsw on the right): horizontal below the switch, its outer contact under the gate exit, or
-    # further out where the resistor is longer than the room from the exit in to RS_IN (a narrow
-    # switch); then Metal2 runs out along the resistor from the exit to that contact
-    xge = x_sw + gates[0][0][0] + 0.6                               # gate exit (Metal2 down)
+    # rdu below the switch
+    xge = x_sw + gates[0][0][0] + 0.6                               # gate exit
     p_top = ((rs_pads[1][0][0] + rs_pads[1][1][0]) / 2, (rs_pads[1][0][1] + rs_pads[1][1][1]) / 2)
     p_bot = ((rs_pads[0][0][0] + rs_pads[0][1][0]) / 2, (rs_pads[0][0][1] + rs_pads[0][1][1]) / 2)
-    x_rs_out = min(xge, -RS_IN - (p_top[1] - p_bot[1]))             # outer contact (gdu, swg)
-    # rotated by +90 degrees: (x, y) -> (-y, x); the top contact lands on the outer end
+    x_rs_out = min(xge, -RS_IN - (p_top[1] - p_bot[1]))             # outer contact
+    # rotated 90 degrees
     ox = x_rs_out + p_top[1]
     oyr = y_r - p_top[0]
     h.add(gdstk.Reference(rs, (ox, oyr), rotation=math.pi / 2))
-    x_rs_in = ox - p_bot[1]                                          # inner contact (Rdu: VSS, Rsw: swd)
+    x_rs_in = ox - p_bot[1]                                          # inner contact
     rect(h, "v1", xge - 0.095, gcy - 0.095, xge + 0.095, gcy + 0.095)
     rect(h, "m2", xge - 0.2, y_r - 0.25, xge + 0.2, gcy + 0.15)
     rect(h, "m2", x_rs_out - 0.2, y_r - 0.25, xge + 0.2, y_r + 0.25)
     rect(h, "v1", x_rs_out - 0.095, y_r - 0.095, x_rs_out + 0.095, y_r + 0.095)
 
-    # outer ring (left half; the mirror completes it)
+    # outer ring, left half
     x_o = x_out
     for s in ((x_o - RING_W, 0.0, 0.0, 0.6), (x_o - RING_W, y_top, 0.0, y_top + RING_W),
               (x_o - RING_W, 0.6, x_o, y_top)):
@@ -351,23 +321,22 @@ def build(out: pathlib.Path) -> None:
     rect(h, "psd", x_o - RING_W - 0.03, y_top - 0.03, 0.0, y_top + RING_W + 0.03)
     rect(h, "psd", x_o - RING_W - 0.03, 0.6, x_o + 0.03, y_top)
 
-    # ---------------- top: both halves, the Ccc feeds, the VSS straps, the driver ----------------
+    # top: halves, feeds, straps, driver
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
-    # cross-coupling feeds, Metal5, of equal length, at mirrored heights about the caps' centre line:
-    # Ccc1 (left, PLUS on g1) to the INB trunk, Ccc2 (right, PLUS on g2) to the INA trunk
+    # equal cross-coupling feeds
     yc = y_c + (c_y0 + c_y1) / 2
-    feed(top, -1, +1, yc + FEED_DY)    # Ccc1 -> INB
-    feed(top, +1, -1, yc - FEED_DY)    # Ccc2 -> INA
+    feed(top, -1, +1, yc + FEED_DY)    # ccc1 to inb
+    feed(top, +1, -1, yc - FEED_DY)    # ccc2 to ina
 
-    # switch tap rings and Rdu to the outer ring: Metal1 straps at |x| STRAP
+    # vss straps
     for sgn in (-1, 1):
         rect(top, "m1", sgn * STRAP[0], 0.3, sgn * STRAP[1], ring_s[0] - RING_W + 0.3)
-    rect(top, "m1", x_rs_in, y_r - 0.2, -sum(STRAP) / 2, y_r + 0.2)  # Rdu's inner contact to VSS
+    rect(top, "m1", x_rs_in, y_r - 0.2, -sum(STRAP) / 2, y_r + 0.2)  # rdu to vss
 
     driver(top, dev, 8.5, 6.0, -x_rs_in, y_r)
 
-    # ---------------- labels (top cell, on metal) ----------------
+    # labels
     xd = (bx0 + bus_x1) / 2
     yd = (y_db[0] + y_db[1]) / 2
     label(top, "da", "m3", xd, yd)
@@ -383,10 +352,9 @@ def build(out: pathlib.Path) -> None:
 
 
 def feed(cell, side_from: int, side_to: int, y: float) -> None:
-    """A Ccc feed: Metal5 from the cap's bottom plate on side_from (-1 left, +1 right) to the trunk
-    on side_to, with Via4 onto that trunk (Metal4)."""
-    x_plate = side_from * (GAP_IN + 0.5)                 # inside the plate's Metal5, outside its MIM
-    x_end = side_to * (TRUNK[1] if side_to != side_from else TRUNK[0])  # the trunk's far edge
+    """Ccc feed from a bottom plate to a trunk."""
+    x_plate = side_from * (GAP_IN + 0.5)                 # on the plate
+    x_end = side_to * (TRUNK[1] if side_to != side_from else TRUNK[0])  # trunk's far edge
     xa, xb = sorted((x_plate, x_end))
     rect(cell, "m5", xa, y - FEED_W / 2, xb, y + FEED_W / 2)
     lo, hi = sorted((side_to * TRUNK[0], side_to * TRUNK[1]))
@@ -394,15 +362,14 @@ def feed(cell, side_from: int, side_to: int, y: float) -> None:
 
 
 def driver(cell, dev, dx: float, dy: float, x_swd: float, y_swd: float) -> None:
-    """The two minimum inverters from se (se -> seb -> swd), NMOS on a VSS rail, PMOS in an NWell tied
-    to VDD by an n+ tap, swd up to Rsw's inner contact."""
+    """Switch driver: two inverters, se to swd."""
     n, p = dev["pair_invn"], dev["pair_invp"]
     (_, _), (nx1, ny1) = max(boxes(n, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     (_, _), (px1, py1) = max(boxes(p, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     ns, nd = sorted(boxes(n, "m1"), key=lambda b: b[0][0])[:2]
     ps, pd = sorted({b for b in boxes(p, "m1")}, key=lambda b: b[0][0])[:2]
     (gx0, _), (gx1, _) = boxes(n, "poly")[0]
-    yp = dy + ny1 + 1.0                     # PMOS Activ bottom
+    yp = dy + ny1 + 1.0                     # pmos activ bottom
     yg = dy + ny1 + 0.5                     # gate contact row
     y_vss = (dy - 1.0, dy - 0.5)
     y_vdd = (yp + py1 + 0.6, yp + py1 + 1.0)
@@ -411,23 +378,23 @@ def driver(cell, dev, dx: float, dy: float, x_swd: float, y_swd: float) -> None:
     for x in xs:
         cell.add(gdstk.Reference(n, (x, dy)))
         cell.add(gdstk.Reference(p, (x, yp)))
-        rect(cell, "poly", x + gx0, dy + ny1, x + gx1, yp)                 # N and P gates joined
-        rect(cell, "poly", x - 0.15, yg - 0.15, x + gx1, yg + 0.15)         # gate contact pad, left
+        rect(cell, "poly", x + gx0, dy + ny1, x + gx1, yp)                 # gates joined
+        rect(cell, "poly", x - 0.15, yg - 0.15, x + gx1, yg + 0.15)         # gate contact pad
         rect(cell, "cont", x - 0.08, yg - 0.08, x + 0.08, yg + 0.08)
         rect(cell, "m1", x - 0.13, yg - 0.18, x + 0.13, yg + 0.18)
-        rect(cell, "m1", x + ns[0][0], y_vss[0], x + ns[1][0], dy + 0.1)     # NMOS source to VSS
-        rect(cell, "m1", x + ps[0][0], yp + py1 - 0.1, x + ps[1][0], y_vdd[1])  # PMOS source to VDD
-        rect(cell, "m1", x + nd[0][0], dy, x + nd[1][0], yp + py1)         # output: N and P drains
-    # seb: first output to the second input
+        rect(cell, "m1", x + ns[0][0], y_vss[0], x + ns[1][0], dy + 0.1)     # nmos source
+        rect(cell, "m1", x + ps[0][0], yp + py1 - 0.1, x + ps[1][0], y_vdd[1])  # pmos source
+        rect(cell, "m1", x + nd[0][0], dy, x + nd[1][0], yp + py1)         # output
+    # seb
     rect(cell, "m1", xs[0] + nd[0][0], yg - 0.13, xs[1] + 0.13, yg + 0.13)
-    # rails: VSS (on to the right switch ring strap) and VDD over the n+ tap
+    # vss and vdd rails
     rect(cell, "m1", STRAP[0], y_vss[0], xs[1] + nx1 + 0.3, y_vss[1])
     x_t0, x_t1 = xs[0] - 0.4, xs[1] + px1 + 0.9
     rect(cell, "activ", x_t0, y_vdd[0], x_t1, y_vdd[1])
     rect(cell, "m1", x_t0, y_vdd[0], x_t1, y_vdd[1])
     cuts(cell, "cont", x_t0, y_vdd[0], x_t1, y_vdd[1], *CONT)
     rect(cell, "nwell", xs[0] - 0.8, yp - 0.31, x_t1 + 0.4, y_vdd[1] + 0.4)
-    # se in (Metal2 from the bottom edge), vdd out (Metal2 to the bottom edge)
+    # se and vdd pins
     rect(cell, "v1", xs[0] - 0.095, yg - 0.095, xs[0] + 0.095, yg + 0.095)
     rect(cell, "m2", xs[0] - 0.2, 0.8, xs[0] + 0.2, yg + 0.15)
     xv = x_t1 - 0.3
@@ -435,7 +402,7 @@ def driver(cell, dev, dx: float, dy: float, x_swd: float, y_swd: float) -> None:
     rect(cell, "m2", xv - 0.2, 0.8, xv + 0.2, sum(y_vdd) / 2 + 0.15)
     label(cell, "se", "m2", xs[0], 1.0)
     label(cell, "vdd", "m2", xv, 1.0)
-    # swd: second output, Metal2 up and across to Rsw's inner contact
+    # swd to rsw
     xo = xs[1] + (nd[0][0] + nd[1][0]) / 2
     rect(cell, "m1", xo - 0.105, yg - 0.25, xo + 0.105, yg + 0.25)
     rect(cell, "v1", xo - 0.095, yg - 0.095, xo + 0.095, yg + 0.095)

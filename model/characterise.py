@@ -1,46 +1,4 @@
-"""Block characterisation of zapduo at one corner, for the Python model of the LNA.
-
-    python model/characterise.py --out FILE.json [--dir FOLDER]
-    python model/characterise.py --figures FILE.json      (or - for standard input)
-
-Each block is simulated alone, through the corner's $SIGNOFF_HEADER (models, .temp, .param vdd and
-ibias) and $SIGNOFF_NETLIST (the blocks' subcircuits; lna_pair is its extracted layout there, the
-others are schematics).  The top level, spice/zapduo.sp, is never included: the blocks meet here only
-through ideal sources set to each other's DC points.  Every deck is a plain ngspice deck from
-model/decks/, written into the run folder ($SIGNOFF_DIR, or --dir) and run there with `ngspice -b`,
-one at a time, one thread; results come back through wrdata files.  No device parameter is typed in:
-the only numbers that come from outside the simulations are the board's choke DCR (benches/board.sp,
-`.param dcr`) and the benches' 0.3 pF follower load.
-
-How the blocks are put at their operating point:
-  1. lna_bias alone, fed from the benches' IBIAS source model: vbn, vcas, vsf, vtail.
-  2. lna_pair alone (vbn from an ideal source, pins to VSS through the choke DCR, drains held), then
-     lna_load alone with the pair's currents pulled out of oa, ob, then lna_cascode alone with the
-     same currents pulled out of da, db and oa, ob held at the load's output: the voltage it gives
-     da, db is held at the pair's drains in the next round, until the pair current moves < 0.1 %.
-  3. Small signal, noise and DIFF runs of each block at those points (see each deck's head).
-
-Definitions (SI units; "Id" is the current into a drain):
-  g      dId/dVg at fixed source and drain: DC sweep of vbn +-2 mV (the gate follows vbn at DC through
-         Rg), slope of a quadratic fit at the operating point
-  gmb    -(dId/dVs) - g - gds: DC sweep of the pin (source) +-2 mV, gate and drain fixed
-  gds    dId/dVd: DC sweep of the drain source +-2 mV
-  a2,a3  Id = I0 + g v + a2 v^2 + a3 v^3 + ...: least-squares 5th-order polynomial over vbn +-50 mV
-  alpha  measured i_d/(g v_pin) from the opposite pin (own pin, drain, vbn AC-grounded), SE;
-         rg from the gate node's own admittance (1 A injected into the gate net: Re(Y) at 100 kHz),
-         ccc and cg from a fit of alpha(f) = j w rg ccc/(1 + j w rg cg) over 1 MHz-2 GHz with rg held
-  cgs    the gate's capacitance to its own source pin as it acts in the divider: the gate net's
-         voltage per volt on the own pin, kappa(f) = v_g/v_own (opposite pin, drain, vbn AC-grounded),
-         fitted to j w rg cgs/(1 + j w rg cg') over 1 MHz-2 GHz with rg held (cg' under "extra")
-  r_on   1/(dI_INB/dV_INB - (g2 + gmb2 + gds2)) from the INB sweep, SE
-  c_off  INB's shunt capacitance in DIFF, Im(Y_INB - (2 alpha2 + eta2) g2)/w: the off switch, M2's
-         source and the pin's share of the pair's wiring (c_pin_diff is INA's, with the dummy)
-  gamma  S_id/(4 k T g) at 500 MHz, S_id the sum of the drain-current noise of M1's (M2's) finger
-         devices from the `noise ... 1` summary vectors, pins and drains AC-grounded, gates fed as in
-         the circuit; instances are assigned to M1/M2 by the nets they touch in $SIGNOFF_NETLIST
-  s_rg   gate-bias resistor's noise current density at the gate, measured: its drain-current noise
-         over |i_d/i_gate|^2 of the gate injection run (4kT/rg is under "extra")
-"""
+"""Block characterisation of zapduo at one corner, for the model (model/zapduo.py)."""
 from __future__ import annotations
 
 import argparse
@@ -63,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
 BOARD = ROOT / "benches" / "board.sp"
 
-FORMAT = "zapduo-characterisation 1"
+FORMAT = "zapduo-characterisation 2"
 F_NOISE = 500e6            # the frequency of the noise and the 500 MHz figures
 K_BOLTZMANN = 1.380649e-23
 C_LOAD = 0.3e-12           # the benches' follower load, per side
@@ -80,10 +38,6 @@ TAYLOR_ORDER = 5
 class CharError(RuntimeError):
     """A simulation failed, a file is missing or garbled, or a figure is missing or not finite."""
 
-
-# ---------------------------------------------------------------------------------------------
-# The corner and the board
-# ---------------------------------------------------------------------------------------------
 
 @dataclasses.dataclass
 class Corner:
@@ -149,10 +103,6 @@ def board_dcr(path: pathlib.Path = BOARD) -> float:
     return dcr
 
 
-# ---------------------------------------------------------------------------------------------
-# Reading wrdata files
-# ---------------------------------------------------------------------------------------------
-
 def read_data(path: str | pathlib.Path, names: tuple[str, ...] | list[str] = (), rows: int | None = None
               ) -> dict[str, np.ndarray]:
     """Read a file written by ngspice's wrdata with `set wr_vecnames` and `set wr_singlescale`.
@@ -195,10 +145,6 @@ def read_data(path: str | pathlib.Path, names: tuple[str, ...] | list[str] = (),
         raise CharError(f"{path}: {len(body)} rows, {rows} expected")
     return out
 
-
-# ---------------------------------------------------------------------------------------------
-# The netlist: which extracted instance is which device
-# ---------------------------------------------------------------------------------------------
 
 @dataclasses.dataclass
 class Instance:
@@ -330,6 +276,27 @@ def map_pair(text: str, name: str = "lna_pair") -> PairMap:
     return PairMap(m1, m2, g1, g2, one_resistor(g1, "Rg1"), one_resistor(g2, "Rg2"), ccc1, ccc2, switch)
 
 
+def map_cascode(text: str, name: str = "lna_cascode") -> dict[str, dict[str, list[Instance]]]:
+    """Each side's groups by their nets: a transistor with a diffusion on da is an output group when
+    its other diffusion is oa and a dump group when it is vdd.  Ports: da db oa ob vcas gs vdd vss."""
+    ports, insts = parse_subckt(text, name)
+    if len(ports) != 8:
+        raise CharError(f"{name} has {len(ports)} ports, 8 expected (da db oa ob vcas gs vdd vss)")
+    da, db, oa, ob, _vcas, _gs, vdd, _vss = ports
+    mos = [i for i in insts if i.kind == "mos"]
+    sides = {}
+    for side, src, out in (("a", da, oa), ("b", db, ob)):
+        on = [i for i in mos if src in (i.nodes[0], i.nodes[2])]
+        other = {i.name: i.nodes[2] if i.nodes[0] == src else i.nodes[0] for i in on}
+        groups = {"out": [i for i in on if other[i.name] == out], "dump": [i for i in on if other[i.name] == vdd]}
+        stray = [i.name for i in on if other[i.name] not in (out, vdd)]
+        if stray or not groups["out"] or not groups["dump"]:
+            raise CharError(f"{name}: side {side} needs groups from {src} to {out} and to {vdd} only "
+                            f"(found {len(groups['out'])}, {len(groups['dump'])}; others: {stray})")
+        sides[side] = groups
+    return sides
+
+
 @dataclasses.dataclass
 class FollowerSide:
     sf: Instance       # the follower transistor: drain at vdd, source at the output
@@ -364,10 +331,6 @@ def map_follower(text: str, name: str = "lna_follower") -> dict[str, FollowerSid
         sides[side] = FollowerSide(sf, tail, rbias, cac)
     return sides
 
-
-# ---------------------------------------------------------------------------------------------
-# Fits
-# ---------------------------------------------------------------------------------------------
 
 def slope_at(x: np.ndarray, y: np.ndarray, x0: float) -> float:
     """dy/dx at x0 from a quadratic least-squares fit (a +-2 mV sweep)."""
@@ -466,17 +429,17 @@ def _finite(x: float, what: str) -> float:
     return x
 
 
-# ---------------------------------------------------------------------------------------------
-# The JSON
-# ---------------------------------------------------------------------------------------------
-
 KEYS = {
     "bias": ["vbn", "vcas", "vsf", "vtail"],
     "pair": ["id1", "id2", "vda", "vdb", "g1", "g2", "gmb1", "gmb2", "gds1", "gds2",
              "a2_1", "a3_1", "a2_2", "a3_2", "b2_1", "b3_1", "b2_2", "b3_2", "ccc", "cg", "rg", "ccc2", "cg2", "rg2", "cgs", "cgs2",
              "cgd", "cgd2", "alpha_500_re", "alpha_500_im", "c_pin_se", "g_pin_se", "c_pin_diff", "g_pin_diff",
              "c_da", "c_db", "r_on", "c_off", "gamma1", "gamma2", "s_rg"],
-    "cascode": ["g_in", "c_in", "beta_500_re", "beta_500_im", "c_out", "gds"],
+    "cascode": ["g_in", "c_in", "beta_500_re", "beta_500_im", "c_out", "gds", "y_x_re", "y_x_im", "t_x_re",
+                "t_x_im"],
+    "low_gain": ["k", "k_diff", "y_x_re", "y_x_im", "t_x_re", "t_x_im", "beta_500_re", "beta_500_im", "g_in", "c_in", "c_out", "gds", "s_out", "s_dump", "rl_a",
+                 "rl_b", "c_a", "c_b", "vda", "vdb", "vo_a", "vo_b", "io_a", "io_b", "t1_re", "t1_im", "t3_re",
+                 "t3_im"],
     "load": ["rl_a", "rl_b", "c_a", "c_b", "vo_a", "vo_b"],
     "follower": ["a0", "f_p", "c_in", "vn2_sf", "vn2_tail", "vn2_bias", "i_tail", "r_out"],
     "output_stage": ["t1_re", "t1_im", "t3_re", "t3_im", "itone", "f1", "f2"],
@@ -546,7 +509,15 @@ METHODS = {
                     "drains and vbn AC-grounded, gates through Rg and Ccc as in the circuit; T the corner's",
     "method_s_rg": "gate resistor's drain-current noise over |i_d/i_gate|^2 of the gate injection run",
     "method_cascode": "side A; Y_in at da with oa AC-grounded; beta = i(oa)/i(da); c_out and gds (its own, "
-                      "1 MHz) at oa with da AC-grounded",
+                      "1 MHz) at oa with da AC-grounded; y_x, t_x: the current into da and into oa per volt at "
+                      "db, from da alone less da and db in antiphase (the gate nets go, gd are shared and fed "
+                      "through 200 kohm, so they follow the sides' common mode)",
+    "method_low_gain": "gs high: cascode -> load rounds with the pair's dc current pulled from da, db until the "
+                       "current into oa, ob moves < 0.1 %; k = (g_in - Re(beta*y_in))/(g_in - gds), beta = "
+                       "i(oa)/i(da) at 500 MHz with oa held, gds at oa with da held (1 MHz); the load and the "
+                       "output stage's two-tone at that point",
+    "method_cascode_noise": "gs high, da, db and oa, ob held: s_out the channel-current noise at oa of the "
+                            "groups between da and oa, s_dump at vdd of those between da and vdd, 500 MHz",
     "method_follower": "side A (side B under follower_b_*); inputs held by ideal sources (AC-grounded for "
                        "noise and r_out); noise referred to the input by |A_f(500 MHz)|; vn2_bias = rhigh + "
                        "C_ac's series resistance; r_out = 1/Re(Y_out) at 10 MHz",
@@ -565,6 +536,9 @@ FIGURES = [
     ("r_on_ohm", ("pair", "r_on"), 1), ("gamma1", ("pair", "gamma1"), 1), ("gamma2", ("pair", "gamma2"), 1),
     ("rl_a_ohm", ("load", "rl_a"), 1), ("vo_a_v", ("load", "vo_a"), 1),
     ("cascode_g_in_ms", ("cascode", "g_in"), 1e3),
+    ("k_low", ("low_gain", "k"), 1), ("cascode_g_in_low_ms", ("low_gain", "g_in"), 1e3),
+    ("cascode_c_in_low_ff", ("low_gain", "c_in"), 1e15), ("vda_low_v", ("low_gain", "vda"), 1),
+    ("vo_a_low_v", ("low_gain", "vo_a"), 1),
     ("follower_a0", ("follower", "a0"), 1), ("follower_f_p_ghz", ("follower", "f_p"), 1e-9),
     ("vn_sf_nv", ("follower", "vn2_sf"), None), ("vn_tail_nv", ("follower", "vn2_tail"), None),
 ]
@@ -583,10 +557,6 @@ def figures(doc: dict) -> list[str]:
     lines.append(f"eta1 = {doc['pair']['gmb1'] / g1:.6g}")
     return lines
 
-
-# ---------------------------------------------------------------------------------------------
-# Running ngspice
-# ---------------------------------------------------------------------------------------------
 
 _BAD = re.compile(r"\berror\b|aborted|timestep too small|transient op|singular matrix|"
                   r"gmin stepping failed|source stepping failed|no convergence", re.I)
@@ -646,10 +616,6 @@ class Sim:
         return read_data(self.folder / file, names, rows)
 
 
-# ---------------------------------------------------------------------------------------------
-# The blocks
-# ---------------------------------------------------------------------------------------------
-
 def _at(d: dict[str, np.ndarray], name: str) -> complex | float:
     """The single value of a one-row data set."""
     v = d[name]
@@ -678,11 +644,11 @@ def run_dc(sim: Sim, bias: dict, dcr: float) -> dict:
         for key in ("id1", "id2", "id1_diff", "id2_diff"):
             if not pair[key] > 0:
                 raise CharError(f"pair_dc.{k}: {key} = {pair[key]} A, the pair carries no current")
-        sim.run("load", f"load.{k}", ia=pair["id1"], ib=pair["id2"], fn=F_NOISE)
+        sim.run("load", f"load.{k}", tag="", ia=pair["id1"], ib=pair["id2"], fn=F_NOISE)
         lo = sim.data("load_op.dat", ["v(oa)", "v(ob)"], rows=1)
         vo_a, vo_b = _at(lo, "v(oa)"), _at(lo, "v(ob)")
-        sim.run("cascode_dc", f"cascode_dc.{k}", vcas=bias["vcas"], ia=pair["id1"], ib=pair["id2"],
-                voa=vo_a, vob=vo_b)
+        sim.run("cascode_dc", f"cascode_dc.{k}", tag="", gs=GS_HIGH, vcas=bias["vcas"], ia=pair["id1"],
+                ib=pair["id2"], voa=vo_a, vob=vo_b)
         c = sim.data("cascode_dc.dat", ["v(da)", "v(db)", "i(voa)", "i(vob)"], rows=1)
         moved = None if prev is None else max(abs(pair["id1"] / prev["id1"] - 1), abs(pair["id2"] / prev["id2"] - 1))
         print(f"char: round {k}: id1 {pair['id1'] * 1e3:.5f} mA, id2 {pair['id2'] * 1e3:.5f} mA at da "
@@ -853,38 +819,125 @@ def run_pair(sim: Sim, corner: Corner, bias: dict, dc: dict, pmap: PairMap) -> t
     return pair, extra
 
 
-def run_load(sim: Sim, dc: dict) -> dict:
-    """The last round's load run (at the final pair currents): its data files are still there."""
+def run_load(sim: Sim, dc: dict, tag: str = "") -> dict:
+    """The last round's load run (at the final currents): its data files are still there."""
     w = 2 * math.pi * F_NOISE
     out = {"vo_a": dc["vo_a"], "vo_b": dc["vo_b"]}
     for side, node in (("a", "v(oa)"), ("b", "v(ob)")):
-        z1 = -_at(sim.data(f"load_{side}_1m.dat", [node], rows=1), node)
-        zn = -_at(sim.data(f"load_{side}_fn.dat", [node], rows=1), node)
+        z1 = -_at(sim.data(f"load{tag}_{side}_1m.dat", [node], rows=1), node)
+        zn = -_at(sim.data(f"load{tag}_{side}_fn.dat", [node], rows=1), node)
         out[f"rl_{side}"] = 1 / (1 / z1).real
         out[f"c_{side}"] = (1 / zn).imag / w
     return out
 
 
-def run_cascode(sim: Sim, bias: dict, dc: dict) -> tuple[dict, dict]:
-    sim.run("cascode_ac", "cascode_ac", vcas=bias["vcas"], vda=dc["cas_vda"], vdb=dc["cas_vdb"],
-            voa=dc["vo_a"], vob=dc["vo_b"], fn=F_NOISE)
+def cascode_ac(sim: Sim, bias: dict, pair: dict, gs: str, tag: str, vda: float, vdb: float,
+               vo_a: float, vob: float) -> dict[str, dict]:
+    """Each side's input admittance, the current it passes to its output, and its output."""
+    name = f"cascode{tag}_ac"
+    sim.run("cascode_ac", name, tag=tag, gs=gs, vcas=bias["vcas"], vda=vda, vdb=vdb, voa=vo_a, vob=vob,
+            fn=F_NOISE)
     w = 2 * math.pi * F_NOISE
-    op = sim.data("cascode_op.dat", ["i(vcda)", "i(vcdb)", "i(voa)", "i(vob)"], rows=1)
+    op = sim.data(f"cascode{tag}_op.dat", ["i(vcda)", "i(vcdb)", "i(voa)", "i(vob)"], rows=1)
     res = {}
     for s, vin, vout, key in (("a", "i(vcda)", "i(voa)", "id1"), ("b", "i(vcdb)", "i(vob)", "id2")):
         i_dc = _at(op, vin)
-        if abs(i_dc / dc["pair"][key] - 1) > 2e-3:
-            raise CharError(f"cascode_ac: side {s} carries {i_dc} A with da held, the pair {dc['pair'][key]} A")
-        d = sim.data(f"cascode_in_{s}.dat", [vin, vout], rows=1)
+        if abs(i_dc / pair[key] - 1) > 2e-3:
+            raise CharError(f"{name}: side {s} carries {i_dc} A with da held, the pair {pair[key]} A")
+        d = sim.data(f"cascode{tag}_in_{s}.dat", [vin, vout], rows=1)
         y_in = -_at(d, vin)
         beta = -_at(d, vout) / _at(d, vin)
-        y1 = -_at(sim.data(f"cascode_out_{s}_1m.dat", [vout], rows=1), vout)
-        yn = -_at(sim.data(f"cascode_out_{s}_fn.dat", [vout], rows=1), vout)
+        y1 = -_at(sim.data(f"cascode{tag}_out_{s}_1m.dat", [vout], rows=1), vout)
+        yn = -_at(sim.data(f"cascode{tag}_out_{s}_fn.dat", [vout], rows=1), vout)
+        dd = sim.data(f"cascode{tag}_in_diff.dat", [vin, vout], rows=1)
+        v_own = 1 if s == "a" else -1                                   # db in antiphase
+        y_diff, t_diff = -_at(dd, vin) / v_own, _at(dd, vout) / v_own
+        y_x, t_x = y_in - y_diff, beta * y_in - t_diff
         res[s] = {"g_in": y_in.real, "c_in": y_in.imag / w, "beta_500_re": beta.real, "beta_500_im": beta.imag,
-                  "c_out": yn.imag / w, "gds": y1.real}
+                  "c_out": yn.imag / w, "gds": y1.real, "k": steering(y_in, beta, y1.real),
+                  "y_x_re": y_x.real, "y_x_im": y_x.imag, "t_x_re": t_x.real, "t_x_im": t_x.imag,
+                  "k_diff": steering(y_diff, t_diff / y_diff, y1.real), "g_in_diff": y_diff.real}
+    return res
+
+
+def steering(y_in: complex, beta: complex, gds: float) -> float:
+    """k of the model's cascode: of its channel current, 1 - k reaches the output.  The current into
+    the output per volt at the source, beta*y_in, is (1 - k)*(g_in - gds) + gds."""
+    g_in, t_out = y_in.real, (beta * y_in).real
+    if not g_in > gds:
+        raise CharError(f"cascode: input conductance {g_in} S not above its output's {gds} S")
+    return _finite((g_in - t_out) / (g_in - gds), "steering fraction")
+
+
+def run_cascode(sim: Sim, bias: dict, dc: dict) -> tuple[dict, dict]:
+    res = cascode_ac(sim, bias, dc["pair"], GS_HIGH, "", dc["cas_vda"], dc["cas_vdb"], dc["vo_a"], dc["vo_b"])
+    main = {k: res["a"][k] for k in KEYS["cascode"]}
     extra = {f"cascode_b_{k}": v for k, v in res["b"].items()}
-    extra.update({"cascode_vda": dc["cas_vda"], "cascode_vdb": dc["cas_vdb"]})
-    return res["a"], extra
+    extra.update({"cascode_vda": dc["cas_vda"], "cascode_vdb": dc["cas_vdb"], "cascode_k": res["a"]["k"],
+                  "cascode_k_diff": res["a"]["k_diff"], "cascode_g_in_diff": res["a"]["g_in_diff"]})
+    return main, extra
+
+
+def run_low_gain(sim: Sim, corner: Corner, bias: dict, dc: dict, pair: dict, cmap: dict) -> tuple[dict, dict]:
+    """The cascode and loads with gs high: the dc point (rounds of cascode -> load until the current
+    into oa, ob moves < DC_TOLERANCE), the steering, the loads there, the groups' channel noise with
+    da, db held, and the output stage's two-tone."""
+    pd = dc["pair"]
+    vo_a, vo_b, prev = dc["vo_a"], dc["vo_b"], None
+    for k in range(1, DC_ROUNDS + 1):
+        sim.run("cascode_dc", f"cascode_low_dc.{k}", tag="_low", gs=GS_LOW, vcas=bias["vcas"], ia=pd["id1"],
+                ib=pd["id2"], voa=vo_a, vob=vo_b)
+        c = sim.data("cascode_low_dc.dat", ["v(da)", "v(db)", "i(voa)", "i(vob)"], rows=1)
+        io_a, io_b = -_at(c, "i(voa)"), -_at(c, "i(vob)")
+        if not (io_a > 0 and io_b > 0):
+            raise CharError(f"cascode_low_dc.{k}: no current into oa, ob ({io_a}, {io_b} A)")
+        sim.run("load", f"load_low.{k}", tag="_low", ia=io_a, ib=io_b, fn=F_NOISE)
+        lo = sim.data("load_low_op.dat", ["v(oa)", "v(ob)"], rows=1)
+        moved = None if prev is None else max(abs(io_a / prev[0] - 1), abs(io_b / prev[1] - 1))
+        vo_a, vo_b, prev = _at(lo, "v(oa)"), _at(lo, "v(ob)"), (io_a, io_b)
+        if moved is not None and moved < DC_TOLERANCE:
+            break
+    else:
+        raise CharError(f"low gain: the current into oa still moved {moved * 100:.3f} % after {DC_ROUNDS} rounds")
+    vda, vdb = _at(c, "v(da)"), _at(c, "v(db)")
+    load = run_load(sim, {"vo_a": vo_a, "vo_b": vo_b}, tag="_low")
+    res = cascode_ac(sim, bias, pd, GS_LOW, "_low", vda, vdb, vo_a, vo_b)
+    noise = cascode_noise(sim, corner, bias, cmap, GS_LOW, "_low", vda, vdb, vo_a, vo_b)
+    out = run_output_stage(sim, bias, {"cas_vda": vda, "cas_vdb": vdb}, pair, GS_LOW, "_low")
+    a = res["a"]
+    main = {"k": a["k"], "k_diff": a["k_diff"], "y_x_re": a["y_x_re"], "y_x_im": a["y_x_im"],
+            "t_x_re": a["t_x_re"], "t_x_im": a["t_x_im"], "beta_500_re": a["beta_500_re"], "beta_500_im": a["beta_500_im"], "g_in": a["g_in"],
+            "c_in": a["c_in"], "c_out": a["c_out"], "gds": a["gds"], "s_out": noise["s_out"],
+            "s_dump": noise["s_dump"], "rl_a": load["rl_a"], "rl_b": load["rl_b"], "c_a": load["c_a"],
+            "c_b": load["c_b"], "vda": vda, "vdb": vdb, "vo_a": vo_a, "vo_b": vo_b,
+            "io_a": io_a, "io_b": io_b, "t1_re": out["t1_re"], "t1_im": out["t1_im"],
+            "t3_re": out["t3_re"], "t3_im": out["t3_im"]}
+    extra = {f"low_cascode_b_{k}": v for k, v in res["b"].items()}
+    extra.update({f"low_noise_{k}": v for k, v in noise.items() if k not in ("s_out", "s_dump")})
+    extra.update({"low_dc_rounds": k, "low_da_shift": vda - dc["cas_vda"], "low_db_shift": vdb - dc["cas_vdb"]})
+    return main, extra
+
+
+def cascode_noise(sim: Sim, corner: Corner, bias: dict, cmap: dict, gs: str, tag: str, vda: float,
+                  vdb: float, vo_a: float, vo_b: float) -> dict[str, dict]:
+    """Side A's channel-current noise: its output groups' at oa, its dump groups' at vdd, with da, db
+    held (the shared gate nets' noise moves both sides alike and is left out)."""
+    out = [i.noise_vector("xc") for i in cmap["a"]["out"]]
+    dump = [i.noise_vector("xc") for i in cmap["a"]["dump"]]
+    sim.run("cascode_noise", f"cascode{tag}_noise", tag=tag, gs=gs, vcas=bias["vcas"], vda=vda, vdb=vdb,
+            voa=vo_a, vob=vo_b, fn_lo=F_NOISE * 0.8, fn_hi=F_NOISE * 1.2, vectors_out=" ".join(out),
+            vectors_dump=" ".join(dump))
+    no = sim.data(f"cascode{tag}_noise_out.dat", ["onoise_spectrum"] + out, rows=3)
+    nd = sim.data(f"cascode{tag}_noise_dump.dat", ["onoise_spectrum"] + dump, rows=3)
+    if abs(no["scale"][1] / F_NOISE - 1) > 1e-6:
+        raise CharError(f"cascode{tag}_noise: middle frequency {no['scale'][1]} Hz, {F_NOISE} Hz expected")
+    s_out = float(sum(no[v.lower()][1] ** 2 for v in out))
+    s_dump = float(sum(nd[v.lower()][1] ** 2 for v in dump))
+    if not (s_out > 0 and s_dump > 0):
+        raise CharError(f"cascode{tag}_noise: no channel noise ({s_out}, {s_dump} A^2/Hz)")
+    return {"s_out": s_out, "s_dump": s_dump, "s_over_4kt": (s_out + s_dump) / (4 * K_BOLTZMANN * corner.kelvin),
+            "share_of_oa_noise": s_out / float(no["onoise_spectrum"][1] ** 2),
+            "share_of_vdd_noise": s_dump / float(nd["onoise_spectrum"][1] ** 2)}
 
 
 def run_follower(sim: Sim, bias: dict, dc: dict, fmap: dict[str, FollowerSide]) -> tuple[dict, dict]:
@@ -924,6 +977,7 @@ def run_follower(sim: Sim, bias: dict, dc: dict, fmap: dict[str, FollowerSide]) 
     return main, extra
 
 
+GS_HIGH, GS_LOW = "0", "{vdd}"      # gs for high gain and for low gain
 OUT_F1, OUT_F2 = 500e6, 510e6      # the output stage's two tones (the iip3 bench's)
 OUT_TONE = 0.3e-3                  # A per tone into da: about the pair's current at -30 dBm a tone
 OUT_WINDOW = 100e-9                # one period of f2 - f1: every tone and product on a DFT bin
@@ -936,16 +990,16 @@ def phasor(t: np.ndarray, x: np.ndarray, f: float) -> complex:
     return complex(2 * np.mean(x * np.exp(-2j * np.pi * f * t)))
 
 
-def run_output_stage(sim: Sim, bias: dict, dc: dict, pair: dict) -> dict:
+def run_output_stage(sim: Sim, bias: dict, dc: dict, pair: dict, gs: str = "0", tag: str = "") -> dict:
     """The output stage's (cascode, load, follower) fundamental and third-order transfer from the
     pair's drain current to OUTP: V(f1) = t1*X1, V(2f1 - f2) = t3*X1^2*conj(X2), X the tones'
     amplitude phasors of the current drawn from da (sin drives: X = -j*I)."""
     t_stop = 2 * OUT_WINDOW
-    sim.run("output_2tone", "output_2tone", vcas=bias["vcas"], vsf=bias["vsf"], vtail=bias["vtail"],
+    sim.run("output_2tone", f"output{tag}_2tone", tag=tag, gs=gs, vcas=bias["vcas"], vsf=bias["vsf"], vtail=bias["vtail"],
             id1=pair["id1"], id2=pair["id2"], vda=dc["cas_vda"], vdb=dc["cas_vdb"],
             rda=1 / pair["gds1"], rdb=1 / pair["gds2"], cda=pair["c_da"], cdb=pair["c_db"],
             itone=OUT_TONE, f1=OUT_F1, f2=OUT_F2, cload=C_LOAD, tstop=t_stop, tsave=t_stop - OUT_WINDOW)
-    d = sim.data("output_2tone.dat", ["v(outp)"])
+    d = sim.data(f"output{tag}_2tone.dat", ["v(outp)"])
     t, v = d["scale"], d["v(outp)"]
     keep = t < t[0] + OUT_WINDOW * (1 - 1e-9)
     t, v = t[keep], v[keep]
@@ -964,6 +1018,7 @@ def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout) -> dict:
     netlist = corner.netlist.read_text()
     pmap = map_pair(netlist)
     fmap = map_follower(netlist)
+    cmap = map_cascode(netlist)
     dcr = board_dcr()
     t0 = time.monotonic()
     bias = run_bias(sim)
@@ -973,6 +1028,8 @@ def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout) -> dict:
     cascode, ex_c = run_cascode(sim, bias, dc)
     follower, ex_f = run_follower(sim, bias, dc, fmap)
     output = run_output_stage(sim, bias, dc, pair)
+    low, ex_l = run_low_gain(sim, corner, bias, dc, pair, cmap)
+    extra.update(ex_l)
     extra.update(ex_c)
     extra.update(ex_f)
     extra.update(METHODS)
@@ -987,6 +1044,7 @@ def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout) -> dict:
         "load": load,
         "follower": follower,
         "output_stage": output,
+        "low_gain": low,
         "noise_f": F_NOISE,
         "extra": extra,
     }

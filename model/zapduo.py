@@ -1,38 +1,5 @@
 #!/usr/bin/env python3
-"""zapduo: a small-signal model of the LNA, from its blocks' characterisation at one corner.
-
-    python model/zapduo.py CHAR.json          prints the model's figures at that corner
-
-The equations are the architecture's ("Equations that set the design"), written as the nodal
-(KCL) equations of the input pair with its gate networks, the drain nodes with the cascode's input
-admittance, the output nodes with the loads, and the followers as a gain with one pole:
-
-  gate of M1:  jw*ccc*(vg1 - vB) + jw*cgs*(vg1 - vA) + (jw*cgx + 1/rg)*vg1 = 0
-               so vg1 = alpha*vB + kappa*vA, alpha = jw*rg*ccc/(1 + jw*rg*cg), kappa = the same with cgs
-  M1 (drain da, source INA, body VSS):  i_d1 = g*(vg1 - vA) - gmb*vA + gds*(vda - vA)
-  SE (vB = 0 through the switch):  i_d1 = -((1-kappa)*g + gmb + gds)*vA ~ -(alpha + eta)*g*vA,
-                                   i_d2 = alpha*g*vA,  so  G_se = (alpha + eta)*g, a = G_se*Rs
-  DIFF (vB = -vA), per pin:        G_dp = (alpha + 1 - kappa)*g + gmb ~ (2*alpha + eta)*g, d = G_dp*Rs
-  drain node: the cascode takes frac = g_in/(g_in + gds + jw*(c_in + c_d)) of the drain current
-  output node: Z_o = 1/(1/RL + jw*C_o), follower A_f = a0/(1 + j*f/f_p)
-  gain over the port voltage:  A = (i_d2 - i_d1)/v * frac * Z_o * A_f ~ G_dp * RL * A_f
-  |S11_SE| = |1 - a|/(1 + a), |Sdd11| = |1 - d|/(1 + d) at low frequency; the model solves the full
-  equations with the pin, drain, output and follower poles and the board's choke and pad.
-
-Noise: every source is a current injected between two nodes (or, for the followers, a voltage
-at their input), referred to the output through the same equations; the noise factor is the sum
-of the terms, each (its output noise) / (the source's output noise), device terms at the circuit
-temperature and the source at 290 K, as the noise bench does.  Closed forms in SE:
-  F_M1 = gamma*g*(1 - alpha*g*Rs)^2 / (G_dp^2*Rs)   (M1's noise cancels at alpha*g*Rs = 1)
-  F_M2 = gamma*g*(1 + a)^2 / (G_dp^2*Rs),  F_RL = 2*(1 + a)^2 / (G_dp^2*RL*Rs)
-IIP3: from each device's Taylor coefficients of Id against its gate's voltage (a2, a3, the CS
-drive) and against its source's (b2, b3, the CG drive), by a Volterra series to third order with
-the second-order products fed back through the nodes at f2 - f1 and 2f, and the output stage's
-own third-order product (cascode, load and follower, from a two-tone run of those blocks alone).
-
-The same equations hold for the usual CG-CS balun LNA (its CS branch on the input directly, its CG
-gate at AC ground), which is the comparison of the datasheet: see `balun`.
-"""
+"""zapduo: a small-signal model of the LNA from its blocks' characterisation at one corner."""
 from __future__ import annotations
 
 import dataclasses
@@ -55,7 +22,7 @@ CHOKE_RP = 13.8e3
 PAD_C = 0.15e-12
 DCR = 1.5
 
-FORMAT = "zapduo-characterisation 1"
+FORMAT = "zapduo-characterisation 2"
 
 
 class CharacterisationError(ValueError):
@@ -69,7 +36,9 @@ NEEDED = {
              "a3_2", "b2_1", "b3_1", "b2_2", "b3_2", "ccc", "cg", "rg", "cgs", "cgd", "c_pin_se", "g_pin_se", "c_pin_diff",
              "g_pin_diff", "alpha_500_re", "alpha_500_im", "c_da", "c_db", "r_on",
              "gamma1", "gamma2"),
-    "cascode": ("g_in", "c_in", "c_out", "gds"),
+    "cascode": ("g_in", "c_in", "c_out", "gds", "y_x_re", "y_x_im", "t_x_re", "t_x_im"),
+    "low_gain": ("k", "g_in", "c_in", "c_out", "gds", "y_x_re", "y_x_im", "t_x_re", "t_x_im", "s_out",
+                 "s_dump", "rl_a", "rl_b", "c_a", "c_b", "t3_re", "t3_im"),
     "load": ("rl_a", "rl_b", "c_a", "c_b"),
     "follower": ("a0", "f_p", "c_in", "vn2_sf", "vn2_tail", "vn2_bias"),
     "output_stage": ("t3_re", "t3_im"),
@@ -101,14 +70,16 @@ def load(path: str | pathlib.Path) -> dict:
                 raise CharacterisationError(f"{p}: {sec}.{k} missing or not a finite number")
     for sec, keys in (("pair", ("g1", "g2", "ccc", "cg", "rg", "r_on", "gamma1", "gamma2")),
                       ("cascode", ("g_in",)), ("load", ("rl_a", "rl_b")),
+                      ("low_gain", ("g_in", "rl_a", "rl_b", "s_out", "s_dump")),
                       ("follower", ("a0", "f_p"))):
         for k in keys:
             if data[sec][k] <= 0:
                 raise CharacterisationError(f"{p}: {sec}.{k} = {data[sec][k]} is not positive")
+    if not 0 <= data["low_gain"]["k"] < 1:
+        raise CharacterisationError(f"{p}: low_gain.k = {data['low_gain']['k']} is not a fraction")
     return data
 
 
-# ---------------------------------------------------------------------------------------------
 # The circuit as branches around two pins
 
 @dataclasses.dataclass
@@ -140,6 +111,9 @@ class Branch:
     width: float = 1.0   # relative to zapduo's device (the balun's branches scale)
     b2: float = 0.0      # against the source's voltage (gate and drain held): the common-gate
     b3: float = 0.0      #   drive, with the body and vds moving with it
+    steer: float = 0.0   # k: the cascode's share sent to vdd
+    s_out: float = 0.0   # cascode channel noise at the output, A^2/Hz
+    s_dump: float = 0.0  # and at vdd
 
 
 @dataclasses.dataclass
@@ -166,6 +140,9 @@ class Circuit:
     # on zapduo's stage at 500/510 MHz; a branch of relative width w (its cascode w times wider,
     # its load w times lower, the same follower) sees V(i) of zapduo's stage at i/w: t3/w^3
     out_t3: complex = 0j
+    # the cascode's cross terms between the two sides' drains (shared gate nets): current into one
+    # drain node and into its output per volt on the other drain
+    cas_x: tuple[complex, complex] = (0j, 0j)
 
     # node numbering: 0 = A, 1 = B, then for branch k: gate, drain, output
     def _nodes(self, k: int) -> tuple[int, int, int]:
@@ -211,10 +188,19 @@ class Circuit:
             # current (gm3 + gmb3)*(0 - v_d) from the output node into the drain node, with
             # gm3 + gmb3 = g_in - gds3 (g_in is the source's conductance with the output held)
             adm(nd, None, 1j * w * (b.c_d + b.c_in))
-            vccs(no, nd, None, nd, b.g_in - b.gds_cas)
+            vccs(no, nd, None, nd, (1 - b.steer) * (b.g_in - b.gds_cas))
+            if b.steer:
+                adm(nd, None, b.steer * (b.g_in - b.gds_cas))
             adm(no, nd, b.gds_cas)
             # output node: load and its capacitance
             adm(no, None, 1 / b.rl + 1j * w * b.c_o)
+        y_x, t_x = self.cas_x
+        if y_x or t_x:
+            for k, j in ((0, 1), (1, 0)):
+                _, nd, no = self._nodes(k)
+                nd_other = self._nodes(j)[1]
+                Y[nd, nd_other] += y_x
+                Y[no, nd_other] -= t_x
         return Y
 
     def out_row(self, f: float) -> np.ndarray:
@@ -311,6 +297,8 @@ class Circuit:
             if b.rg:
                 terms[f"Rg_{nm}"] = kt / b.rg * abs(h(None, ng)) ** 2 / src
             terms[f"RL_{nm}"] = kt / b.rl * abs(h(None, no)) ** 2 / src
+            if b.s_out or b.s_dump:
+                terms[f"cascode_{nm}"] = (b.s_out * abs(h(no, nd)) ** 2 + b.s_dump * abs(h(nd, None)) ** 2) / src
         terms["switch"] = kt * self.g_pin[1] * abs(h(None, 1)) ** 2 / src
         for pin, nm in ((0, "choke_A"), (1, "choke_B")):
             if self.board[pin]:
@@ -429,15 +417,22 @@ def board_admittance(f) -> complex:
     return 1 / (DCR + 1j * w * CHOKE_L) + 1 / CHOKE_RP + 1j * w * PAD_C
 
 
-# ---------------------------------------------------------------------------------------------
 # zapduo from its characterisation, and the usual balun LNA at the same current
 
-def zapduo(ch: dict, mode: str, c_pin: float | None = None) -> Circuit:
+def zapduo(ch: dict, mode: str, c_pin: float | None = None, gain: str = "high") -> Circuit:
     """The symmetric core: M1 on INA (gate via Ccc1 to INB), M2 on INB (gate via Ccc2 to INA);
     in SE the switch (r_on) holds INB, in DIFF it is off.  Each pin's own capacitance (source
     junction, switch or dummy, wiring) is what the pair's measured pin admittance at 500 MHz has
     beyond the gate networks and the devices (pin_capacitance)."""
     p, cas, ld, fo = ch["pair"], ch["cascode"], ch["load"], ch["follower"]
+    steer = {}
+    t3 = out_t3(ch)
+    if gain == "low":
+        cas = ld = lo = ch["low_gain"]
+        steer = dict(steer=lo["k"], s_out=lo["s_out"], s_dump=lo["s_dump"])
+        t3 = complex(lo["t3_re"], lo["t3_im"])
+    elif gain != "high":
+        raise ValueError(gain)
     if c_pin is None:
         c_pin = pin_capacitance(ch, mode)
     # the characterisation's cg is the whole gate node with the drain held, and its c_da the
@@ -446,7 +441,7 @@ def zapduo(ch: dict, mode: str, c_pin: float | None = None) -> Circuit:
     if cgx < 0:
         raise CharacterisationError(f"gate capacitance {p['cg']:g} F below ccc + cgs + cgd")
     common = dict(cgx=cgx, rg=p["rg"], g_in=cas["g_in"], c_in=cas["c_in"], gds_cas=cas["gds"],
-                  cgd=p["cgd"])
+                  cgd=p["cgd"], **steer)
     m1 = Branch(g=p["g1"], gmb=p["gmb1"], gds=p["gds1"], a2=p["a2_1"], a3=p["a3_1"],
                 b2=p["b2_1"], b3=p["b3_1"],
                 gamma=p["gamma1"], src=0, gate_caps=(p["cgs"], p["ccc"]), c_d=p["c_da"] - p["cgd"],
@@ -459,7 +454,8 @@ def zapduo(ch: dict, mode: str, c_pin: float | None = None) -> Circuit:
                    vn2=fo["vn2_sf"] + fo["vn2_tail"] + fo["vn2_bias"])
     g_sw = 1 / p["r_on"] if mode == "se" else 0.0
     return Circuit([m1, m2], c_pin=(c_pin, c_pin), g_pin=(0.0, g_sw), follower=fol,
-                   temp_c=ch["corner"]["temp"], out_t3=out_t3(ch))
+                   temp_c=ch["corner"]["temp"], out_t3=t3,
+                   cas_x=(complex(cas["y_x_re"], cas["y_x_im"]), complex(cas["t_x_re"], cas["t_x_im"])))
 
 
 def pin_capacitance(ch: dict, mode: str) -> float:
@@ -477,6 +473,7 @@ def pin_capacitance(ch: dict, mode: str) -> float:
     for b in bare.branches:         # drains held: a cascode of huge conductance
         b.g_in, b.c_in, b.c_d = 1e6, 0.0, 0.0
     bare.board = (False, False)
+    bare.cas_x = (0j, 0j)
     Z = np.linalg.inv(bare.y_matrix(F_MEAS))
     if mode == "se":
         y_model = 1 / Z[0, 0]
@@ -543,7 +540,6 @@ def out_t3(ch: dict) -> complex:
     return complex(o["t3_re"], o["t3_im"])
 
 
-# ---------------------------------------------------------------------------------------------
 # The architecture's closed forms (the low-frequency limit of the equations above)
 
 def closed_forms(ch: dict) -> dict:
@@ -560,12 +556,24 @@ def closed_forms(ch: dict) -> dict:
             "F_M1": p["gamma1"] * g * (1 - alpha * g * RS) ** 2 / (g_dp ** 2 * RS),
             "F_M2": p["gamma2"] * g * (1 + a) ** 2 / (g_dp ** 2 * RS),
             "F_RL": 2 * (1 + a) ** 2 / (g_dp ** 2 * rl * RS),
-            "amp_err_db": 20 * math.log10(1 + eta / alpha)}
+            "amp_err_db": 20 * math.log10(1 + eta / alpha),
+            **low_gain_forms(ch, a, g_dp)}
 
 
-def figures(ch: dict, f: float = 500e6) -> dict:
+def low_gain_forms(ch: dict, a: float, g_dp: float) -> dict:
+    """Step and partition noise with the drain node fed by ideal current sources:
+    each side's output noise k^2*s_out + (1 - k)^2*s_dump (= 4kT*gamma*g_c*k*(1 - k) for groups of
+    one gamma), over (1 - k)^2 of the signal."""
+    lo = ch["low_gain"]
+    k = lo["k"]
+    part = k ** 2 * lo["s_out"] + (1 - k) ** 2 * lo["s_dump"]
+    return {"step_db": -20 * math.log10(1 - k),
+            "F_part": 2 * part * (1 + a) ** 2 / (4 * K_B * T0 * RS * (1 - k) ** 2 * g_dp ** 2)}
+
+
+def figures(ch: dict, f: float = 500e6, gain: str = "high") -> dict:
     """The model's main figures at one frequency."""
-    se, df = zapduo(ch, "se"), zapduo(ch, "diff")
+    se, df = zapduo(ch, "se", gain=gain), zapduo(ch, "diff", gain=gain)
     ph, amp = se.balance(1e9)
     return {
         "gain_se_db": float(20 * np.log10(abs(se.gain(f, "se")[0]))),
@@ -573,6 +581,7 @@ def figures(ch: dict, f: float = 500e6) -> dict:
         "s11_se_db": float(20 * np.log10(abs(se.s11(f, "se")[0]))),
         "sdd11_db": float(20 * np.log10(abs(df.s11(f, "diff")[0]))),
         "nf_se_db": float(se.nf_db(f, "se")[0]),
+        "nf_diff_db": float(df.nf_db(f, "diff")[0]),
         "phase_err_1g_deg": ph,
         "amp_err_1g_db": amp,
         "iip3_dbm": se.two_tone(500e6, 510e6, -40.0)["iip3_dbm"],
@@ -581,12 +590,13 @@ def figures(ch: dict, f: float = 500e6) -> dict:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2:
-        print(__doc__.splitlines()[2], file=sys.stderr)
+        print("usage: model/zapduo.py CHAR.json", file=sys.stderr)
         return 2
     try:
         ch = load(argv[1])
-        for k, v in figures(ch).items():
-            print(f"model_{k} = {v:.6g}")
+        for gain, tag in (("high", ""), ("low", "_low")):
+            for k, v in figures(ch, gain=gain).items():
+                print(f"model_{k}{tag} = {v:.6g}")
     except CharacterisationError as e:
         print(f"model: {e}", file=sys.stderr)
         return 1

@@ -1,14 +1,4 @@
 #!/usr/bin/env bash
-# Compile and run zapduo_ctrl's Icarus benches (rtl/tb/) and print their figure lines.
-#
-#   rtl/run_bench.sh bench   self-checking bench against the reference model: checks, failures
-#   rtl/run_bench.sh reset   reset test: unknown_outputs
-#   rtl/run_bench.sh all     both
-#
-# Works in $SIGNOFF_DIR when signoff runs it, else in build/logic/rtl.  Exits non-zero, saying why,
-# if iverilog or vvp is missing, if a compile fails or warns, if a run fails, or if a bench's
-# figure line is missing or appears more than once.  A non-zero figure is printed and judged by
-# its row (signoff) or by `make logic`; it is not an error of this script.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -22,7 +12,7 @@ done
 
 rtl=(rtl/zapduo_ctrl.sv)
 
-# run NAME FIGURE FILES...: compile FILES into NAME.vvp, run it, print the figure lines.
+# compile, run, print figures
 run() {
   local name=$1 figure=$2; shift 2
   local vvp=$work/$name.vvp log=$work/$name.log clog=$work/$name.compile.log

@@ -2,8 +2,8 @@
 
 .subckt lna_cascode da db oa ob vcas gs vdd vss
 
-* each side 100u in four groups of 25u (5 fingers of 5u, rfmode=1 as the kit's rf mos extracts)
-* fixed group: 1.40 mA x 1/4 at tt, gm + gmb 16.6 mS for the whole side
+* each side 100u in four groups of 25u: 5u fingers, rfmode=1 as the kit's rfnmos
+* fixed group, always to the output; a side's gm + gmb 16.6 ms at tt
 XM3 oa vcas da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=5 rfmode=1
 XM4 ob vcas db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=5 rfmode=1
 * steered groups to the output, on in high gain
@@ -13,37 +13,38 @@ XM4O ob go db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
 XM3D vdd gd da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
 XM4D vdd gd db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
 
-* gate feeds, shared by both sides: 200k x 0.25 pf, 50 ns ramp
-XRGO so go vss rhigh w=0.5u l=62u b=0
-XRGD sd gd vss rhigh w=0.5u l=62u b=0
-* vcas-level switches, ron << 200k
+* gate feeds, shared by both sides: 500k x 0.25 pf, vcas dip < 10 mv
+XRGO so go vss rhigh w=0.5u l=155u b=0
+XRGD sd gd vss rhigh w=0.5u l=155u b=0
+* vcas-level switches, ron << 500k
 XMPO so ao vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMNO so ao vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPD sd ad vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMND sd ad vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* estimated wiring of the shared gate nets, 150 um each
+cw_go go vss 15f
+cw_gd gd vss 15f
 
-* driver: early edge e, late edge l (rc delay 0.5m x 0.49p)
+* driver: early edge e; late edge l after 1m x 0.49 pf
 XMN1 gsb gs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP1 gsb gs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMN2 e gsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP2 e gsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XRD e dl vss rhigh w=0.5u l=155u b=0
+XRD e dl vss rhigh w=0.5u l=310u b=0
 XCD dl vss cap_cmim w=18u l=18u
 * long channel: little crowbar on the slow edge
 XMN3 dlb dl vss vss sg13_lv_nmos w=1u l=1u ng=1
 XMP3 dlb dl vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XMN4 l dlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP4 l dlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* output groups: on until the late edge of gs rise, back at the early edge of its fall
-* ao = e and l
+* output groups off at the late edge, on at the early one: ao = e and l
 XMN5 aob e n5 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMN6 n5 l vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP5 aob e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMP6 aob l vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMN7 ao aob vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP7 ao aob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* dump groups: on at the early edge of gs rise, off at the late edge of its fall
-* ad = not (e or l)
+* dump groups on at the early edge, off at the late one: ad = not (e or l)
 XMP8 n8 e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMP9 ad l n8 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMN8 ad e vss vss sg13_lv_nmos w=1u l=0.13u ng=1

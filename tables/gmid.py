@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept in ngspice.
-
-One device, W = 10 um in two 5 um fingers, |VDS| = 0.6 V, VSB = 0, VGS swept.  For each point the
-table gives ID/W, gm/ID, gm/gds and gmb/gm from the operating point; Cgs/W and Cgd/W with their
-overlap parts (PSP's cgs and cgd leave the overlap out; it is added from cgsol and cgdol); Cgg/W
-as the whole gate capacitance from an AC run at 100 MHz (gate current over j*w*vg, drain and source
-held); fT = gm/(2 pi Cgg); and gamma = S_id/(4 k T gm) from a .noise run of the same device at
-500 MHz (the drain current is read by a 1 ohm transresistance, so S_id includes the gate
-resistance and any flicker left at 500 MHz).
-
-Conditions: tt at 27 C, ss at 85 C (the ss_hot corner) and ff at -40 C (the ff_cold corner).
-Writes tables/gmid_<nmos|pmos>_<tt|ss_hot|ff_cold>.csv.  Run by `make tables`.
-"""
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept in ngspice."""
 import csv
 import os
 import pathlib
@@ -106,7 +94,7 @@ def run(dev: str, cond: str, l_um: float, work: pathlib.Path) -> list[dict]:
 
 
 def main() -> int:
-    # ngspice needs the kit's start-up file beside the deck.
+    # kit's start-up file
     with tempfile.TemporaryDirectory(prefix="gmid_") as tmp:
         work = pathlib.Path(tmp)
         init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()

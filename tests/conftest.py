@@ -1,4 +1,4 @@
-"""Shared helpers of the zapduo tests: run a plain ngspice deck on the kit in a folder of its own."""
+"""Shared test helpers: run an ngspice deck on the kit."""
 import os
 import pathlib
 import shutil
@@ -14,9 +14,7 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 def run_ngspice(deck: pathlib.Path, workdir: pathlib.Path, params: dict | None = None,
                 temp: float | None = None) -> str:
-    """Copy the kit's start-up file beside a copy of the deck (with .param lines for params)
-    and a .temp line for temp) and run it in batch mode, one thread; fail the test on any
-    ngspice error."""
+    """Run a copy of the deck in workdir; returns the log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     if not SPICEINIT.is_file():

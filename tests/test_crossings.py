@@ -76,7 +76,7 @@ def test_mismatch_sign_and_size():
 
 
 def test_miss_against_the_limit_read_from_the_file(tmp_path):
-    # nf 4.2 dB misses the case file's 4.0 dB (the specification's 4.5 would pass it); 3.8 meets
+    # against the case file's 4.0 db
     hot = _with(GOOD, "noise_se", nf_max_db=4.2)
     _all_good(tmp_path, cold_x=hot)
     text, failures = _write(tmp_path)
@@ -87,8 +87,7 @@ def test_miss_against_the_limit_read_from_the_file(tmp_path):
     assert "| cold_x | nf | noise_se.nf_max_db | 4.2 | <= 4 dB |" in text
     assert "| tt_dcr3 | nf |" not in text
     assert "| **4.2** missed nf |" in text
-    # the stretch row set at tt is judged at tt's process, supply and temperature only, and shown
-    # apart from the binding misses
+    # stretch row, judged at tt only
     assert "| tt_dcr3 | nf_typ | noise_se.nf_max_db | 3.8 | <= 3.5 dB | stretch, tt only |" in text
     assert "| cold_x | nf_typ |" not in text
     assert "| ss_hot | nf_typ |" not in text
@@ -123,7 +122,7 @@ def test_dcr_currents_table(tmp_path):
 
 
 def test_a_missed_row_is_not_a_failure(tmp_path):
-    # signoff sim exits 1 when a row is missed: the table records the miss and fails nothing
+    # signoff sim exits 1 on a miss
     out = _all_good(tmp_path, tt_dcr3=_with(GOOD, "noise_se", nf_max_db=4.2))
     (out / "logs" / "tt_dcr3.rc").write_text("1\n")
     text, failures = _write(tmp_path)

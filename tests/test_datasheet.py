@@ -279,7 +279,7 @@ def test_timing_run_shows_the_datasheet_frames(tmp_path):
     vcd = timing.simulate(tmp_path)
     w, _ = timing.read_vcd(vcd)
     fr = timing.frames(w)
-    assert [(f["sdi"], f["sdo"], f["ctrl"]) for f in fr] == [(1, 0, 1), (1, 1, 1)]
+    assert [(f["sdi"], f["sdo"], f["ctrl"]) for f in fr] == [(1, 0, 1), (3, 1, 3)]
     assert timing.check(fr, w) == []
     # a read-back that is not the old word is reported
     fr[1]["sdo"] = 0

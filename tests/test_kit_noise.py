@@ -1,6 +1,4 @@
-"""Noise of the resistors that the NF benches rely on, each alone in a .noise run against 4kTR:
-the source resistor at its 290 K instance temperature (temp=-10.15 in this ngspice, at any circuit
-temperature), and the kit's rppd and rhigh at the circuit temperature."""
+"""Noise of the NF benches' resistors against 4kTR."""
 import pytest
 
 from conftest import CASES, run_ngspice

@@ -361,14 +361,16 @@ STAB_COLS = ("v(se_ina)", "v(se_inb)", "i(v.xpa1.vprb)", "i(v.xpb1.vprb)",
              "v(df_ina)", "v(df_inb)", "i(v.xpa2.vprb)", "i(v.xpb2.vprb)")
 
 
-def _stab_files(where, freqs, cols=STAB_COLS):
-    """ya.dat and yb.dat in wrdata's form: each pin 10 mS to VSS, INA then INB driven."""
-    drive = {"ya.dat": {"ina": 1.0, "inb": 0.0}, "yb.dat": {"ina": 0.0, "inb": 1.0}}
-    for name, v in drive.items():
+def _stab_files(where, freqs, cols=STAB_COLS, g=0.01, g_low=0.01):
+    """ya.dat and yb.dat (high gain), ya_low.dat and yb_low.dat (low gain) in wrdata's form: each
+    pin g (g_low) to VSS, INA then INB driven."""
+    drive = {"ya": {"ina": 1.0, "inb": 0.0}, "yb": {"ina": 0.0, "inb": 1.0}}
+    for (stem, v), (tag, gg) in ((d, t) for d in drive.items() for t in (("", g), ("_low", g_low))):
+        name = f"{stem}{tag}.dat"
         vals = {}
         for c in cols:
             pin = "ina" if ("_ina" in c or ".xpa" in c) else "inb"
-            vals[c] = v[pin] * (1.0 if c.startswith("v(") else 0.01)
+            vals[c] = v[pin] * (1.0 if c.startswith("v(") else gg)
         head = "frequency " + " ".join(f"{c} {c}" for c in cols)
         rows = [f"{f:g} " + " ".join(f"{vals[c]:g} 0" for c in cols) for f in freqs]
         (where / name).write_text(head + "\n" + "\n".join(rows) + "\n")
@@ -379,6 +381,15 @@ def test_stab_reads_its_own_files(tmp_path, capsys):
     assert post.main(["post.py", "stab", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "re_y_min_ms = 10\n" in out and "herm_min_ms = 10\n" in out
+
+
+@pytest.mark.parametrize("g, g_low", [(0.01, 0.004), (0.004, 0.01)])
+def test_stab_takes_the_worse_gain(tmp_path, capsys, g, g_low):
+    _stab_files(tmp_path, (1e6, 1e9, 20e9), g=g, g_low=g_low)
+    assert post.main(["post.py", "stab", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "re_y_min_ms = 4\n" in out
+    assert f"re_y_min_high_ms = {g * 1e3:g}\n" in out and f"re_y_min_low_ms = {g_low * 1e3:g}\n" in out
 
 
 def test_stab_fails_on_missing_or_garbled_data(tmp_path, capsys):

@@ -25,7 +25,7 @@ CCC, CGS = 2.0e-12, 1.0e-12          # alpha = ccc/(ccc + cgs) = 2/3, cgx = 0
 
 
 def ideal(g=17.6e-3, eta=0.17, rl=434.0, a0=0.85, r_on=1e-3, a2=0.0, a3=-0.3, b2=0.0,
-          b3=0.0) -> dict:
+          b3=0.0, k=0.75, g_c=1e4, gamma_c=1.0) -> dict:
     """A characterisation of an ideal pair (see the module's docstring)."""
     return {
         "format": z.FORMAT,
@@ -38,7 +38,13 @@ def ideal(g=17.6e-3, eta=0.17, rl=434.0, a0=0.85, r_on=1e-3, a2=0.0, a3=-0.3, b2
                  "c_pin_se": 0.0, "g_pin_se": 0.0, "c_pin_diff": 0.0, "g_pin_diff": 0.0,
                  "alpha_500_re": 2 / 3, "alpha_500_im": 0.0, "c_da": 0.0, "c_db": 0.0,
                  "r_on": r_on, "gamma1": 1.0, "gamma2": 1.0},
-        "cascode": {"g_in": 1e4, "c_in": 0.0, "c_out": 0.0, "gds": 0.0},
+        "cascode": {"g_in": 1e4, "c_in": 0.0, "c_out": 0.0, "gds": 0.0, "y_x_re": 0.0, "y_x_im": 0.0,
+                    "t_x_re": 0.0, "t_x_im": 0.0},
+        "low_gain": {"k": k, "g_in": g_c, "c_in": 0.0, "c_out": 0.0, "gds": 0.0, "y_x_re": 0.0,
+                     "y_x_im": 0.0, "t_x_re": 0.0, "t_x_im": 0.0,
+                     "s_out": 4 * z.K_B * z.T0 * gamma_c * (1 - k) * g_c,
+                     "s_dump": 4 * z.K_B * z.T0 * gamma_c * k * g_c,
+                     "rl_a": rl, "rl_b": rl, "c_a": 0.0, "c_b": 0.0, "t3_re": 0.0, "t3_im": 0.0},
         "load": {"rl_a": rl, "rl_b": rl, "c_a": 0.0, "c_b": 0.0},
         "output_stage": {"t3_re": 0.0, "t3_im": 0.0},
         "follower": {"a0": a0, "f_p": 1e15, "c_in": 0.0, "vn2_sf": 1e-18, "vn2_tail": 0.0,
@@ -46,8 +52,8 @@ def ideal(g=17.6e-3, eta=0.17, rl=434.0, a0=0.85, r_on=1e-3, a2=0.0, a3=-0.3, b2
     }
 
 
-def circuit(ch: dict, mode: str) -> z.Circuit:
-    c = z.zapduo(ch, mode, c_pin=0.0)
+def circuit(ch: dict, mode: str, gain: str = "high") -> z.Circuit:
+    c = z.zapduo(ch, mode, c_pin=0.0, gain=gain)
     c.board = (False, False)
     return c
 
@@ -130,6 +136,75 @@ def test_noise_scales_with_temperature():
     assert hot == pytest.approx(2 * cold, rel=1e-6)
 
 
+# --- the gain step ----------------------------------------------------------------------------
+
+def test_no_steering_is_the_high_gain_model():
+    # low gain with k = 0 and the high-gain cascode, loads and output stage is the high-gain model
+    ch = ideal(a2=0.05, b2=0.02, b3=0.1)
+    ch["pair"].update(gds1=1.5e-3, gds2=1.6e-3, c_da=0.12e-12, c_db=0.12e-12, cgd=40e-15, rg=83e3,
+                      cg=CCC + CGS + 40e-15)
+    ch["cascode"].update(g_in=22e-3, c_in=0.14e-12, c_out=80e-15, gds=1.5e-3, y_x_re=-4e-3,
+                         y_x_im=-1e-4, t_x_re=-4e-3, t_x_im=-9e-5)
+    ch["output_stage"] = {"t3_re": 4e6, "t3_im": -1e5}
+    ch["low_gain"].update({k: ch["cascode"][k] for k in ch["cascode"]})
+    ch["low_gain"].update(k=0.0, s_out=0.0, s_dump=0.0, rl_a=434.0, rl_b=434.0, t3_re=4e6, t3_im=-1e5)
+    for mode in ("se", "diff"):
+        hi, lo = z.zapduo(ch, mode), z.zapduo(ch, mode, gain="low")
+        for f in (150e6, 500e6, 1e9):
+            assert lo.gain(f, mode)[0] == hi.gain(f, mode)[0]
+            assert lo.s11(f, mode)[0] == hi.s11(f, mode)[0]
+            assert lo.nf_db(f, mode)[0] == hi.nf_db(f, mode)[0]
+            assert lo.noise_terms(f, mode) == hi.noise_terms(f, mode)
+        assert lo.balance(1e9) == hi.balance(1e9)
+    se_hi, se_lo = z.zapduo(ch, "se"), z.zapduo(ch, "se", gain="low")
+    assert se_lo.two_tone(500e6, 510e6, -40.0) == se_hi.two_tone(500e6, 510e6, -40.0)
+
+
+def test_three_quarters_steered_is_12_db():
+    ch = ideal(k=0.75)
+    for mode in ("se", "diff"):
+        hi = abs(circuit(ch, mode).gain(F_LOW, mode)[0])
+        lo = abs(circuit(ch, mode, "low").gain(F_LOW, mode)[0])
+        assert 20 * math.log10(hi / lo) == pytest.approx(12.04, abs=0.005)
+    assert z.closed_forms(ch)["step_db"] == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+def test_steering_leaves_the_match():
+    ch = ideal(k=0.75)
+    for mode in ("se", "diff"):
+        assert circuit(ch, mode, "low").s11(F_LOW, mode)[0] == pytest.approx(
+            circuit(ch, mode).s11(F_LOW, mode)[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("k", [0.25, 0.5, 0.75])
+def test_partition_noise_follows_its_closed_form(k):
+    # a pair of ideal current sources at the drains: each side's cascode puts
+    # 4kT*gamma*g_c*k*(1 - k) on its output, referred over (1 - k)^2 of the signal
+    g_c, gamma_c = 50e-3, 1.1
+    ch = ideal(g=g_for_a(0.8), k=k, g_c=g_c, gamma_c=gamma_c)
+    terms = circuit(ch, "se", "low").noise_terms(F_LOW)
+    got = terms["cascode_M1"] + terms["cascode_M2"]
+    cf = z.closed_forms(ch)
+    want = (2 * gamma_c * g_c * k * (1 + cf["a"]) ** 2
+            / ((1 - k) * cf["G_dp"] ** 2 * z.RS))
+    assert cf["F_part"] == pytest.approx(want, rel=1e-9)
+    assert got == pytest.approx(want, rel=0.01)
+    # the loads' noise grows as 1/(1 - k)^2 against the signal
+    hi = circuit(ch, "se").noise_terms(F_LOW)
+    assert terms["RL_M1"] == pytest.approx(hi["RL_M1"] / (1 - k) ** 2, rel=0.01)
+
+
+def test_cross_terms_of_the_shared_gates():
+    # the current into one drain per volt on the other: a differential drive sees g_in - y_x
+    ch = ideal()
+    ch["cascode"].update(g_in=20e-3, y_x_re=-4e-3, t_x_re=-4e-3)
+    c = circuit(ch, "diff")
+    ch0 = copy.deepcopy(ch)
+    ch0["cascode"].update(g_in=24e-3, y_x_re=0.0, t_x_re=0.0)
+    c0 = circuit(ch0, "diff")
+    assert abs(c.gain(F_LOW, "diff")[0]) == pytest.approx(abs(c0.gain(F_LOW, "diff")[0]), rel=1e-6)
+
+
 # --- the balun LNA ----------------------------------------------------------------------------
 
 def test_balun_with_equal_branches_is_the_symmetric_core_in_se():
@@ -210,6 +285,13 @@ def write(tmp_path, data) -> pathlib.Path:
     return p
 
 
+def test_a_file_without_low_gain_fails(tmp_path):
+    data = copy.deepcopy(ideal())
+    del data["low_gain"]
+    with pytest.raises(z.CharacterisationError, match="low_gain"):
+        z.load(write(tmp_path, data))
+
+
 def test_a_good_file_loads(tmp_path):
     assert z.load(write(tmp_path, ideal()))["pair"]["g1"] == pytest.approx(17.6e-3)
 
@@ -227,7 +309,11 @@ def test_a_garbled_file_fails(tmp_path, text):
 
 @pytest.mark.parametrize("sec,key,value", [("pair", "g1", None), ("pair", "ccc", "2p"),
                                            ("load", "rl_a", float("nan")),
-                                           ("follower", "a0", -0.8), ("cascode", "g_in", 0.0)])
+                                           ("follower", "a0", -0.8), ("cascode", "g_in", 0.0),
+                                           ("low_gain", "k", None), ("low_gain", "k", 1.2),
+                                           ("low_gain", "s_dump", "n/a"),
+                                           ("low_gain", "rl_a", -434.0),
+                                           ("cascode", "y_x_re", float("inf"))])
 def test_a_bad_value_fails(tmp_path, sec, key, value):
     data = copy.deepcopy(ideal())
     if value is None:

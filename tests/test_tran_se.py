@@ -1,5 +1,4 @@
-"""The tran bench's check of the SE control line (post.se_levels): low before the control logic's
-write, near VDD after it, against the supply; missing or garbled input fails."""
+"""The tran bench's check of the SE control line (post.se_levels)."""
 import sys
 
 import numpy as np
@@ -17,8 +16,7 @@ AFTER = (2.0e-6, 2.02e-6)
 
 
 def se_wave(vdd=1.2, t_write=331e-9, bump=0.0, dip=0.0):
-    """SE low until t_write, then VDD with a 10 ps edge; a bump of `bump` V at 200 ns and a dip of
-    `dip` V at 2.01 us."""
+    """SE low until t_write, then VDD; a bump at 200 ns, a dip at 2.01 us."""
     v = np.where(T < t_write, 0.0, vdd)
     v = v + bump * (np.abs(T - 200e-9) < 1e-9) - dip * (np.abs(T - 2.01e-6) < 1e-9)
     return v
@@ -42,10 +40,10 @@ def test_a_write_that_never_came_or_came_early_fails():
 
 
 def test_levels_are_held_to_the_supply():
-    # SE at 1.2 V on a 2.4 V supply is only half of VDD: not high
+    # half of vdd is not high
     with pytest.raises(m.MeasureError, match="not high after"):
         post.se_levels(T, se_wave(vdd=1.2), np.full_like(T, 2.4), BEFORE, AFTER)
-    # a 0.15 V bump before the write is over 10 % of 1.2 V
+    # bump over 10 % of vdd
     with pytest.raises(m.MeasureError, match="not low before"):
         post.se_levels(T, se_wave(bump=0.15), np.full_like(T, 1.2), BEFORE, AFTER)
 

@@ -1,16 +1,4 @@
 * bias_tb: lna_bias with the loads of its nets and an M1/M3 stand-in, typical corner
-*
-* Run from the project root:
-*   mkdir -p build/blocks/bias_tb && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/bias_tb/
-*   cd build/blocks/bias_tb && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/bias_tb.sp
-* ngspice resolves the .include below relative to this deck's folder.
-* Other corners: a copy with its .lib lines, .temp and vdd_v edited (ss_hot: mos_ss res_bcs cap_wcs
-* 85 C 1.08 V; ss_cold: mos_ss res_wcs cap_wcs -40 C 1.08 V; ff_cold: mos_ff res_wcs cap_bcs -40 C
-* 1.32 V); the copy's .include then points at ../../../spice/lna_bias.sp from the run folder.
-*
-* Prints: DC figures (operating point), supply-to-net rejection and net impedance (worst over
-* 150 MHz to 1 GHz), and from a power-up transient the time after which each figure stays within 2 %
-* of its operating point ("nan" when it is not within 2 % at the end of the run).
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,41 +10,39 @@
 
 .include ../../spice/lna_bias.sp
 
-* Supply, ramped from 0 in 10 ns; the block's own supply current is read in vblk.
+* supply ramp, block current sense
 vdd vdd 0 dc {vdd_v} ac 1 pwl(0 0 {tramp} {vdd_v})
 vblk vdd vddb 0
 
-* IBIAS: the receiver's PMOS reference, 100 uA from VDD with 1 Mohm and 0.2 pF beside it; it comes up
-* with the supply.
+* ibias: receiver's pmos reference
 iib vdd ibias dc {ibias_a} pwl(0 0 {tramp} {ibias_a})
 rib vdd ibias 1meg
 cib vdd ibias 0.2p
 
 xbias ibias vbn vcas vsf vtail vddb 0 lna_bias
 
-* vbn: the pair's two gate-bias resistors, each into a gate with its cross-coupling capacitor.
+* vbn: pair gate feeds
 rg1 vbn g1 500k
 cg1 g1 0 2p
 rg2 vbn g2 500k
 cg2 g2 0 2p
-* vcas: the M4 gate (the M3 gate is the stand-in below).
+* vcas: m4 gate
 cg4 vcas 0 80f
-* vtail: the follower tails' gates.
+* vtail: tail gates
 ctl vtail 0 1p
-* vsf: the followers' two gate-bias resistors into their gates.
+* vsf: follower gate feeds
 rf1 vsf f1 100k
 cf1 f1 0 50f
 rf2 vsf f2 100k
 cf2 f2 0 50f
 
-* M1 stand-in (gate g1 through the 500 kohm, source 2 mV above VSS) under an M3 stand-in (gate at vcas,
-* drain at VDD - 0.55 V, ramped with the supply).
+* m1 under m3, drain at vdd - 0.55 v
 vs1 s1 0 2m
 xm1s d1 g1 s1 0 sg13_lv_nmos w=130u l=0.13u ng=25
 xm3s d3 vcas d1 0 sg13_lv_nmos w=100u l=0.13u ng=25
 vd3 d3 0 dc {vdd_v-0.55} pwl(0 0 {tramp} {vdd_v-0.55})
 
-* Test currents for the nets' impedances (ac 0 until altered).
+* net impedance probes
 izbn vbn 0 dc 0 ac 0
 izcs vcas 0 dc 0 ac 0
 izsf vsf 0 dc 0 ac 0
@@ -65,7 +51,7 @@ iztl vtail 0 dc 0 ac 0
 .control
 set num_threads=1
 
-* ---- operating point ----
+* operating point
 op
 let vdd_op = v(vdd)
 let v_ibias = v(ibias)
@@ -115,7 +101,7 @@ echo "v_pmos_gate_v = $&vpg"
 echo "vsd_mp1_v = $&vsd_p1"
 echo "vdsat_mp1_v = $&vdsat_p1"
 
-* ---- supply-to-net rejection and net impedance, 150 MHz to 1 GHz ----
+* supply rejection, net impedance
 ac dec 50 150e6 1e9
 let psr_vbn = db(mag(v(vbn)))
 let psr_vcas = db(mag(v(vcas)))
@@ -163,7 +149,7 @@ meas ac z_m max zz
 echo "z_vtail_max_ohm = $&z_m"
 alter iztl acmag = 0
 
-* ---- power-up: supply and IBIAS ramped from 0 in 10 ns ----
+* power-up settling to 2 %
 tran 1n 12u
 let e_vbn = abs(v(vbn)/op1.vbn_op - 1)
 let e_vcas = abs(v(vcas)/op1.vcas_op - 1)

@@ -1,19 +1,4 @@
 * core_tb: lna_pair + lna_cascode + lna_load of zapduo at tt, SE and DIFF copies side by side
-*
-* Run from the project root:
-*   mkdir -p build/blocks/core_tb && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/core_tb/
-*   cd build/blocks/core_tb && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/core_tb.sp
-* The .include paths are relative to this deck's folder (ngspice looks there when the name is not
-* found from the working folder).
-*
-* Each input pin has the board of the real benches: a 220 nH choke (DCR 1.5 ohm, Rp 13.8 kohm
-* across it) to VSS, a 0.15 pF pad, and a 1 nF DC block to the source.  The port plane is the pin
-* (node p*), the chip side of the pin is node in*.  oa, ob carry 0.15 pF stand-ins for the followers.
-*   SE copy (*_se):   50 ohm at INA, INB on its choke and pad only, se = 1.2 V through 1 kohm.
-*   DIFF copy (*_df): two 50 ohm legs in antiphase, se = 0 V through 1 kohm.
-* Figures: AC 0.15-1 GHz (S11 SE re 50 ohm at INA, Sdd11 re 100 ohm across the pins, core gain
-* |v(oa)-v(ob)| / port voltage), DC currents, pin capacitance, gate start-up time constant, and a
-* .noise run in SE (source resistor at 290 K) with per-device contributions as F parts (S/S_Rs).
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -23,7 +8,7 @@
 .include ../../spice/lna_load.sp
 
 .temp 27
-* vbn: M1, M2 at ~1.25 mA each in DIFF mode; vcas: da, db ~0.25 V (found by DC sweeps of this deck).
+* vbn: 1.25 mA a side in diff; vcas: da, db near 0.25 v
 .param vdd_v=1.2 vbn_v=0.538 vcas_v=0.828
 
 vdd_se vdd_se 0 {vdd_v}
@@ -31,7 +16,7 @@ vdd_df vdd_df 0 {vdd_v}
 vbn vbn 0 {vbn_v} ac 0
 vcas vcas 0 {vcas_v}
 
-* ---------------- SE copy ----------------
+* se copy
 xpair_se ina_se inb_se da_se db_se vbn se_se vdd_se 0 lna_pair
 xcas_se da_se db_se oa_se ob_se vcas 0 vdd_se 0 lna_cascode
 xload_se oa_se ob_se vdd_se 0 lna_load
@@ -39,25 +24,25 @@ cfa_se oa_se 0 150f
 cfb_se ob_se 0 150f
 vsel_se sel_se 0 1.2
 rsel_se sel_se se_se 1k
-* source: 50 ohm at 290 K (temp=-10.15 gives 290 K noise in this ngspice), DC block, port sense
+* 50 ohm source at 290 k
 vs_se ns_se 0 dc 0 ac 1
 rs_se ns_se ns1_se 50 temp=-10.15
 cdc_a_se ns1_se ns2_se 1n
 vpt_a_se ns2_se pa_se 0
-* board at INA: choke with DCR, Rp across the choke, pin sense, pad
+* board at ina
 lch_a_se pa_se cha_se 220n
 rdcr_a_se cha_se 0 1.5
 rp_a_se pa_se 0 13.8k
 vpin_a_se pa_se ina_se 0
 cpad_a_se ina_se 0 0.15p
-* board at INB: choke and pad only
+* board at inb
 lch_b_se pb_se chb_se 220n
 rdcr_b_se chb_se 0 1.5
 rp_b_se pb_se 0 13.8k
 vpin_b_se pb_se inb_se 0
 cpad_b_se inb_se 0 0.15p
 
-* ---------------- DIFF copy ----------------
+* diff copy
 xpair_df ina_df inb_df da_df db_df vbn se_df vdd_df 0 lna_pair
 xcas_df da_df db_df oa_df ob_df vcas 0 vdd_df 0 lna_cascode
 xload_df oa_df ob_df vdd_df 0 lna_load
@@ -65,7 +50,7 @@ cfa_df oa_df 0 150f
 cfb_df ob_df 0 150f
 vsel_df sel_df 0 0
 rsel_df sel_df se_df 1k
-* two 50 ohm legs in antiphase (1 V across the pair of EMFs)
+* 50 ohm legs in antiphase
 vs_a_df nsa_df 0 dc 0 ac 0.5
 rs_a_df nsa_df nsa1_df 50 temp=-10.15
 cdc_a_df nsa1_df nsa2_df 1n
@@ -85,11 +70,7 @@ rp_b_df pb_df 0 13.8k
 vpin_b_df pb_df inb_df 0
 cpad_b_df inb_df 0 0.15p
 
-* ---------------- estimated wire and plate loads (bench stand-ins) ----------------
-* The top level's wire-load section holds these; here they load both copies the same way.
-*   pins: 30 fF of pad-to-device wiring + 20 fF Ccc bottom plate (Metal5 to substrate, 7.1 aF/um2
-*   and 27.5 aF/um in the kit's extraction rules); gates: 10 fF (top-plate lead, gate straps, Rg
-*   end); da/db: 10 fF; oa/ob: 10 fF (the follower stand-ins are apart).
+* estimated wire loads
 .param cw_pin=50f cw_gate=10f cw_d=10f cw_o=10f
 cw_ina_se ina_se 0 {cw_pin}
 cw_inb_se inb_se 0 {cw_pin}
@@ -111,7 +92,7 @@ cw_ob_df ob_df 0 {cw_o}
 .control
 set num_threads=1
 
-* ---- DC operating point ----
+* operating point
 op
 let id_m1_se = @n.xpair_se.xm1.nsg13_lv_nmos[ids]*1e3
 let id_m2_se = @n.xpair_se.xm2.nsg13_lv_nmos[ids]*1e3
@@ -151,22 +132,22 @@ echo "v_ob_diff = $&v(ob_df)"
 echo "v_swg_se = $&v(xpair_se.swg)"
 echo "v_swg_diff = $&v(xpair_df.swg)"
 
-* ---- AC 0.15-1 GHz, 5 MHz steps (index 70 = 500 MHz) ----
+* ac, index 70 = 500 mhz
 ac lin 171 150e6 1e9
 let w = 2*pi*frequency
-* SE: input impedance at the INA pin plane, S11 re 50 ohm
+* s11 se re 50 ohm
 let zin_se = v(pa_se)/i(vpt_a_se)
 let s11_se = (zin_se - 50)/(zin_se + 50)
 let s11_se_db = db(s11_se)
 let s11_se_max_db = vecmax(s11_se_db)
-* DIFF: Zdd = vd/id across the pins, Sdd11 re 100 ohm
+* sdd11 re 100 ohm
 let vd_df = v(pa_df) - v(pb_df)
 let id_df = (i(vpt_a_df) - i(vpt_b_df))/2
 let zdd = vd_df/id_df
 let sdd11 = (zdd - 100)/(zdd + 100)
 let sdd11_db = db(sdd11)
 let sdd11_max_db = vecmax(sdd11_db)
-* core gain |v(oa)-v(ob)| / port voltage
+* core gain
 let g_se_db = db((v(oa_se) - v(ob_se))/v(pa_se))
 let g_df_db = db((v(oa_df) - v(ob_df))/vd_df)
 let gain_se_min_db = vecmin(g_se_db)
@@ -175,7 +156,7 @@ let gain_se_max_db = vecmax(g_se_db)
 let gain_diff_max_db = vecmax(g_df_db)
 let dg = g_se_db - g_df_db
 let mode_delta_500_db = abs(dg[70])
-* chip-side pin admittance (pad, block, wiring; choke excluded): C = Im(Y)/w, a/d = Re(Y)*50
+* chip-side pin admittance
 let y_ina_se = i(vpin_a_se)/v(ina_se)
 let y_ina_df = i(vpin_a_df)/v(ina_df)
 let y_inb_df = i(vpin_b_df)/v(inb_df)
@@ -214,7 +195,7 @@ echo "a_se_500m = $&ax"
 let ax = d_df[70]
 echo "d_diff_500m = $&ax"
 
-* ---- gate start-up time constant: vbn -> g1 low-pass, tau = Im(1/H)/w at 10 kHz ----
+* gate time constant, tau = im(1/h)/w
 alter vs_se ac=0
 alter vs_a_df ac=0
 alter vs_b_df ac=0
@@ -229,10 +210,10 @@ echo "tau_gate_diff_us = $&tau_g2_df_us"
 alter vbn ac=0
 alter vs_se ac=1
 
-* ---- SE noise, 0.2-1 GHz, 10 MHz steps (index 0 = 200 MHz, 80 = 1 GHz) ----
+* se noise, index 0 = 200 mhz, 80 = 1 ghz
 noise v(oa_se, ob_se) vs_se lin 81 200e6 1e9 1
 setplot previous
-* onoise_* are densities (V/rtHz): F = S_out/S_out(Rs), each device's part = S_dev/S_out(Rs)
+* f = s_out/s_rs, parts s_dev/s_rs
 let s_rs = onoise_rs_se^2
 let f_tot = onoise_spectrum^2/s_rs
 let nf_db = 10*log10(f_tot)

@@ -1,20 +1,4 @@
 * follower_tb: lna_follower at tt, driven like the core drives it.
-*
-* oa and ob are driven in antiphase from ideal sources through 440 ohm (the core's output
-* resistance, noiseless here so that .noise sees the followers alone) at VDD - 0.55 V DC;
-* vsf = VDD from an ideal source; vtail from a copy of lna_bias's reference (diode-connected
-* W=1u L=0.5u sg13_lv_nmos fed by an ideal 28.4 uA, lna_bias's I_r/4 at tt, drawn from ground so that i(vdd) is the
-* followers' current alone); 0.3 pF (the mixer) on outp and outn.
-*
-* Run (the .include is resolved from this file's folder):
-*   mkdir -p build/blocks/follower_tb
-*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/follower_tb/
-*   cd build/blocks/follower_tb && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/follower_tb.sp
-*
-* Figures, "name = number": gain |v(outp)-v(outn)|/|v(oa)-v(ob)| at 150 MHz, 500 MHz, 1 GHz and
-* its least over 0.15-1 GHz; upper and lower -3 dB frequencies; capacitance into oa; tail
-* current and Vds, follower Vgs, supply current; the followers' noise referred to oa-ob as
-* R_eq (v_n^2 = 4kT R_eq) at 200 MHz and 1 GHz, total and per device.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -29,15 +13,15 @@
 vdd vdd 0 {vdd_v}
 vsf vsf 0 {vdd_v}
 
-* antiphase drive, 1 V differential across oa-ob at the sources
+* antiphase drive, core's 440 ohm
 va sa 0 dc {voa_v} ac 0.5
 vb sb 0 dc {voa_v} ac 0.5 180
 ra sa oa_s 440 noisy=0
 rb sb ob 440 noisy=0
-* sense the current into the block's oa pin (input capacitance)
+* oa input current sense
 vsa oa_s oa 0
 
-* bench copy of the vtail reference in lna_bias
+* vtail reference, i_r/4 at tt
 iref 0 vtail 28.4u
 xmr vtail vtail 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 
@@ -52,7 +36,7 @@ set num_threads=1
 let kb = 1.380649e-23
 let tk = 27 + 273.15
 
-* ---- operating point ----
+* operating point
 op
 let vtail_v = v(vtail)
 let vg_a = v(xf.ga)
@@ -94,7 +78,7 @@ echo "gm_tail_ms = $&gm_t"
 echo "gds_tail_ms = $&gds_t"
 echo "sf_gain_dc_small_signal = $&sf_dc"
 
-* ---- AC: gain, bandwidth, input capacitance ----
+* gain, bandwidth, input capacitance
 ac dec 50 10k 50g
 let hh = abs((v(outp) - v(outn)) / (v(oa) - v(ob)))
 let dv = abs(v(xf.ga) / v(oa))
@@ -116,7 +100,7 @@ meas ac sf_gain_150m find hh at=150meg
 meas ac sf_gain_500m find hh at=500meg
 meas ac sf_gain_1g find hh at=1g
 meas ac sf_gain_min min hh from=150meg to=1g
-* the sweep point at 1 GHz may fall just outside the window: take it in as well
+* include the 1 ghz point
 if sf_gain_1g < sf_gain_min
   let sf_gain_min = sf_gain_1g
 end
@@ -149,9 +133,7 @@ let h1g = -1
 meas ac h200 find hh at=200meg
 meas ac h1g find hh at=1g
 
-* ---- noise: the followers' output noise referred to oa-ob ----
-* The drive sources and their 440 ohm are noiseless, the load caps are ideal: onoise is the
-* block's (and the bench reference's) noise alone. R_eq = onoise^2 / (4kT |H|^2), H from AC.
+* noise to oa-ob, r_eq = onoise^2/(4kt h^2)
 noise v(outp, outn) va lin 9 200meg 1g 1
 setplot noise1
 let k4t = 4 * ac1.kb * ac1.tk

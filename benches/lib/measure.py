@@ -254,6 +254,17 @@ def tone_phasor(t, x, f: float, t0: float, t1: float, dt: float | None = None) -
     return complex(2.0 / tu.size * np.sum(xu * np.exp(-2j * math.pi * f * tu)))
 
 
+def period_mean(t, x, f: float, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """Mean of x over the one period of f that ends at each point of [t0 + 1/f, t1]: the DC level
+    of a node that carries a tone."""
+    n = 64
+    tu, xu = resample(t, x, 1.0 / (f * n), t0, t1)
+    if tu.size <= n:
+        raise MeasureError("period mean: window shorter than a period")
+    c = np.cumsum(np.concatenate(([0.0], xu)))
+    return tu[n - 1:], (c[n:] - c[:-n]) / n
+
+
 def spectrum_lines(t, x, freqs, t0: float, t1: float, dt: float) -> dict[float, float]:
     """Peak amplitudes at the given frequencies from a rectangular-window DFT over [t0, t1];
     each frequency must fall on a bin of that window (whole periods)."""

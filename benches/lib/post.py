@@ -272,10 +272,10 @@ STAB_BAND = (1e6, 20e9)
 STAB_MODES = {"se": "1", "df": "2"}  # copy prefix in the deck -> its probes' number
 
 
-def stab(d: pathlib.Path) -> None:
-    """Least real part of the IP's admittance at each input pin (both modes) and of the DIFF common
-    mode, from the two-port Y matrix of two AC runs (INA driven: ya.dat, INB driven: yb.dat)."""
-    runs = [m.read_wrdata(d / name) for name in ("ya.dat", "yb.dat")]
+def _stab_least(d: pathlib.Path, names: tuple[str, str]) -> dict:
+    """Least Re(Y) of each kind over the band for one pair of runs (INA driven, INB driven):
+    name -> (value in mS, frequency, mode)."""
+    runs = [m.read_wrdata(d / name) for name in names]
     f1, f2 = (r["frequency"].real if "frequency" in r else None for r in runs)
     if f1 is None or f2 is None or f1.shape != f2.shape or not np.allclose(f1, f2, rtol=1e-9):
         raise m.MeasureError("stab: the two runs' frequencies are missing or differ")
@@ -284,7 +284,7 @@ def stab(d: pathlib.Path) -> None:
                              f"{STAB_BAND[0]:g}..{STAB_BAND[1]:g} Hz")
     band = m.in_band(f1, *STAB_BAND)
     f = f1[band]
-    least = {}  # name -> (value in mS, frequency, mode)
+    least = {}
 
     def keep(name: str, values: np.ndarray, mode: str) -> None:
         ms = 1e3 * np.real(values[band])
@@ -301,20 +301,109 @@ def stab(d: pathlib.Path) -> None:
             keep("re_y_cm_ms", m.y_common_mode(y), mode)
             keep("re_y_dm_ms", m.y_diff_mode(y), mode)
         keep("herm_min_ms", m.herm_min_eig(y), mode)
-    for name in ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms", "re_y_dm_ms", "herm_min_ms"):
-        _, fk, mode = least[name]
-        print(f"stab: least of {name} at {fk / 1e6:.4g} MHz ({mode})")
-    for name in ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms"):
-        emit(name, least[name][0])
-    emit("re_y_min_ms", m.worst([least[n][0] for n in ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms")],
-                                "min"))
-    emit("re_y_dm_ms", least["re_y_dm_ms"][0])
-    emit("herm_min_ms", least["herm_min_ms"][0])
+    return least
+
+
+STAB_KINDS = ("re_y_ina_ms", "re_y_inb_ms", "re_y_cm_ms")
+
+
+def stab(d: pathlib.Path) -> None:
+    """Least real part of the IP's admittance at each input pin (both modes) and of the DIFF common
+    mode, from the two-port Y matrix of two AC runs, in high gain (ya.dat, yb.dat) and in low gain
+    (ya_low.dat, yb_low.dat); re_y_min_ms is the least of both gains."""
+    both = {"": _stab_least(d, ("ya.dat", "yb.dat")),
+            "_low": _stab_least(d, ("ya_low.dat", "yb_low.dat"))}
+    for tag, least in both.items():
+        for name in (*STAB_KINDS, "re_y_dm_ms", "herm_min_ms"):
+            _, fk, mode = least[name]
+            print(f"stab{tag}: least of {name} at {fk / 1e6:.4g} MHz ({mode})")
+        for name in STAB_KINDS:
+            emit(name.replace("_ms", f"{tag}_ms"), least[name][0])
+        emit(f"re_y_dm{tag}_ms", least["re_y_dm_ms"][0])
+        emit(f"herm_min{tag}_ms", least["herm_min_ms"][0])
+        emit(f"re_y_min{tag or '_high'}_ms", m.worst([least[n][0] for n in STAB_KINDS], "min"))
+    emit("re_y_min_ms", m.worst([both[g][n][0] for g in both for n in STAB_KINDS], "min"))
+
+
+# gain step settling: tone, delay after each gs edge, drift allowed in the final low-gain value
+SETTLE_F = 500e6
+SETTLE_AFTER = 1e-6
+SETTLE_DRIFT_DB = 0.05
+SETTLE_COPIES = {"se": ("v(se_ina)", None, "v(se_outp)", "v(se_outn)"),
+                 "df": ("v(df_ina)", "v(df_inb)", "v(df_outp)", "v(df_outn)")}
+
+
+def gs_levels(t, v_gs, windows: dict[str, tuple[float, float, bool]], vdd: float) -> None:
+    """Raises unless V(GS) stays below SE_LOW * vdd over each window marked low and above
+    SE_HIGH * vdd over each marked high."""
+    for name, (w0, w1, high) in windows.items():
+        sel = (t >= w0) & (t <= w1)
+        if np.count_nonzero(sel) < 2:
+            raise m.MeasureError(f"gs levels: fewer than two samples in window {name}")
+        v = v_gs[sel]
+        if high and not np.min(v) > SE_HIGH * vdd:
+            raise m.MeasureError(f"GS was not high over {name}: {np.min(v):.4g} V")
+        if not high and not np.max(v) < SE_LOW * vdd:
+            raise m.MeasureError(f"GS was not low over {name}: {np.max(v):.4g} V")
+
+
+def settle(d: pathlib.Path) -> None:
+    a, tm = _tread(d)
+    ta, te1, te2, tw = tm["t_a"], tm["t_e1"], tm["t_e2"], tm["t_w"]
+    t = np.real(a["time"])
+    _settle(d, a, "se", ta, ta + tw)
+    _settle(d, a, "df", ta, ta + tw)
+    win = {"high": (ta, ta + tw),
+           "low_1us": (te1 + SETTLE_AFTER, te1 + SETTLE_AFTER + tw),
+           "low_early": (te2 - 0.5e-6 - tw - 10e-9, te2 - 0.5e-6 - 10e-9),
+           "low": (te2 - tw - 10e-9, te2 - 10e-9),
+           "high_1us": (te2 + SETTLE_AFTER, te2 + SETTLE_AFTER + tw)}
+    v_gs, v_dd = m.need(a, "v(se_gs)", "v(vdd)")
+    vdd = float(np.mean(np.real(v_dd)))
+    gs_levels(t, np.real(v_gs), {"high": (*win["high"], False),
+                                 "low gain": (win["low_1us"][0], win["low"][1], True),
+                                 "high_1us": (*win["high_1us"], False)}, vdd)
+    errs = []
+    for copy, (pa, pb, po, pn) in SETTLE_COPIES.items():
+        vin = m.need(a, pa)[0] - (m.need(a, pb)[0] if pb else 0.0)
+        vp, vn = m.need(a, po, pn)
+        gain = {}
+        for w, (w0, w1) in win.items():
+            ph = lambda x: m.tone_phasor(t, np.real(x), SETTLE_F, w0, w1)  # noqa: E731
+            gain[w] = float(m.db20((ph(vp) - ph(vn)) / ph(vin)))
+        drift = gain["low"] - gain["low_early"]
+        if abs(drift) > SETTLE_DRIFT_DB:
+            raise m.MeasureError(f"{copy}: low gain still moving {drift:.3g} dB over the last "
+                                 "0.5 us, so it has no final value")
+        up, down = abs(gain["low_1us"] - gain["low"]), abs(gain["high_1us"] - gain["high"])
+        errs += [up, down]
+        emit(f"gain_{copy}_high_db", gain["high"])
+        emit(f"gain_{copy}_low_db", gain["low"])
+        emit(f"step_{copy}_db", gain["high"] - gain["low"])
+        emit(f"err_{copy}_to_low_db", up)
+        emit(f"err_{copy}_to_high_db", down)
+        tc, cm = m.period_mean(t, np.real(vp + vn) / 2, SETTLE_F, ta, t[-1])
+        at = lambda w: float(np.mean(cm[(tc >= win[w][0]) & (tc <= win[w][1])]))  # noqa: E731
+        after = lambda te: cm[(tc >= te) & (tc <= te + SETTLE_AFTER)]  # noqa: E731
+        emit(f"cm_{copy}_rise_to_low_v", float(np.max(after(te1))) - at("high"))
+        emit(f"cm_{copy}_drop_to_high_v", at("low") - float(np.min(after(te2))))
+        emit(f"cm_{copy}_min_v", float(np.min(after(te2))))
+        for node in ("vcas", "da", "db"):
+            (x,) = m.need(a, f"v(x{copy}_dut.{node})")
+            tx, xm = m.period_mean(t, np.real(x), SETTLE_F, ta, t[-1])
+            for edge, te, before in (("to_low", te1, "high"), ("to_high", te2, "low")):
+                pre = float(np.mean(xm[(tx >= win[before][0]) & (tx <= win[before][1])]))
+                least = float(np.min(xm[(tx >= te) & (tx <= te + SETTLE_AFTER)]))
+                if node == "vcas":
+                    emit(f"vcas_{copy}_dip_{edge}_mv", 1e3 * (pre - least))
+                else:
+                    emit(f"{node}_{copy}_min_{edge}_v", least)
+    emit("err_max_db", m.worst(errs, "max"))
 
 
 BENCHES = {"ac_se": ac_se, "ac_diff": ac_diff, "noise_se": noise_se, "modes": modes,
            "balance": balance, "power": power, "ring": ring, "tran": tran, "iip3": iip3,
-           "stab": stab, "pair_match": pair_match}
+           "stab": stab, "pair_match": pair_match, "settle": settle}
 
 
 def main(argv: list[str]) -> int:

@@ -1,5 +1,4 @@
-* lna_bias alone: IBIAS from the receiver's reference model of the benches (ibias from VDD with
-* 1 Mohm || 0.2 pF beside it, benches/board.sp); vbn, vcas, vsf, vtail unloaded (they drive gates only).
+* lna_bias alone, fed from the benches' ibias source model
 .include $board
 
 vvdd vdd 0 dc {vdd}

@@ -1,8 +1,9 @@
-* lna_cascode alone at DC: vcas from lna_bias, the pair's DC current pulled out of each source
-* (da, db), the drains oa, ob held at lna_load's DC output.  Gives the voltage at da, db that the
-* cascode sets for that current.
+* lna_cascode alone at dc: the pair's current pulled out of da, db, oa and ob held at the load's
+* output, gs at $gs; gives the voltage at da, db and the current into oa, ob
+vvdd vdd 0 dc {vdd}
 vvcas vcas 0 dc $vcas
-xc da db oa ob vcas 0 vdd 0 lna_cascode
+vgs gs 0 dc $gs
+xc da db oa ob vcas gs vdd 0 lna_cascode
 ida da 0 dc $ia
 idb db 0 dc $ib
 voa oa 0 dc $voa
@@ -12,6 +13,6 @@ vob ob 0 dc $vob
 set wr_vecnames
 set wr_singlescale
 op
-wrdata cascode_dc.dat v(da) v(db) i(voa) i(vob)
+wrdata cascode${tag}_dc.dat v(da) v(db) i(voa) i(vob)
 .endc
 .end

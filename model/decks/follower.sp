@@ -1,8 +1,4 @@
-* lna_follower alone: vsf and vtail from lna_bias, inputs oa, ob held at lna_load's DC output by
-* ideal sources (1 V AC on one side at a time), the benches' 0.3 pF on each output (cload).
-*   AC:     A_f = v(out)/v(in) over 10 MHz-3 GHz and at 500 MHz; input admittance -i(vin) at 500 MHz
-*   r_out:  1 A into the output at 10 MHz, inputs AC-grounded
-*   noise:  at each output, referred to the input source (onoise and inoise give |A_f|)
+* lna_follower alone: inputs held at the load's dc output, 0.3 pf loads
 vvdd vdd 0 dc {vdd}
 vvsf vsf 0 dc $vsf
 vvtail vtail 0 dc $vtail

@@ -1,19 +1,16 @@
-* lna_pair alone at DC, an SE copy (se at VDD) and a DIFF copy (se at 0) side by side: vbn from an
-* ideal source at lna_bias's voltage, each pin to VSS through the board choke's DCR (the pin's only
-* DC path on the board), drains da, db held at the voltage that lna_cascode gives them at the pair's
-* current.  Drain currents are read in the drain sources (Id = -i(source)).
+* lna_pair alone at dc, an se copy and a diff copy, pins to vss through the choke dcr
 vvdd vdd 0 dc {vdd}
 vvbn vbn 0 dc $vbn
 vsehi sehi 0 dc {vdd}
 
-* SE copy
+* se copy
 xse ina_s inb_s da_s db_s vbn sehi vdd 0 lna_pair
 rdcra_s ina_s 0 $dcr
 rdcrb_s inb_s 0 $dcr
 vda_s da_s 0 dc $vda
 vdb_s db_s 0 dc $vdb
 
-* DIFF copy
+* diff copy
 xdf ina_d inb_d da_d db_d vbn 0 vdd 0 lna_pair
 rdcra_d ina_d 0 $dcr
 rdcrb_d inb_d 0 $dcr

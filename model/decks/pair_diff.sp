@@ -1,5 +1,4 @@
-* lna_pair alone in DIFF (se at 0): pins INA, INB at their DIFF DC points (pair_dc) driven +-0.5 V,
-* drains and vbn held at DC (AC ground).  Y_pin = -i(vin)/v(pin) at each pin.
+* lna_pair alone in diff, pins driven +-0.5 v, drains and vbn held
 vvdd vdd 0 dc {vdd}
 vvbn vbn 0 dc $vbn
 vina ina 0 dc $v_ina ac 0.5

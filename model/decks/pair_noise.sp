@@ -1,7 +1,4 @@
-* lna_pair alone in SE, .noise at the drain currents: terminals held as in pair_se (pins, drains and
-* vbn at their DC points, AC-grounded), gates fed as in the circuit (Rg from vbn, Ccc from the
-* opposite pin).  A noiseless CCVS turns each drain source's current into a voltage (1 V/A), so the
-* onoise_<device> summary vectors are drain-current noise densities (A/rtHz).
+* lna_pair alone in se, .noise of the drain currents, terminals held as in pair_se
 vvdd vdd 0 dc {vdd}
 vvbn vbn 0 dc $vbn
 vse se 0 dc {vdd}
@@ -9,6 +6,7 @@ vina ina 0 dc $v_ina ac 1
 vinb inb 0 dc $v_inb
 vda da 0 dc $vda
 vdb db 0 dc $vdb
+* drain currents to volts, 1 v/a
 hida nida 0 vda 1
 hidb nidb 0 vdb 1
 xp ina inb da db vbn se vdd 0 lna_pair

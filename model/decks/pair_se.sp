@@ -1,13 +1,4 @@
-* lna_pair alone in SE (se at VDD), every terminal held by an ideal source at its DC point: vbn at
-* lna_bias's voltage, pins INA, INB at the voltage that the chokes' DCR gives them (pair_dc), drains
-* da, db at the cascode's source voltage.  Drain currents Id = -i(vda), -i(vdb).
-*   DC sweeps:  vbn +-2 mV (g), vbn +-50 mV (Taylor fit), INA and INB +-2 mV (gmb; at INB also the
-*               switch's on resistance), INA and INB +-50 mV (Taylor fit against the source, the
-*               common-gate drive), da and db +-2 mV (gds)
-*   AC:         1 V at INB (alpha of M1 = i_d1/(g1 v_inb); M2's gate per volt on its own pin) and at
-*               INA (alpha of M2; M1's gate per volt on its own pin; Y_INA), 1 V at
-*               da and db (drain node admittance; the gate per volt on the drain: Cgd), 1 A into each gate node (its admittance, and the
-*               drain current per unit gate current that refers the gate resistor's noise)
+* lna_pair alone in se, every terminal held at its dc point
 vvdd vdd 0 dc {vdd}
 vvbn vbn 0 dc $vbn ac 0
 vse se 0 dc {vdd}
@@ -16,7 +7,7 @@ vinb inb 0 dc $v_inb ac 0
 vda da 0 dc $vda ac 0
 vdb db 0 dc $vdb ac 0
 xp ina inb da db vbn se vdd 0 lna_pair
-* AC current into the gate nodes of M1 and M2 (open at DC)
+* ac current into the gates
 igate1 0 xp.$gate1 dc 0 ac 0
 igate2 0 xp.$gate2 dc 0 ac 0
 
@@ -25,6 +16,7 @@ set wr_vecnames
 set wr_singlescale
 op
 wrdata pair_op.dat i(vda) i(vdb) i(vina) i(vinb) v(xp.$gate1) v(xp.$gate2)
+* dc sweeps: g, taylor, gmb, switch, gds
 dc vvbn $vbn_f0 $vbn_f1 $step_f
 wrdata pair_vbn_fine.dat i(vda) i(vdb)
 dc vvbn $vbn_w0 $vbn_w1 $step_w
@@ -42,6 +34,7 @@ wrdata pair_vda.dat i(vda)
 dc vdb $vdb0 $vdb1 $step_f
 wrdata pair_vdb.dat i(vdb)
 
+* alpha, kappa, pin admittance
 alter vinb ac=1
 ac dec 10 1e6 2e9
 wrdata pair_inb_sweep.dat i(vda) i(vdb) v(xp.$gate1) v(xp.$gate2)
@@ -54,6 +47,7 @@ wrdata pair_ina_sweep.dat i(vda) i(vdb) v(xp.$gate1) v(xp.$gate2)
 ac lin 1 $fn $fn
 wrdata pair_ina_fn.dat i(vda) i(vdb) i(vina)
 alter vina ac=0
+* drain nodes, cgd
 alter vda ac=1
 ac lin 1 $fn $fn
 wrdata pair_da_fn.dat i(vda) v(xp.$gate1)
@@ -62,6 +56,7 @@ alter vdb ac=1
 ac lin 1 $fn $fn
 wrdata pair_db_fn.dat i(vdb) v(xp.$gate2)
 alter vdb ac=0
+* gate nodes
 alter igate1 ac=1
 ac lin 3 1e5 1e6
 wrdata pair_g1_lf.dat v(xp.$gate1)

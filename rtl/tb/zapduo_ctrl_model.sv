@@ -1,12 +1,6 @@
 `timescale 1ns / 1ps
-// zapduo_ctrl_model: the behavioural reference of zapduo_ctrl for its benches (not synthesised).
-// It watches the host's pins and keeps the control word as the frame rules of zapduo_ctrl's
-// header describe it, with no registers of the design: a frame is open from SEN rise (or from
-// rst_n rise while SEN is high) to SEN fall; its first eight SCLK rises deliver the new word MSB
-// first, and the eighth makes it the stored word; reset clears the word and abandons the frame.
-// The host asks it what SDO must read at the k-th rise of a frame (sdo_at_rise) and what the stored
-// word is (word).
 
+// reference model, not synthesised
 module zapduo_ctrl_model (
     input logic rst_n,
     input logic sclk,
@@ -14,11 +8,11 @@ module zapduo_ctrl_model (
     input logic sdi
 );
 
-  logic [7:0] word;      // the stored word (x until the first reset)
-  logic [7:0] old;       // the stored word when the open frame began
-  logic [7:0] got;       // the open frame's bits so far, newest in bit 0
-  int         nrise;     // rises in the open frame
-  bit         open;      // a frame is open
+  logic [7:0] word;      // stored word
+  logic [7:0] old;       // word at frame start
+  logic [7:0] got;       // newest in bit 0
+  int         nrise;     // rises this frame
+  bit         open;      // frame open
 
   initial begin
     word  = 'x;
@@ -35,6 +29,7 @@ module zapduo_ctrl_model (
     old   = word;
   endtask
 
+  // reset abandons the frame
   always @(negedge rst_n) begin
     word  = 8'h00;
     open  = 0;
@@ -45,6 +40,7 @@ module zapduo_ctrl_model (
   always @(posedge sen) if (rst_n === 1'b1) begin_frame();
   always @(negedge sen) open = 0;
 
+  // eighth rise stores
   always @(posedge sclk) begin
     if (open && rst_n === 1'b1) begin
       nrise = nrise + 1;
@@ -53,8 +49,7 @@ module zapduo_ctrl_model (
     end
   end
 
-  // What a host that samples on SCLK rise reads from SDO at the k-th rise (k = 1, 2, ...) of the
-  // open frame: the old word's bits 7..0 on rises 1..8, then 0.
+  // sdo at the k-th rise
   function automatic logic sdo_at_rise(int k);
     if (k >= 1 && k <= 8) return old[8-k];
     return 1'b0;

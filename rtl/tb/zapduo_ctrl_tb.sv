@@ -1,52 +1,38 @@
-// zapduo_ctrl_tb: self-checking bench of zapduo_ctrl against its reference model
-// (zapduo_ctrl_model.sv).  A host drives SCLK, SEN, SDI and rst_n as zapduo_ctrl's timing contract
-// allows, with the contract's own margins (SDI moves at a random time from 3 ns after a rise to
-// 5 ns before the next; SEN and rst_n move while SCLK is low, 2 to 5 ns after a fall or at least
-// 5 ns before the first rise; SEN low between frames and rst_n pulses last at least 20 ns),
-// mostly at 50 MHz.  From a fixed seed it sends random frames:
-// whole words, words with extra clocks, frames with SEN dropped early (0 to 7 rises), and resets
-// in mid-word, released with SEN low or still high.
-//
-// Checks: SDO as the host samples it just before each SCLK rise and again T_HH after it (SDO
-// moves on the fall, not on the rise), against the model; ctrl and se
-// against the model's stored word at each SCLK fall and between frames; SDO between frames
-// (ctrl[7]); ctrl, se and SDO within 1 ns of rst_n falling (all 0).
-// Prints "checks = M" and then "failures = N" (the number of failed checks); a run that made no
-// check counts as failed.
 `timescale 1ns / 1ps
 
+// self-checking, against the model
 module zapduo_ctrl_tb;
 
   localparam int   SEED   = 20240607;
   localparam int   FRAMES = 3000;
-  localparam real  T_SU   = 5.0;   // SDI setup before a rise, and SEN/rst_n lead before a rise (ns)
-  localparam real  T_H    = 3.0;   // SDI hold after a rise (ns)
-  localparam real  T_AF   = 2.0;   // SEN/rst_n at least this long after a fall (ns)
-  localparam real  T_HH   = 1.0;   // the host's own hold on SDO after a rise (ns)
+  localparam real  T_SU   = 5.0;   // setup and lead, ns
+  localparam real  T_H    = 3.0;   // sdi hold, ns
+  localparam real  T_AF   = 2.0;   // after a fall, ns
+  localparam real  T_HH   = 1.0;   // host's sdo hold, ns
 
   logic       rst_n, sclk, sen, sdi;
-  logic       sdo, se;
+  logic       sdo, se, gs;
   logic [7:0] ctrl;
 
   zapduo_ctrl dut (
-      .rst_n(rst_n), .sclk(sclk), .sen(sen), .sdi(sdi), .sdo(sdo), .se(se), .ctrl(ctrl));
+      .rst_n(rst_n), .sclk(sclk), .sen(sen), .sdi(sdi), .sdo(sdo), .se(se), .gs(gs),
+      .ctrl(ctrl));
 
   zapduo_ctrl_model model (.rst_n(rst_n), .sclk(sclk), .sen(sen), .sdi(sdi));
 
   int   seed = SEED;
   int   checks = 0;
   int   failures = 0;
-  real  period = 20.0;          // SCLK period of the current frame (ns)
+  real  period = 20.0;          // this frame's sclk, ns
 
-  // ---- helpers ----
-  function automatic int urange(int lo, int hi);  // uniform integer in [lo, hi]
+  function automatic int urange(int lo, int hi);  // uniform, integer
     int r;
     r = $random(seed);
     if (r < 0) r = -r;
     return lo + (r % (hi - lo + 1));
   endfunction
 
-  function automatic real rrange(real lo, real hi);  // uniform in [lo, hi], 10 ps steps
+  function automatic real rrange(real lo, real hi);  // uniform, 10 ps steps
     int steps;
     steps = int'((hi - lo) * 100.0);
     return lo + urange(0, steps) / 100.0;
@@ -64,13 +50,14 @@ module zapduo_ctrl_tb;
   task automatic check_state(input string where);
     check({where, ": ctrl"}, ctrl, model.word);
     check({where, ": se"}, {7'd0, se}, {7'd0, model.word[0]});
+    check({where, ": gs"}, {7'd0, gs}, {7'd0, model.word[1]});
   endtask
 
   task automatic wait_until(input real t);
     if (t > $realtime) #(t - $realtime);
   endtask
 
-  // Between frames: SCLK low, SEN low; the stored word and SDO = ctrl[7].
+  // between frames
   task automatic idle(input real t);
     #(t);
     check_state("idle");
@@ -82,14 +69,12 @@ module zapduo_ctrl_tb;
     #(1.0);
     check("ctrl in reset", ctrl, 8'h00);
     check("se in reset", {7'd0, se}, 8'h00);
+    check("gs in reset", {7'd0, gs}, 8'h00);
     check("sdo in reset", {7'd0, sdo}, 8'h00);
     #(rrange(20.0, 40.0));
   endtask
 
-  // n SCLK cycles from time r (SCLK low, SDI already holding the first bit, SEN high): at each
-  // rise the host samples SDO just before the edge (as its flop does) and checks it; SDI moves to
-  // the next bit at a random time from T_H after the rise to T_SU before the next; 0.5 ns after
-  // each fall ctrl and se are checked.  Returns at the last fall (SCLK low).
+  // n sclk cycles from r
   task automatic clock_bits(input real r, input int n, input logic [63:0] bits);
     real t_sdi, fall;
     logic want;
@@ -118,11 +103,7 @@ module zapduo_ctrl_tb;
     end
   endtask
 
-  // A frame of n rises carrying `word` MSB first (bits beyond the eighth are random).  SEN rises
-  // with SCLK low, at least T_SU before the first rise, and falls T_AF..T_SU after the last fall.
-  // With reset_at in 1..n-1, rst_n falls T_AF..T_SU after that many rises' last fall (SCLK then
-  // stays low); it rises again with SEN still high when reset_keep_sen, and the frame goes on
-  // for reset_more rises, or else SEN falls first.
+  // one frame, reset optional
   task automatic frame(input logic [7:0] word, input int n, input int reset_at,
                        input bit reset_keep_sen, input int reset_more);
     logic [63:0] bits;
@@ -165,23 +146,24 @@ module zapduo_ctrl_tb;
     #(1.0);
     check("ctrl at power-up reset", ctrl, 8'h00);
     check("se at power-up reset", {7'd0, se}, 8'h00);
+    check("gs at power-up reset", {7'd0, gs}, 8'h00);
     check("sdo at power-up reset", {7'd0, sdo}, 8'h00);
     #(30.0) rst_n = 1'b1;
     idle(10.0);
 
     for (int f = 0; f < FRAMES; f++) begin
-      period = (urange(0, 9) < 8) ? 20.0 : 100.0;  // mostly 50 MHz, some at 10 MHz
+      period = (urange(0, 9) < 8) ? 20.0 : 100.0;  // 50 or 10 MHz
       w = 8'($random(seed));
       kind = urange(0, 99);
-      if (kind < 60) begin                  // a whole word
+      if (kind < 60) begin                  // whole word
         frame(w, 8, 0, 0, 0);
-      end else if (kind < 75) begin         // extra clocks: nothing more is stored
+      end else if (kind < 75) begin         // extra clocks
         frame(w, urange(9, 40), 0, 0, 0);
-      end else if (kind < 90) begin         // SEN dropped before the eighth rise: nothing stored
+      end else if (kind < 90) begin         // sen dropped early
         frame(w, urange(0, 7), 0, 0, 0);
-      end else if (kind < 95) begin         // reset in mid-word, released with SEN low
+      end else if (kind < 95) begin         // reset, sen low
         frame(w, 8, urange(1, 7), 0, 0);
-      end else begin                        // reset in mid-word, released with SEN high
+      end else begin                        // reset, sen high
         frame(w, 8, urange(1, 7), 1, urange(0, 10));
       end
       idle(rrange(20.0, 60.0));

@@ -40,5 +40,14 @@ alter @vsb1[acmag] = 1
 alter @vsb2[acmag] = 1
 ac dec 10 1e6 20e9
 wrdata yb.dat v(se_ina) v(se_inb) i(v.xpa1.vprb) i(v.xpb1.vprb) v(df_ina) v(df_inb) i(v.xpa2.vprb) i(v.xpb2.vprb)
+reset
+ac dec 10 1e6 20e9
+wrdata ya_low.dat v(se_ina) v(se_inb) i(v.xpa1.vprb) i(v.xpb1.vprb) v(df_ina) v(df_inb) i(v.xpa2.vprb) i(v.xpb2.vprb)
+alter @vsa1[acmag] = 0
+alter @vsa2[acmag] = 0
+alter @vsb1[acmag] = 1
+alter @vsb2[acmag] = 1
+ac dec 10 1e6 20e9
+wrdata yb_low.dat v(se_ina) v(se_inb) i(v.xpa1.vprb) i(v.xpb1.vprb) v(df_ina) v(df_inb) i(v.xpa2.vprb) i(v.xpb2.vprb)
 .endc
 .end

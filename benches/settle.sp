@@ -1,0 +1,115 @@
+* zapduo settle: gain step through both gs edges, se and diff side by side, gs from the register
+.param t_a=2u t_e1=2.06u t_e2={t_e1 + 2u} t_w=20n t_stop={t_e2 + 1u + t_w} t_save=1.95u
+.param tck=40n tr=100p t_rst=30n t_f1={t_e1 - 7*tck} t_f2={t_e2 - 7*tck}
+.param logic=0
+.include ../spice/zapduo.sp
+.include board.sp
+
+vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vta pta 0 dc {t_a}
+vte1 pte1 0 dc {t_e1}
+vte2 pte2 0 dc {t_e2}
+vtw ptw 0 dc {t_w}
+
+.if (logic == 1)
+* host: 0x02 (gs = 1) in frame 1, 0x00 in frame 2
+vhrst h_rst 0 pwl(0 0 {t_rst} 0 {t_rst + tr} {vdd})
+vhsen h_sen 0 pwl(0 0 {t_f1 - 10n} 0 {t_f1 - 10n + tr} {vdd} {t_e1 + tck/2 + 5n} {vdd} {t_e1 + tck/2 + 5n + tr} 0
++ {t_f2 - 10n} 0 {t_f2 - 10n + tr} {vdd} {t_e2 + tck/2 + 5n} {vdd} {t_e2 + tck/2 + 5n + tr} 0)
+vhsck h_sck 0 pwl(0 0
++ {t_f1 + 0*tck - tr/2} 0 {t_f1 + 0*tck + tr/2} {vdd} {t_f1 + 0*tck + tck/2 - tr/2} {vdd} {t_f1 + 0*tck + tck/2 + tr/2} 0
++ {t_f1 + 1*tck - tr/2} 0 {t_f1 + 1*tck + tr/2} {vdd} {t_f1 + 1*tck + tck/2 - tr/2} {vdd} {t_f1 + 1*tck + tck/2 + tr/2} 0
++ {t_f1 + 2*tck - tr/2} 0 {t_f1 + 2*tck + tr/2} {vdd} {t_f1 + 2*tck + tck/2 - tr/2} {vdd} {t_f1 + 2*tck + tck/2 + tr/2} 0
++ {t_f1 + 3*tck - tr/2} 0 {t_f1 + 3*tck + tr/2} {vdd} {t_f1 + 3*tck + tck/2 - tr/2} {vdd} {t_f1 + 3*tck + tck/2 + tr/2} 0
++ {t_f1 + 4*tck - tr/2} 0 {t_f1 + 4*tck + tr/2} {vdd} {t_f1 + 4*tck + tck/2 - tr/2} {vdd} {t_f1 + 4*tck + tck/2 + tr/2} 0
++ {t_f1 + 5*tck - tr/2} 0 {t_f1 + 5*tck + tr/2} {vdd} {t_f1 + 5*tck + tck/2 - tr/2} {vdd} {t_f1 + 5*tck + tck/2 + tr/2} 0
++ {t_f1 + 6*tck - tr/2} 0 {t_f1 + 6*tck + tr/2} {vdd} {t_f1 + 6*tck + tck/2 - tr/2} {vdd} {t_f1 + 6*tck + tck/2 + tr/2} 0
++ {t_f1 + 7*tck - tr/2} 0 {t_f1 + 7*tck + tr/2} {vdd} {t_f1 + 7*tck + tck/2 - tr/2} {vdd} {t_f1 + 7*tck + tck/2 + tr/2} 0
++ {t_f2 + 0*tck - tr/2} 0 {t_f2 + 0*tck + tr/2} {vdd} {t_f2 + 0*tck + tck/2 - tr/2} {vdd} {t_f2 + 0*tck + tck/2 + tr/2} 0
++ {t_f2 + 1*tck - tr/2} 0 {t_f2 + 1*tck + tr/2} {vdd} {t_f2 + 1*tck + tck/2 - tr/2} {vdd} {t_f2 + 1*tck + tck/2 + tr/2} 0
++ {t_f2 + 2*tck - tr/2} 0 {t_f2 + 2*tck + tr/2} {vdd} {t_f2 + 2*tck + tck/2 - tr/2} {vdd} {t_f2 + 2*tck + tck/2 + tr/2} 0
++ {t_f2 + 3*tck - tr/2} 0 {t_f2 + 3*tck + tr/2} {vdd} {t_f2 + 3*tck + tck/2 - tr/2} {vdd} {t_f2 + 3*tck + tck/2 + tr/2} 0
++ {t_f2 + 4*tck - tr/2} 0 {t_f2 + 4*tck + tr/2} {vdd} {t_f2 + 4*tck + tck/2 - tr/2} {vdd} {t_f2 + 4*tck + tck/2 + tr/2} 0
++ {t_f2 + 5*tck - tr/2} 0 {t_f2 + 5*tck + tr/2} {vdd} {t_f2 + 5*tck + tck/2 - tr/2} {vdd} {t_f2 + 5*tck + tck/2 + tr/2} 0
++ {t_f2 + 6*tck - tr/2} 0 {t_f2 + 6*tck + tr/2} {vdd} {t_f2 + 6*tck + tck/2 - tr/2} {vdd} {t_f2 + 6*tck + tck/2 + tr/2} 0
++ {t_f2 + 7*tck - tr/2} 0 {t_f2 + 7*tck + tr/2} {vdd} {t_f2 + 7*tck + tck/2 - tr/2} {vdd} {t_f2 + 7*tck + tck/2 + tr/2} 0)
+vhsdi h_sdi 0 pwl(0 0 {t_f1 + 5.5*tck} 0 {t_f1 + 5.5*tck + tr} {vdd} {t_f1 + 6.5*tck} {vdd} {t_f1 + 6.5*tck + tr} 0)
+rhrst h_rst p_rst 50
+rhsen h_sen p_sen 50
+rhsck h_sck p_sck 50
+rhsdi h_sdi p_sdi 50
+chrst p_rst 0 0.5p
+chsen p_sen 0 0.5p
+chsck p_sck 0 0.5p
+chsdi p_sdi 0 0.5p
+* register: input buffers at vdd/2, 1 ns clock to output, 50 ps output edges
+aadc [p_rst p_sck p_sen p_sdi] [d_rst d_sck d_sen d_sdi] ctl_in
+.model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+actl [d_rst d_sck d_sen d_sdi] [d_sdo d_gs d_se] null ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zapduo_ctrl_cosim.vvp"] delay=1n
+adac [d_gs d_se] [gs_drv se_drv] ctl_out
+.model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+rgs1 gs_drv se_gs 1k
+rgs2 gs_drv df_gs 1k
+rse2 se_drv df_se 1k
+.else
+xgs1 se_gs ctl_drive level=0
+xgs2 df_gs ctl_drive level=0
+xse2 df_se ctl_drive level=0
+.endif
+
+* se copy: 50 ohm at ina, -40 dbm
+xib1 se_ibias vdd ibias_src
+xse1 se_se ctl_drive level={vdd}
+vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg 1u)
+rsa1 se_sa se_exta 50
+xba1 se_ina se_exta 0 board_pin
+xbb1 se_inb 0 board_choke
+xse_dut se_ina se_inb se_outp se_outn se_ibias se_se se_gs vdd 0 zapduo
+clp1 se_outp 0 0.3p
+cln1 se_outn 0 0.3p
+
+* diff copy: balanced 100 ohm, -40 dbm
+xib2 df_ibias vdd ibias_src
+vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg 1u)
+vsb2 df_sb 0 dc 0 sin(0 -4.47m 500meg 1u)
+rsa2 df_sa df_exta 50
+rsb2 df_sb df_extb 50
+xba2 df_ina df_exta 0 board_pin
+xbb2 df_inb df_extb 0 board_pin
+xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se df_gs vdd 0 zapduo
+clp2 df_outp 0 0.3p
+cln2 df_outn 0 0.3p
+
+.control
+set wr_vecnames
+set wr_singlescale
+* operating point, high gain
+op
+let op_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
+let op_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
+wrdata op.dat op_se_m1 op_se_fp op_df_m1 op_df_fp
+let t_a = v(pta)
+let t_e1 = v(pte1)
+let t_e2 = v(pte2)
+let t_w = v(ptw)
+wrdata times.dat t_a t_e1 t_e2 t_w
+let t_stop = v(pte2) + 1e-6 + v(ptw)
+let t_save = v(pta) - 50e-9
+set tstop = "$&t_stop"
+set tsave = "$&t_save"
+* the transient with the register in
+alterparam logic=1
+reset
+set xtrtol=7
+save v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
+tran 10p $tstop $tsave 100p
+let i_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
+let i_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
+wrdata tran.dat v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i_se_m1 i_se_fp i_df_m1 i_df_fp
+.endc
+.end

@@ -15,10 +15,12 @@ is drawn (layout/lna_pair.py), passes the kit's DRC and LVS, and every row runs 
 netlist; the other blocks are still simulated as schematics. The RF path is simulated as the
 kit's RF MOS extracts, finger by finger with its gate resistance, substrate network and
 non-quasi-static terms (`rfmode=1`), and the bias current rises with temperature so that the
-pair's gm holds from -40 to 85 C. A Python model (model/zapduo.py) takes its parameters from
+pair's gm holds from -40 to 85 C. A switched gain step for strong blockers (pin GS, the control
+register's bit 1) steers three quarters of the cascode's current to VDD, 12 dB less gain in both
+modes with the pair's bias untouched, switched make-before-break with ramped gates. A Python model (model/zapduo.py) takes its parameters from
 simulations of each block alone at each corner and is held to the transistors' SE gain at
-500 MHz; a serial control register (rtl/zapduo_ctrl.sv) holds the mode bit and runs inside the
-whole circuit's transient. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+500 MHz in both gains; a serial control register (rtl/zapduo_ctrl.sv) holds the mode and gain
+bits and runs inside the whole circuit's transients. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -28,24 +30,27 @@ whole circuit's transient. The datasheet is [doc/datasheet.md](doc/datasheet.md)
    INA ---+----------------------+          +------ lna_load (rppd RL x2, body to VSS)
           |  lna_pair            |  da,db   |  oa,ob
           |  M1,M2 CG pair  -----+--> lna_cascode (M3,M4) --+--> lna_follower --> OUTP, OUTN
-          |  Ccc x2: each gate to the opposite source       |    (C_ac, NMOS SF,   0.3 pF each
-   INB ---+  switch INB-VSS, dummy INA-VSS, driver          |     long-channel tails)
-  SE -------------^   IBIAS --> lna_bias (temperature-shaping mirror, cascode replica)
+          |  Ccc x2: each gate to the opposite source  steering groups:   (C_ac, NMOS SF,   0.3 pF each
+   INB ---+  switch INB-VSS, dummy INA-VSS, driver     3/4 to VDD in low gain  long-channel tails)
+  SE -------------^                          GS ----------^
+                      IBIAS --> lna_bias (temperature-shaping mirror, cascode replica)
                                          --> vbn, vcas, vsf, vtail
+  (in the chip: zapduo_ctrl, the serial control register, drives SE and GS)
 ```
 
 | file | subcircuit | holds |
 |---|---|---|
 | spice/lna_pair.sp | `lna_pair ina inb da db vbn se vdd vss` | M1, M2 (25 RF fingers of 5.2u/0.13u), the two 2 pF cap_cmim cross-couplings, 83 kohm rhigh gate bias, switch MSW (500u in 20 fingers) and its identical dummy MDU, the switch driver; drawn by layout/lna_pair.py |
-| spice/lna_cascode.sp | `lna_cascode da db oa ob vcas vss` | M3, M4 (25 RF fingers of 4u/0.13u) |
+| spice/lna_cascode.sp | `lna_cascode da db oa ob vcas gs vdd vss` | per side a fixed group (25u) and a steered group (75u) to the output and a dump group (75u) to VDD, 5u/0.13u RF fingers; the two shared gate nets with 500 kohm rhigh feeds, their vcas-level switches and the make-before-break driver from GS |
 | spice/lna_load.sp | `lna_load oa ob vdd vss` | two rppd loads of 434 ohm, body to VSS |
 | spice/lna_bias.sp | `lna_bias ibias vbn vcas vsf vtail vdd vss` | temperature-shaping mirror (rsil over rppd, 8:1 density step) from IBIAS, low-voltage cascode replica of M1/M3 at 1/12.5, vcas and vtail branches, filtered vsf, MIM decoupling, start-up device |
 | spice/lna_follower.sp | `lna_follower oa ob outp outn vsf vtail vdd vss` | 1.95 pF C_ac, 87 kohm rhigh gate bias from vsf, NMOS followers of 25 RF fingers of 4u/0.13u, 64u/0.5u tails |
-| spice/zapduo.sp | `zapduo ina inb outp outn ibias se vdd vss` | the top: the five blocks and, in one marked section, the estimated wire loads of the routes outside the drawn pair |
+| spice/zapduo.sp | `zapduo ina inb outp outn ibias se gs vdd vss` | the top: the five blocks and, in one marked section, the estimated wire loads of the routes outside the drawn pair |
 
 Pins: INA, INB (RF inputs at the pair's sources, DC a few mV above VSS through the chokes), OUTP,
 OUTN (to the mixer; OUTP follows the M1 side, in phase with INA), IBIAS (100 uA into the IP),
-SE (1 = single-ended; 0 = differential, the reset default, which shorts no pin), VDD, VSS.
+SE (1 = single-ended; 0 = differential, the reset default, which shorts no pin), GS (1 = low
+gain; 0 = high gain, the reset default, in which every locked row is judged), VDD, VSS.
 
 Bias: the pair runs at 14 x IBIAS at tt (1.40 mA), rising to 1.55 to 1.62 mA at 85 C and falling
 to 1.08 to 1.22 mA at -40 C; every other bias current follows the same shape. The hot corners
@@ -204,16 +209,17 @@ What these records show (all from the model, `make chars`, `make sweeps`, `make 
 rtl/zapduo_ctrl.sv: one 8-bit register over a serial port (SCLK up to 50 MHz; SEN high frames a
 word shifted in MSB first on SDI, sampled on SCLK rise and stored on the eighth rise; SDO shifts
 the old word out, changing on SCLK fall, its MSB valid from SEN rise; asynchronous active-low
-reset to 0x00). Bit 0 is `se`, the IP's SE pin; bit 1 is kept for the gain step; the others read
-back and drive nothing. Its benches (rtl/tb/, run by rtl/run_bench.sh): a self-checking bench
+reset to 0x00). Bit 0 is `se`, the IP's SE pin; bit 1 is `gs`, the GS pin (1 = low gain); the
+others read back and drive nothing. Its benches (rtl/tb/, run by rtl/run_bench.sh): a self-checking bench
 around a reference model (3000 random frames with a fixed seed, SEN dropped mid-word, extra
 clocks, reset mid-word, read-back as a host sampling SDO on SCLK rise), and a reset test that
 counts outputs at X or Z after reset. flow/run.sh takes it through the kit's stock
 OpenROAD-flow-scripts (ihp-sg13g2; slow and fast Liberty, 5 % derate, I/O constraints on the
-edges above) and reads OpenSTA at each corner alone. benches/tran.sp's SE copy takes `se` from
-this register running in ngspice's d_cosim (Icarus), written by a host over the serial port after
-power-up through 50 ohm and 0.5 pF with 100 ps edges: the IP starts in DIFF, the reset default,
-and the row func is read in SE once written.
+edges above) and reads OpenSTA at each corner alone. benches/tran.sp's SE copy takes `se` and `gs` from
+this register running in ngspice's d_cosim (Icarus, one output vector {sdo, gs, se}), written by a
+host over the serial port after power-up through 50 ohm and 0.5 pF with 100 ps edges: the IP starts
+in DIFF and high gain, the reset default, and the row func is read in SE once written. The settle
+bench writes 0x02 and then 0x00 the same way, and the register's `gs` drives both copies' GS pins.
 
 <!-- logic: generated by doc/results.py from a signoff run; do not edit -->
 From the same `signoff run` (2026-12-23 11:57 UTC): the self-checking bench made 124674 checks with 0 failures; the reset test found 0 unknown outputs; the flow (99 cells): setup slack 3.18 ns (slow) and 4.19 ns (fast), hold slack 0.372 ns (slow) and 0.0967 ns (fast), 0 routing violations (50 MHz SCLK, 5 % derate).
@@ -234,6 +240,9 @@ bug), and signoff must see it fail a check that passes without it:
 - tests/faults/model_wire_slip.patch (signoff/zapduo.toml): a unit slip in the top level's wire
   loads (30p for 30f at oa), which the block simulations do not see: the model's gain stays and
   the whole circuit's falls, so model_match must fail at every corner.
+- tests/faults/gs_driver_polarity.patch (signoff/zapduo.toml): the gain-step driver's second
+  inverter takes its gate from gs instead of gsb, so GS = 0 gives low gain; gain_se must catch it
+  at every corner (7.3 dB at ss_hot on a patched copy).
 - tests/faults/logic_reset_value.patch (signoff/zapduo.toml): the control word resets to 0x01
   (se = 1) instead of 0x00, which the self-checking bench (logic_bench) must catch. (The reset
   test counts unknown outputs only, so a wrong but known value passes it; the bench compares the
@@ -251,6 +260,8 @@ bug), and signoff must see it fail a check that passes without it:
     make logic      the control logic's Icarus benches; make flow: its OpenROAD flow
     make cosim      the control logic compiled for the whole circuit's transient (make signoff
                     depends on it)
+    make settle     outside CI: the settle bench at the five corners, its table doc/settle.md and
+                    the plot doc/img/settle.png (doc/settle.py)
     make chars      the model bench at the five corners into build/model/
     make sweeps, make twotone, make compare
                     outside CI, the model's records (doc/sweeps.md, doc/twotone.md, doc/compare.md)
@@ -301,9 +312,9 @@ Also: `make tables` (regenerates the gm/ID tables in tables/ with tables/gmid.py
 - doc/: every document, plot and generator: datasheet.md (its blocks generated by datasheet.py,
   with plot_model.py and timing.py, the serial port's diagram from an Icarus run of
   timing_tb.sv), design-notes.md (each design failure met, with cause and fix),
-  design_review.rst (the cases of the second review of the plan), crossings.md, sweeps.md,
-  twotone.md and compare.md (generated records), results.py, plots.py and plot_layout.py, and
-  img/.
+  design_review.rst (the cases of the second review of the plan), crossings.md, settle.md,
+  sweeps.md, twotone.md and compare.md (generated records), results.py, plots.py, settle.py and
+  plot_layout.py, and img/.
 
 ## Review table
 

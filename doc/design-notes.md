@@ -267,6 +267,29 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
   Since then: 0.01 to 0.05 dB at the five corners, and NF at 500 MHz within 0.02 dB of the
   whole circuit's .noise (the same runs).
 
+## The tran bench
+
+benches/tran.sp runs the whole circuit in transient with a 500 MHz tone at -40 dBm available, SE
+and DIFF copies side by side:
+- SE copy: 50 ohm source at INA (EMF 6.32 mV peak), INB on its choke. Its SE and GS pins come from
+  zapduo_ctrl running in Icarus inside ngspice (d_cosim on rtl/tb/zapduo_ctrl_cosim.sv, built by
+  `make cosim`; output vector sdo, gs, se). A power-on reset (rst_n low until 10 ns after the
+  supply ramp) starts it in DIFF and high gain; a host then writes 0x01 at 25 MHz from 40 ns, so
+  se rises at the eighth SCLK rise (330 ns) and gs stays 0. The host's pins have 100 ps edges
+  through 50 ohm and 0.5 pF into one-threshold input bridges (VDD/2); the logic has 1 ns from
+  clock to output (the flow's OpenSTA gives 0.8-1 ns at the slow corner); se and gs each leave
+  through a 50 ps output bridge and 1 kohm, as ctl_drive.
+- DIFF copy: two 50 ohm legs in antiphase (EMF 4.47 mV peak each), SE and GS at 0 through ctl_drive.
+- Two passes (parameter logic): the operating point with the logic out and the SE copy's pins
+  held through ctl_drive (SE at VDD, GS at 0: its SE-mode, high-gain point), then the logic in for
+  the one transient (an Icarus run serves one analysis).
+- M1 and M2 currents are read in M3 and M4, which carry the same DC current, so the probes hold on
+  the extracted pair.
+- Supply ramp 20 ns; tones from 300 ns before t_meas (2 us); time step at most 100 ps.
+- post.py: V(SE) low until 2 ns before the eighth rise and near VDD at t_meas (se_before_v,
+  se_after_v), the M1, M2 and follower currents of both copies within 2 % of their operating point,
+  then the 500 MHz phasors over ten periods: gain_se_db, gain_diff_db, gain_db the worse.
+
 ## The control logic
 
 - **Nothing was stored in the whole circuit's transient at first.** The adc_bridge that turns the
@@ -318,3 +341,18 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
   against 19.479 dB (a 500 ps step gave 0.6 min but 19.33 dB, numerical damping; 200 ps 19.46 dB).
   In the CI run before this, tran at ff_hot took 14.5 min with the other benches beside it and
   set CI's length (16 min).
+
+## Notes moved from the sources
+
+- core_tb's wire loads: 50 fF a pin (30 fF pad-to-device wiring, 20 fF Ccc bottom plate from the
+  kit's 7.1 aF/um2 and 27.5 aF/um, Metal5 to substrate), 10 fF a gate (top-plate lead, straps, Rg
+  end), 10 fF on da, db, oa and ob.
+- follower_tb drives through noiseless 440 ohm (the core's output resistance) into ideal loads, so
+  .noise sees the followers and the vtail reference alone; that reference takes 28.4 uA (lna_bias's
+  I_r/4 at tt) from ground, so i(vdd) is the followers' current alone.
+- tables/gmid.py reads the drain current through a 1 ohm transresistance, so gamma includes the
+  gate resistance and any flicker left at 500 MHz.
+- signoff sim exits 1 for a missed row as for a failed bench: crossings/table.py takes a run's
+  failure from its output and logs, the exit status only shows that it ran.
+- values.csv's netlist column reads "schematic" even for an extracted cell; doc/results.py takes
+  the extracted cells from the run's netlists folder (CELL.spice against CELL.schematic.spice).
