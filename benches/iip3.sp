@@ -1,16 +1,6 @@
-* zapduo iip3: single-ended two-tone test, 500 and 510 MHz, -25 dBm available per tone
-* M1 and M2 currents are read in the cascode devices M3 and M4, which carry the same DC current,
-* so that the probes hold when the pair is simulated as its extracted layout.
-* 50 ohm source at INA (EMF 35.6 mV peak per tone), INB on its choke, SE = VDD.  From a 20 ns supply
-* ramp; the tones start at t_on, 300 ns before the measurement (the DC block and choke settle in
-* well under 100 ns).  post.py checks that the M1, M2 and follower currents are within 2 % of their
-* operating point over the 50 ns before t_on (with the tones on, their mean moves by itself: at
-* -25 dBm per tone M1's mean current moves by about 3 %), then takes a 100 ns rectangular-window DFT
-* (every tone and IM3 product on a bin) of v(outp)-v(outn) and of the source EMF:
-* IIP3 = P_tone + (P_fund - P_IM3)/2, the weaker fundamental against the stronger product.
-* vtone: the EMF per tone (35.6 mV: -25 dBm available from 50 ohm); `make twotone` also runs it at
-* 11.26 mV (-35 dBm) through `--at vtone=11.26m`.
-.param vtone=35.6m
+* zapduo iip3: se two-tone, 500 and 510 mhz, -25 dbm a tone in high gain, -13 dbm in low gain
+.param glow=0
+.param vtone={35.6m * (1 + 3 * glow)}
 .param t_meas=2u t_stop={t_meas + 100n} t_on={t_meas - 300n} t_save={t_on - 60n}
 .include ../spice/zapduo.sp
 .include board.sp
@@ -31,7 +21,7 @@ rsa sa exta 50
 xba ina exta 0 board_pin
 xbb inb 0 board_choke
 xdut ina inb outp outn ibias se gs vdd 0 zapduo
-xgs gs ctl_drive level=0
+xgs gs ctl_drive level={glow*vdd}
 clp outp 0 0.3p
 cln outn 0 0.3p
 

@@ -55,7 +55,7 @@ def main(argv: list[str]) -> int:
     vals: dict[tuple[str, str], list[float]] = {}
     nets: dict[str, set[str]] = {}
     for r in csv.DictReader(values_csv.open()):
-        corner = r["where"].split(" sample ")[0]
+        corner = r["where"].split(" sample ")[0].split(" ")[0]
         vals.setdefault((r["row"], corner), []).append(float(r["value"]))
         nets.setdefault(r["row"], set()).add(r["netlist"])
     stamp = datetime.datetime.fromtimestamp(values_csv.stat().st_mtime, datetime.timezone.utc)

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Records that the model serves (outside CI; `make sweeps`, `make twotone`, `make compare`).
-
-    model/records.py sweeps  [RUNS]     gain, NF, S11 against source impedance, both modes
-    model/records.py twotone [RUNS]     IIP3 across 0.15-1 GHz, IM3 against input power; checked
-                                        at 500 MHz against the transistors' iip3 bench
-    model/records.py compare [RUNS]     zapduo beside the usual CG-CS balun LNA (CS five times
-                                        wider) at the same current, SE and balanced feeds
-
-RUNS (default build/model) holds one `signoff sim signoff/zapduo.toml model --corner C` run a
-corner (RUNS/C/spec/model/C/char.json and command.log), and for twotone RUNS/iip3_tt (the iip3
-bench at tt).  Each writes doc/NAME.md and its plots in doc/img/, says that they are generated,
-by this script, from which runs, and that every figure is the model's; a record that can't be
-made, or a check that misses, is written down too, and the script then exits non-zero.
-"""
+"""Records that the model serves, outside CI: `model/records.py sweeps|twotone|compare [RUNS]`."""
 from __future__ import annotations
 
 import datetime
@@ -92,8 +79,6 @@ def fmt(x: float, nd: int = 2) -> str:
     return f"{x:.{nd}f}" if math.isfinite(x) else "n/a"
 
 
-# ---------------------------------------------------------------------------------------------
-
 SOURCES = [("25 ohm", 25.0), ("35 ohm", 35.0), ("50 ohm", 50.0), ("70 ohm", 70.0),
            ("100 ohm", 100.0), ("50+j25 ohm", 50 + 25j), ("50-j25 ohm", 50 - 25j)]
 
@@ -109,19 +94,51 @@ def sweeps(runs: pathlib.Path) -> int:
               "at 290 K. Source impedance is per leg in DIFF. Reactive sources are the given "
               "impedance at every frequency. Worst over 0.15-1 GHz (NF over 0.2-1 GHz).", ""]
     nf_band = BAND[BAND >= 0.2e9]
+    lines += ["Both gains at 500 MHz, 50 ohm per leg (GS = 1: low gain, k of each side's cascode "
+              "current sent to VDD, k from the cascode's block simulation with gs high; the "
+              "transistors' column is the `model` bench's whole circuit in SE at the same corner):", ""]
+    rows = []
+    for corner, c in ch.items():
+        bench = bench_figures(runs, corner)
+        for gain in ("high", "low"):
+            fg = z.figures(c, gain=gain)
+            tran = bench.get("tran_gain_db" if gain == "high" else "tran_gain_low_db", math.nan)
+            rows.append([corner, gain, fmt(c["low_gain"]["k"], 3) if gain == "low" else "0",
+                         fmt(fg["gain_se_db"]), fmt(tran), fmt(fg["gain_diff_db"]),
+                         fmt(fg["nf_se_db"]), fmt(fg["nf_diff_db"]), fmt(fg["s11_se_db"]),
+                         fmt(fg["sdd11_db"]), fmt(fg["iip3_dbm"], 1), fmt(fg["amp_err_1g_db"])])
+    lines += table(["corner", "gain", "k", "SE gain (dB)", "transistors' SE gain (dB)",
+                    "DIFF gain (dB)", "NF SE (dB)", "NF DIFF (dB)", "S11 (dB)", "Sdd11 (dB)",
+                    "IIP3 SE (dBm)", "SE amplitude error at 1 GHz (dB)"], rows)
+    lines += ["SE amplitude balance if part of M1's cascode current were sent to VDD in SE only "
+              "(high gain; the steered share's partition noise scaled from the cascode's channel "
+              "noise with gs high, s_out + s_dump): OUTP/OUTN at 1 GHz, NF at 500 MHz and the "
+              "most over 0.2-1 GHz, SE gain at 500 MHz.", ""]
+    rows = []
+    for corner in ("tt", "ss_hot"):
+        if corner not in ch:
+            continue
+        for k in TRIM:
+            cir = se_trim(ch[corner], k)
+            rows.append([corner, f"{k * 100:.0f} %", fmt(cir.balance(1e9)[1]),
+                         fmt(cir.nf_db(500e6, "se")[0]), fmt(cir.nf_db(nf_band, "se").max()),
+                         fmt(db(cir.gain(500e6, "se"))[0])])
+    lines += table(["corner", "M1's share steered", "OUTP/OUTN at 1 GHz (dB)", "NF at 500 MHz (dB)",
+                    "NF max (dB)", "SE gain (dB)"], rows)
     for corner, c in ch.items():
         rows = []
-        for mode in ("se", "diff"):
-            cir = z.zapduo(c, mode)
-            for name, zs in SOURCES:
-                g = db(cir.gain(BAND, mode, zs))
-                gs = db(cir.gain_from_source(BAND, mode, zs))
-                s = db(cir.s11(BAND, mode, zs))
-                nf = cir.nf_db(nf_band, mode, zs)
-                rows.append([mode.upper(), name, fmt(g.min()), fmt(g.max()), fmt(gs.min()),
-                             fmt(gs.max()), fmt(s.max()), fmt(nf.min()), fmt(nf.max())])
+        for gain in ("high", "low"):
+            for mode in ("se", "diff"):
+                cir = z.zapduo(c, mode, gain=gain)
+                for name, zs in SOURCES:
+                    g = db(cir.gain(BAND, mode, zs))
+                    gs = db(cir.gain_from_source(BAND, mode, zs))
+                    s = db(cir.s11(BAND, mode, zs))
+                    nf = cir.nf_db(nf_band, mode, zs)
+                    rows.append([gain, mode.upper(), name, fmt(g.min()), fmt(g.max()), fmt(gs.min()),
+                                 fmt(gs.max()), fmt(s.max()), fmt(nf.min()), fmt(nf.max())])
         lines += [f"## {corner}", ""]
-        lines += table(["mode", "source (per leg)", "gain min (dB)", "gain max (dB)",
+        lines += table(["gain", "mode", "source (per leg)", "gain min (dB)", "gain max (dB)",
                         "from source min (dB)", "from source max (dB)", "S11 max (dB)",
                         "NF min (dB)", "NF max (dB)"], rows)
     if "tt" in ch:
@@ -145,6 +162,18 @@ def sweeps(runs: pathlib.Path) -> int:
     return finish("sweeps", lines, missing)
 
 
+TRIM = (0.0, 0.10, 0.15, 0.20)
+
+
+def se_trim(c: dict, k: float) -> z.Circuit:
+    """zapduo in SE, high gain, with a share k of M1's cascode current sent to VDD."""
+    cir = z.zapduo(c, "se")
+    s_c = c["low_gain"]["s_out"] + c["low_gain"]["s_dump"]
+    m1 = cir.branches[0]
+    m1.steer, m1.s_out, m1.s_dump = k, (1 - k) * s_c if k else 0.0, k * s_c
+    return cir
+
+
 def twotone(runs: pathlib.Path) -> int:
     ch, missing = chars(runs)
     lines = header("Two-tone records (model)", runs, "twotone")
@@ -155,13 +184,15 @@ def twotone(runs: pathlib.Path) -> int:
               "at f2 - f1 and 2f: IM3 rises 3 dB for each dB of input by construction, and "
               "compression is not modelled.", ""]
     freqs = [150e6, 200e6, 300e6, 500e6, 700e6, 1000e6]
-    rows = []
-    for corner, c in ch.items():
-        cir = z.zapduo(c, "se")
-        rows.append([corner] + [fmt(cir.two_tone(f, f + 10e6, -40.0)["iip3_dbm"], 1)
-                                for f in freqs])
-    lines += ["IIP3 (dBm) against the lower tone's frequency:", ""]
-    lines += table(["corner"] + [f"{f / 1e6:.0f} MHz" for f in freqs], rows)
+    for gain, what in (("high", "high gain (GS = 0)"), ("low", "low gain (GS = 1; the output stage's "
+                                                               "product from its own two-tone run with gs high)")):
+        rows = []
+        for corner, c in ch.items():
+            cir = z.zapduo(c, "se", gain=gain)
+            rows.append([corner] + [fmt(cir.two_tone(f, f + 10e6, -40.0)["iip3_dbm"], 1)
+                                    for f in freqs])
+        lines += [f"IIP3 (dBm) against the lower tone's frequency, {what}:", ""]
+        lines += table(["corner"] + [f"{f / 1e6:.0f} MHz" for f in freqs], rows)
     failures = list(missing)
     if "tt" in ch:
         cir = z.zapduo(ch["tt"], "se")
@@ -189,6 +220,9 @@ def twotone(runs: pathlib.Path) -> int:
         tran = {}
         for run, level in (("iip3_tt_35", -35), ("iip3_tt", -25)):
             logs = sorted((runs / run / "spec" / "iip3").glob("tt*/post.log"))
+            whole = runs / f"{run}.log"
+            if not whole.is_file() or "exited with" in whole.read_text(errors="replace"):
+                logs = []            # a run that failed gives no figure
             for line in (logs[0].read_text(errors="replace").splitlines() if logs else []):
                 mm = re.fullmatch(r"iip3_dbm = (\S+)", line.strip())
                 if mm:

@@ -13,10 +13,10 @@ XM4O ob go db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
 XM3D vdd gd da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
 XM4D vdd gd db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
 
-* gate feeds, shared by both sides: 500k x 0.25 pf, vcas dip < 10 mv
-XRGO so go vss rhigh w=0.5u l=155u b=0
-XRGD sd gd vss rhigh w=0.5u l=155u b=0
-* vcas-level switches, ron << 500k
+* gate feeds, shared by both sides: 600k x 0.27 pf, vcas dip < 10 mv
+XRGO so go vss rhigh w=0.5u l=186u b=0
+XRGD sd gd vss rhigh w=0.5u l=186u b=0
+* vcas-level switches, ron << 600k
 XMPO so ao vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMNO so ao vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPD sd ad vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1

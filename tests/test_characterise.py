@@ -261,3 +261,32 @@ def test_deck_template_needs_every_value(tmp_path):
     sim = ch.Sim(corner, tmp_path / "run", log=open("/dev/null", "w"))
     with pytest.raises(ch.CharError, match="missing"):
         sim.run("pair_dc", "pair_dc", vbn=0.55)
+
+
+# ---- the steering cascode ------------------------------------------------------------------------
+
+def test_map_cascode_groups_by_nets():
+    m = ch.map_cascode((ROOT / "spice" / "lna_cascode.sp").read_text())
+    assert [i.name for i in m["a"]["out"]] == ["xm3", "xm3o"] and [i.name for i in m["a"]["dump"]] == ["xm3d"]
+    assert [i.name for i in m["b"]["out"]] == ["xm4", "xm4o"] and [i.name for i in m["b"]["dump"]] == ["xm4d"]
+    assert m["a"]["dump"][0].noise_vector("xc") == "onoise_n.xc.xm3d.nsg13_lv_nmos"
+
+
+def test_map_cascode_refuses_a_side_without_dump_groups():
+    text = (ROOT / "spice" / "lna_cascode.sp").read_text().replace("XM4D vdd gd db", "XM4D ob gd db")
+    with pytest.raises(ch.CharError, match="side b"):
+        ch.map_cascode(text)
+
+
+@pytest.mark.parametrize("k", [0.0, 0.25, 0.75])
+def test_steering_gives_back_k(k):
+    # channel conductance 20 mS, gds 1.5 mS at the output, 0.14 pF at the source
+    g_c, gds, w = 20e-3, 1.5e-3, 2 * math.pi * 500e6
+    y_in = g_c + gds + 1j * w * 0.14e-12
+    t_out = (1 - k) * g_c + gds
+    assert ch.steering(y_in, t_out / y_in, gds) == pytest.approx(k, abs=1e-12)
+
+
+def test_steering_refuses_a_negative_input_conductance():
+    with pytest.raises(ch.CharError):
+        ch.steering(-0.02 + 0j, 0.5 + 0j, 1.5e-3)

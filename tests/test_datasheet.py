@@ -20,7 +20,7 @@ import datasheet as ds  # noqa: E402
 import timing  # noqa: E402
 
 
-# ---- the power bench's breakdown (post.py power) -----------------------------------------------
+# the power bench's breakdown (post.py power)
 
 def figures(text: str) -> dict[str, float]:
     out = {}
@@ -77,7 +77,7 @@ def test_power_breakdown_fails_on_a_garbled_file(tmp_path):
         post.power(d)
 
 
-# ---- S11 from a two-port admittance --------------------------------------------------------------
+# s11 from a two-port admittance
 
 def series_r(r: float) -> np.ndarray:
     return np.array([[[1 / r, -1 / r], [-1 / r, 1 / r]]], complex)
@@ -123,7 +123,7 @@ def test_on_grid_interpolates_and_refuses_outside():
         ds.on_grid(f[::-1], x, np.array([2.0]))
 
 
-# ---- Touchstone files ----------------------------------------------------------------------------
+# touchstone files
 
 def test_touchstone_round_trip_of_resistors(tmp_path):
     import skrf
@@ -158,7 +158,7 @@ def test_touchstone_refuses_mismatched_or_bad_data(tmp_path):
         ds.write_touchstone(tmp_path / "b.s1p", np.array([1e9]), np.array([np.nan]), 50.0, "")
 
 
-# ---- the board model, numbers, logs, tables ------------------------------------------------------
+# the board model, numbers, logs, tables
 
 def test_board_model_as_the_benches_simulate_it():
     b = ds.read_board()
@@ -216,7 +216,7 @@ def test_device_area(tmp_path):
     assert ds.device_area(p) == pytest.approx(111.0)
 
 
-# ---- the timing diagram's VCD ------------------------------------------------------------------
+# the timing diagram's VCD
 
 # A small value-change dump written here (two scopes, a vector with x and z, a comment between
 # values), and a garbled one (an unknown value character).
@@ -286,7 +286,7 @@ def test_timing_run_shows_the_datasheet_frames(tmp_path):
     assert any("read back" in b for b in timing.check(fr, w))
 
 
-# ---- doc/datasheet.py on a missing or garbled run ------------------------------------------------
+# doc/datasheet.py on a missing or garbled run
 
 def test_datasheet_fails_on_a_missing_run(tmp_path, capsys):
     doc = tmp_path / "datasheet.md"

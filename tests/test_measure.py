@@ -132,6 +132,13 @@ def test_attenuator_se(tmp_path, capsys):
     gain = 20 * np.log10(_par(66.93, 116.61) / zpad * 100 / 116.61)
     assert float(out["gain_min_db"]) == pytest.approx(gain, abs=0.01)
     assert float(out["s11_max_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(s11))), abs=0.02)
+    # low gain: the load falls to 25 ohm
+    zlow = 16.61 + _par(66.93, 16.61 + 25)
+    s11_low = (_par(zlow, _shunt(f)) - 50) / (_par(zlow, _shunt(f)) + 50)
+    gain_low = 20 * np.log10(_par(66.93, 41.61) / zlow * 25 / 41.61)
+    assert float(out["gain_min_low_db"]) == pytest.approx(gain_low, abs=0.01)
+    assert float(out["s11_max_low_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(s11_low))), abs=0.02)
+    assert float(out["step_db"]) == pytest.approx(gain - gain_low, abs=0.01)
 
 
 def test_pair_match_reads_the_pad_s11(tmp_path, capsys):
@@ -163,6 +170,40 @@ def test_attenuator_diff(tmp_path, capsys):
     gain = 20 * np.log10(_par(150, 340) / zd * 300 / 340)
     assert float(out["gain_min_db"]) == pytest.approx(gain, abs=0.01)
     assert float(out["s11_max_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(sdd))), abs=0.02)
+    # low gain: the load falls to 75 ohm
+    zlow = 40 + _par(150, 40 + 75)
+    zt = _par(zlow, 2 * _shunt(f))
+    sdd_low = (zt - 100) / (zt + 100)
+    gain_low = 20 * np.log10(_par(150, 115) / zlow * 75 / 115)
+    assert float(out["gain_min_low_db"]) == pytest.approx(gain_low, abs=0.01)
+    assert float(out["s11_max_low_db"]) == pytest.approx(np.max(20 * np.log10(np.abs(sdd_low))), abs=0.02)
+    assert float(out["step_db"]) == pytest.approx(gain - gain_low, abs=0.01)
+
+
+def _pad(loss_db):
+    k = 10 ** (loss_db / 20)
+    return 50 * (k - 1) / (k + 1), 50 * 2 * k / (k * k - 1)
+
+
+@pytest.mark.parametrize("loss_db, low_db", [(3.0, 9.0), (9.0, 3.0)])
+@pytest.mark.parametrize("temp", [-40, 85])
+def test_balanced_pad_noise_figure(tmp_path, capsys, loss_db, low_db, temp):
+    (ra, rb), (ral, rbl) = _pad(loss_db), _pad(low_db)
+    run_ngspice(CASES / "pad_noise_diff.sp", tmp_path, {"ra": ra, "rb": rb, "ral": ral, "rbl": rbl},
+                temp=temp)
+    post.noise_diff(tmp_path)
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if " = " in ln)
+    assert float(out["nf_max_db"]) == pytest.approx(loss_db, abs=0.03)
+    assert float(out["nf_max_low_db"]) == pytest.approx(low_db, abs=0.03)
+
+
+def test_noise_diff_needs_both_legs(tmp_path, capsys):
+    (ra, rb) = _pad(3.0)
+    run_ngspice(CASES / "pad_noise_diff.sp", tmp_path, {"ra": ra, "rb": rb, "ral": ra, "rbl": rb})
+    text = (tmp_path / "noise.dat").read_text().replace("onoise_rsb", "onoise_rsx")
+    (tmp_path / "noise.dat").write_text(text)
+    assert post.main(["post.py", "noise_diff", str(tmp_path)]) == 1
+    assert "onoise_rsb" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("loss_db", [3.0, 6.0])
@@ -171,12 +212,15 @@ def test_matched_pad_noise_figure(tmp_path, capsys, loss_db, temp):
     k = 10 ** (loss_db / 20)
     ra = 50 * (k - 1) / (k + 1)
     rb = 50 * 2 * k / (k * k - 1)
-    run_ngspice(CASES / "pad_noise.sp", tmp_path, {"ra": ra, "rb": rb}, temp=temp)
+    ral, rbl = _pad(loss_db + 6)
+    run_ngspice(CASES / "pad_noise.sp", tmp_path, {"ra": ra, "rb": rb, "ral": ral, "rbl": rbl},
+                temp=temp)
     post.noise_se(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     out = dict(ln.split(" = ") for ln in lines if " = " in ln)
     assert float(out["nf_max_db"]) == pytest.approx(loss_db, abs=0.03)
     assert float(out["nf_min_db"]) == pytest.approx(loss_db, abs=0.03)
+    assert float(out["nf_max_low_db"]) == pytest.approx(loss_db + 6, abs=0.03)
     # the per-device table adds up to F - 1 = L - 1, and names the three pad resistors
     table = [ln.split()[2:] for ln in lines if ln.startswith("noise table: ")]
     assert table[-1][:2] == ["all", "(F-1)"]
@@ -294,6 +338,120 @@ def test_iip3_refuses_off_bin_window():
     y = np.cos(2 * np.pi * 500e6 * t)
     with pytest.raises(m.MeasureError):
         m.iip3_dbm(t, y, 500e6, 510e6, -30.0, 100e-9, 195e-9, 10e-12)
+
+
+# ---- 1 dB compression (compress) ----------------------------------------------------------------
+
+F0, T_ON, T_STEP, DT = 500e6, 100e-9, 40e-9, 50e-12
+
+
+def _stair_emf(t, p_first, p_step, r):
+    """EMF of a staircase of available power p_first + k p_step dBm from a source of r ohm."""
+    k = np.floor((t - T_ON) / T_STEP)
+    amp = np.where(t >= T_ON, np.sqrt(8 * r * 1e-3) * 10 ** ((p_first + p_step * k) / 20), 0.0)
+    return amp * np.sin(2 * np.pi * F0 * (t - T_ON))
+
+
+def _tanh_p1db(vs, r):
+    """Available power (dBm, source r matched) at which the fundamental of vs*tanh(x/vs), x the
+    port voltage (half the EMF), is 1 dB under x: from the Fourier integral, independently."""
+    from scipy import integrate, optimize
+
+    def b1(a):
+        return integrate.quad(lambda th: vs * np.tanh(a * np.cos(th) / vs) * np.cos(th),
+                              0, 2 * np.pi)[0] / np.pi
+
+    a1 = optimize.brentq(lambda a: b1(a) / a - 10 ** (-1 / 20), 1e-3 * vs, 10 * vs)
+    return 10 * math.log10(a1 ** 2 / (2 * r) / 1e-3)
+
+
+def test_p1db_of_a_cubic():
+    # y = a1 x - a3 x^3: the fundamental is 1 dB down at x^2 = (4/3)(a1/a3)(1 - 10^(-1/20))
+    a1, a3 = 4.0, 400.0
+    t = np.arange(0, T_ON + 26 * T_STEP + DT / 2, DT)
+    emf = _stair_emf(t, -40.0, 1.0, 50.0)
+    x = emf / 2
+    e, out = m.staircase_phasors(t, emf, a1 * x - a3 * x ** 3, F0, T_ON, T_STEP, 26)
+    pin = [m.dbm(abs(v) / 2) for v in e]
+    assert pin[0] == pytest.approx(-40.0, abs=0.03)
+    assert pin[-1] == pytest.approx(-15.0, abs=0.03)
+    p1, g0 = m.p1db_dbm(pin, m.db20(out / e))
+    x1 = math.sqrt(4 / 3 * a1 / a3 * (1 - 10 ** (-1 / 20)))
+    assert p1 == pytest.approx(m.dbm(x1), abs=0.1)
+    assert g0 == pytest.approx(20 * math.log10(a1 / 2), abs=0.01)
+
+
+def test_p1db_reads_the_first_crossing_and_refuses():
+    pin = np.arange(8) * 2.0 - 30
+    g = np.array([20.0, 20.02, 19.9, 19.5, 18.5, 18.0, 17.0, 15.0])
+    p1, g0 = m.p1db_dbm(pin, g)
+    assert g0 == pytest.approx(20.01)
+    assert p1 == pytest.approx(-24 + 2 * (1 - 0.51) / (1.51 - 0.51), abs=1e-9)
+    # expansion before compression: the gain rising first does not shift the crossing
+    g2 = np.array([20.0, 20.0, 20.3, 20.5, 19.5, 18.5, 18.0, 17.0])
+    assert m.p1db_dbm(pin, g2)[0] == pytest.approx(-22 + 2 * 0.5 / 1.0, abs=1e-9)
+    with pytest.raises(m.MeasureError, match="never reaches"):
+        m.p1db_dbm(pin, 20.0 - np.array([0, 0, 0.1, 0.2, 0.4, 0.6, 0.8, 0.95]))
+    with pytest.raises(m.MeasureError, match="small-signal"):
+        m.p1db_dbm(pin, np.linspace(20, 12, 8))
+    with pytest.raises(m.MeasureError, match="rise"):
+        m.p1db_dbm(pin[::-1], g)
+    with pytest.raises(m.MeasureError):
+        m.p1db_dbm(pin[:5], g)
+    with pytest.raises(m.MeasureError):
+        m.p1db_dbm(pin, np.where(pin > -20, np.nan, g))
+
+
+def test_staircase_refuses_windows_off_the_period():
+    t = np.arange(0, T_ON + 4 * T_STEP, DT)
+    x = _stair_emf(t, -30.0, 1.0, 50.0)
+    with pytest.raises(m.MeasureError, match="whole number"):
+        m.staircase_phasors(t, x, x, F0, T_ON, 41e-9, 3)
+    with pytest.raises(m.MeasureError):  # more steps than the run holds
+        m.staircase_phasors(t, x, x, F0, T_ON, T_STEP, 6)
+
+
+def _compress_files(where, vs, r, n=16, p_first=-40.0, p_step=2.0, op_off=0.0):
+    """The files of a compress run: an ideal amplifier vs*tanh(x/vs) of gain 1 from its port
+    voltage x (half its source's EMF), split into antiphase outputs; source r ohm (50: SE; 100:
+    DIFF, two legs in antiphase)."""
+    t = np.arange(T_ON - 60e-9, T_ON + n * T_STEP + DT / 2, DT)
+    emf = _stair_emf(t, p_first, p_step, r)
+    ea, eb = (emf, 0 * emf) if r == 50 else (emf / 2, -emf / 2)
+    y = vs * np.tanh(emf / 2 / vs)
+    cols = {"v(emfa)": ea, "v(emfb)": eb, "v(outp)": 0.6 + y / 2, "v(outn)": 0.6 - y / 2,
+            "i_dut_m1": np.full_like(t, 1.4e-3), "i_dut_fp": np.full_like(t, 0.9e-3)}
+    (where / "tran.dat").write_text(" ".join(["time", *cols]) + "\n" + "\n".join(
+        " ".join(f"{v:.9e}" for v in row) for row in np.column_stack([t, *cols.values()])) + "\n")
+    (where / "op.dat").write_text(f"op_dut_m1 op_dut_fp\n{1.4e-3 * (1 + op_off):.6e} {0.9e-3:.6e}\n")
+    (where / "times.dat").write_text("t_on t_step n_steps f0 r_src\n"
+                                     f"{T_ON:.9e} {T_STEP:.9e} {n} {F0:.6e} {r:g}\n")
+
+
+@pytest.mark.parametrize("vs, r", [(0.05, 50.0), (0.12, 50.0), (0.06, 100.0), (0.15, 100.0)])
+def test_compress_reads_a_known_compressor(tmp_path, capsys, vs, r):
+    _compress_files(tmp_path, vs, r)
+    post.compress(tmp_path)
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if " = " in ln)
+    assert float(out["p1db_dbm"]) == pytest.approx(_tanh_p1db(vs, r), abs=0.15)
+    assert float(out["gain_ss_db"]) == pytest.approx(-6.02, abs=0.02)
+
+
+def test_compress_fails_without_compression_or_data(tmp_path, capsys):
+    _compress_files(tmp_path, 3.0, 100.0)  # stays linear
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
+    assert "never reaches 1 dB" in capsys.readouterr().out
+    _compress_files(tmp_path, 0.05, 50.0, op_off=0.05)  # 5 % away from the operating point
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
+    assert "not settled" in capsys.readouterr().out
+    _compress_files(tmp_path, 0.05, 50.0)
+    text = (tmp_path / "tran.dat").read_text()
+    (tmp_path / "tran.dat").write_text(text.replace("v(emfb)", "v(emfx)"))
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
+    (tmp_path / "tran.dat").write_text(text.replace(" ", " x", 50))
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
+    (tmp_path / "tran.dat").unlink()
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
 
 
 # ---- input admittance (stab) --------------------------------------------------------------------

@@ -355,6 +355,53 @@ def iip3_dbm(t, vout, f1: float, f2: float, pin_dbm: float, t0: float, t1: float
     return pin_dbm + delta / 2.0, delta
 
 
+def staircase_phasors(t, vin, vout, f: float, t_on: float, t_step: float, n_steps: int,
+                      settle: float = 0.5) -> tuple[np.ndarray, np.ndarray]:
+    """Tone phasors of input and output on each step of an amplitude staircase: step k spans
+    t_on + k t_step .. t_on + (k + 1) t_step and is read over its last (1 - settle) part, which
+    must hold whole periods of f.  Returns (input phasors, output phasors)."""
+    if n_steps < 3 or not t_step > 0 or not 0 <= settle < 1:
+        raise MeasureError(f"staircase: {n_steps} steps of {t_step:g} s, settle {settle:g}")
+    span = (1 - settle) * t_step
+    if abs(span * f - round(span * f)) > 1e-6 * span * f or round(span * f) < 1:
+        raise MeasureError(f"staircase: a {span:g} s window holds no whole number of periods")
+    pin, pout = [], []
+    for k in range(n_steps):
+        t1 = t_on + (k + 1) * t_step
+        t0 = t1 - span
+        pin.append(tone_phasor(t, vin, f, t0, t1))
+        pout.append(tone_phasor(t, vout, f, t0, t1))
+    return np.array(pin), np.array(pout)
+
+
+def p1db_dbm(pin_dbm, gain_db, n_ref: int = 2, ref_tol_db: float = 0.05) -> tuple[float, float]:
+    """Input 1 dB compression point of a staircase: the input power at which the gain first falls
+    1 dB below its small-signal value (the mean of the first n_ref steps, which must agree within
+    ref_tol_db), interpolated linearly between the steps around it.  The input powers must rise
+    step by step.  Returns (p1db_dbm, small-signal gain in dB)."""
+    pin, g = np.asarray(pin_dbm, float), np.asarray(gain_db, float)
+    _finite(pin, g)
+    if pin.shape != g.shape or pin.ndim != 1 or pin.size <= n_ref:
+        raise MeasureError("p1db: input powers and gains differ in length or are too few")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("p1db: the input power does not rise at every step")
+    ref = g[:n_ref]
+    if np.ptp(ref) > ref_tol_db:
+        raise MeasureError(f"p1db: the first {n_ref} steps differ by {np.ptp(ref):.3g} dB; "
+                           "the staircase starts out of the small-signal region")
+    g0 = float(np.mean(ref))
+    drop = g0 - g
+    over = np.nonzero(drop >= 1.0)[0]
+    if over.size == 0:
+        raise MeasureError(f"p1db: the staircase never reaches 1 dB of compression (most "
+                           f"{np.max(drop):.3g} dB at {pin[-1]:.4g} dBm)")
+    k = int(over[0])
+    if k < n_ref:
+        raise MeasureError("p1db: compressed within the small-signal steps")
+    frac = (1.0 - drop[k - 1]) / (drop[k] - drop[k - 1])
+    return float(pin[k - 1] + frac * (pin[k] - pin[k - 1])), g0
+
+
 # ---------------------------------------------------------------------------------------------
 # Two-port admittance (input stability)
 # ---------------------------------------------------------------------------------------------

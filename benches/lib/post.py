@@ -74,15 +74,32 @@ def pair_match(d: pathlib.Path) -> None:
     emit("s11_max_db", m.worst(s[m.in_band(f.real, *S11_BAND)], "max"))
 
 
-def noise_se(d: pathlib.Path) -> None:
-    a = m.read_wrdata(d / "noise.dat")
-    f, tot, src = m.need(a, "frequency", "onoise_spectrum", "onoise_rsa")
-    nf = m.nf_db(tot, src)
-    band = m.in_band(f, *NF_BAND)
+def _nf(d: pathlib.Path, name: str, sources: tuple[str, ...]):
+    """NF over the band from one .noise run: all output noise over the source resistors' part."""
+    a = m.read_wrdata(d / name)
+    f, tot, *src = m.need(a, "frequency", "onoise_spectrum", *(f"onoise_{s}" for s in sources))
+    f = np.real(f)
+    nf = m.nf_db(tot, np.sqrt(sum(np.real(x) ** 2 for x in src)))
+    return f, nf, m.in_band(f, *NF_BAND)
+
+
+def _noise_both_gains(d: pathlib.Path, sources: tuple[str, ...]) -> None:
+    f, nf, band = _nf(d, "noise.dat", sources)
     emit("nf_max_db", m.worst(nf[band], "max"))
     emit("nf_min_db", m.worst(nf[band], "min"))
     emit("nf_500m_db", float(m.at_freq(f, nf, 500e6)))
-    noise_table(d, ("rsa",), (200e6, 1e9))
+    f, nf, band = _nf(d, "noise_low.dat", sources)
+    emit("nf_max_low_db", m.worst(nf[band], "max"))
+    emit("nf_500m_low_db", float(m.at_freq(f, nf, 500e6)))
+    noise_table(d, sources, (200e6, 1e9))
+
+
+def noise_se(d: pathlib.Path) -> None:
+    _noise_both_gains(d, ("rsa",))
+
+
+def noise_diff(d: pathlib.Path) -> None:
+    _noise_both_gains(d, ("rsa", "rsb"))
 
 
 def noise_table(d: pathlib.Path, sources: tuple[str, ...], points: tuple[float, ...]) -> None:
@@ -126,6 +143,11 @@ def balance(d: pathlib.Path) -> None:
     f = f.real
     emit("phase_err_deg", float(m.at_freq(f, m.phase_err_deg(vp, vn), PHASE_F)))
     emit("amp_err_db", float(m.at_freq(f, m.amp_err_db(vp, vn), PHASE_F)))
+    a = m.read_wrdata(d / "ac_low.dat")
+    f, vp, vn = m.need(a, "frequency", "v(outp)", "v(outn)")
+    f = f.real
+    emit("phase_err_low_deg", float(m.at_freq(f, m.phase_err_deg(vp, vn), PHASE_F)))
+    emit("amp_err_low_db", float(m.at_freq(f, m.amp_err_db(vp, vn), PHASE_F)))
 
 
 def _settle(d: pathlib.Path, a: dict, prefix: str, t0: float, t1: float) -> None:
@@ -260,7 +282,7 @@ def iip3(d: pathlib.Path) -> None:
     t, vs, vp, vn = m.need(a, "time", "v(sa)", "v(outp)", "v(outn)")
     f1, f2 = tm["f1"], tm["f2"]
     tones = m.spectrum_lines(t, vs, [f1, f2], t0, t1, 10e-12)
-    pin = m.dbm(min(tones.values()) / 2.0)  # available power of one tone from the 50 ohm source
+    pin = m.dbm(min(tones.values()) / 2.0)  # available power of one tone from 50 ohm
     value, delta = m.iip3_dbm(t, vp - vn, f1, f2, pin, t0, t1, 10e-12)
     emit("pin_tone_dbm", pin)
     emit("im3_rejection_db", delta)
@@ -323,6 +345,24 @@ def stab(d: pathlib.Path) -> None:
         emit(f"herm_min{tag}_ms", least["herm_min_ms"][0])
         emit(f"re_y_min{tag or '_high'}_ms", m.worst([least[n][0] for n in STAB_KINDS], "min"))
     emit("re_y_min_ms", m.worst([both[g][n][0] for g in both for n in STAB_KINDS], "min"))
+
+
+def compress(d: pathlib.Path) -> None:
+    """Input 1 dB compression: per step, the available power of the source (from its EMF) and
+    the gain from the EMF to v(outp) - v(outn)."""
+    a, tm = _tread(d)
+    t_on, t_step, f0, r = tm["t_on"], tm["t_step"], tm["f0"], tm["r_src"]
+    n = int(round(tm["n_steps"]))
+    t = np.real(m.need(a, "time")[0])
+    _settle(d, a, "dut", t_on - 50e-9, t_on)
+    ea, eb, vp, vn = m.need(a, "v(emfa)", "v(emfb)", "v(outp)", "v(outn)")
+    e, out = m.staircase_phasors(t, np.real(ea - eb), np.real(vp - vn), f0, t_on, t_step, n)
+    pin = np.array([m.dbm(abs(x) / 2.0, r) for x in e])  # available: half the emf into r
+    gain = m.db20(out / e)
+    print("compress: " + " ".join(f"{pk:.2f}:{gk:.2f}" for pk, gk in zip(pin, gain)))
+    p1, g0 = m.p1db_dbm(pin, gain)
+    emit("gain_ss_db", g0)
+    emit("p1db_dbm", p1)
 
 
 # gain step settling: tone, delay after each gs edge, drift allowed in the final low-gain value
@@ -401,9 +441,9 @@ def settle(d: pathlib.Path) -> None:
     emit("err_max_db", m.worst(errs, "max"))
 
 
-BENCHES = {"ac_se": ac_se, "ac_diff": ac_diff, "noise_se": noise_se, "modes": modes,
+BENCHES = {"ac_se": ac_se, "ac_diff": ac_diff, "noise_se": noise_se, "noise_diff": noise_diff, "modes": modes,
            "balance": balance, "power": power, "ring": ring, "tran": tran, "iip3": iip3,
-           "stab": stab, "pair_match": pair_match, "settle": settle}
+           "stab": stab, "pair_match": pair_match, "settle": settle, "compress": compress}
 
 
 def main(argv: list[str]) -> int:

@@ -19,7 +19,7 @@ idb1 db 0 dc $id2
 rgdb db ndb $rdb
 vndb ndb 0 dc $vdb
 cdb db 0 $cdb
-.options method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9
+.options method=trap reltol=1e-4
 .control
 set wr_vecnames
 set wr_singlescale
