@@ -211,7 +211,7 @@ class Circuit:
             r[self._nodes(k)[2]] += b.side * af
         return r
 
-    # --- signal ---------------------------------------------------------------------------------
+    # signal
     def response(self, f: float, mode: str, zs: complex = RS) -> dict:
         """Node voltages for a source of EMF 1 V: SE, at pin A (pin B on its choke and the
         switch); DIFF, two legs of zs in antiphase (+1/2 at A, -1/2 at B: 1 V across)."""
@@ -271,7 +271,7 @@ class Circuit:
             out.append((z - np.conj(zref)) / (z + zref))
         return np.array(out)
 
-    # --- noise ----------------------------------------------------------------------------------
+    # noise
     def noise_terms(self, f: float, mode: str = "se", zs: complex = RS) -> dict[str, float]:
         """The noise factor's terms F_x (F = 1 + sum), each the output noise of source x over the
         output noise of the source resistance(s) at 290 K."""
@@ -311,7 +311,7 @@ class Circuit:
         return np.array([10 * np.log10(1 + sum(self.noise_terms(fi, mode, zs).values()))
                          for fi in np.atleast_1d(f)])
 
-    # --- distortion -----------------------------------------------------------------------------
+    # distortion
     def two_tone(self, f1: float, f2: float, pin_dbm: float, zs: complex = RS) -> dict:
         """SE two-tone output by a Volterra series to third order: each device's channel current
         is the linear one plus a2*vg^2 + a3*vg^3 + b2*vs^2 + b3*vs^3 (vg, vs its gate's and its

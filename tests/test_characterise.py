@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import characterise as ch  # noqa: E402
 
 
-# ---- gate divider: alpha(f) = j w rg ccc / (1 + j w rg cg) ----------------------------------------
+# gate divider: alpha(f) = j w rg ccc / (1 + j w rg cg)
 
 RG, CCC, CG = 83.5e3, 2.0e-12, 2.18e-12
 F_ALPHA = np.logspace(6, math.log10(2e9), 34)
@@ -55,7 +55,7 @@ def test_gate_node_refuses_no_conductance():
         ch.gate_node(1e5, -1 / RG + 1e-6j)
 
 
-# ---- Taylor coefficients and slopes --------------------------------------------------------------
+# taylor coefficients and slopes
 
 def test_taylor_fit_gives_back_a_known_polynomial():
     v = np.linspace(-0.05, 0.05, 41)
@@ -82,7 +82,7 @@ def test_slope_at_the_operating_point():
     assert ch.slope_at(x, y, 0.5476) == pytest.approx(18e-3, rel=1e-9)
 
 
-# ---- single pole ---------------------------------------------------------------------------------
+# single pole
 
 def test_single_pole_fit_gives_back_a0_and_fp():
     f = np.logspace(7, math.log10(3e9), 26)
@@ -97,7 +97,7 @@ def test_single_pole_fit_refuses_a_rising_response():
         ch.fit_single_pole(f, 0.8 * (1 + 1j * f / 5e9))
 
 
-# ---- instance mapping ----------------------------------------------------------------------------
+# instance mapping
 
 PAIR_CASE = (CASES / "char_pair.sp").read_text()
 
@@ -144,7 +144,7 @@ def test_map_follower_by_nets():
     assert f["a"].tail.param_path("xf") == "n.xf.x5.nsg13_lv_nmos"
 
 
-# ---- reading wrdata files ------------------------------------------------------------------------
+# reading wrdata files
 
 def test_read_data_complex_and_scale():
     d = ch.read_data(CASES / "char_good.dat", ["v(outp)", "i(voa)"], rows=2)
@@ -167,7 +167,7 @@ def test_read_data_missing_vector_or_rows():
         ch.read_data(CASES / "char_good.dat", ["v(outp)"], rows=1)
 
 
-# ---- board DCR -----------------------------------------------------------------------------------
+# board DCR
 
 def test_board_dcr_and_spice_numbers():
     assert ch.board_dcr(CASES / "char_board.sp") == pytest.approx(2.2)
@@ -180,7 +180,7 @@ def test_board_dcr_and_spice_numbers():
         ch.board_dcr(CASES / "no_such_board.sp")
 
 
-# ---- JSON ----------------------------------------------------------------------------------------
+# jSON
 
 def complete_doc():
     doc = {"format": ch.FORMAT, "corner": {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27.0},
@@ -229,7 +229,7 @@ def test_figures_lines():
     assert float(d["vn_sf_nv"]) == pytest.approx(1.0)          # 1e-18 V^2/Hz = 1 nV/rtHz
 
 
-# ---- the command line and a failing simulation ---------------------------------------------------
+# the command line and a failing simulation
 
 def test_main_without_corner_environment_fails(monkeypatch, tmp_path, capsys):
     for k in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -263,7 +263,7 @@ def test_deck_template_needs_every_value(tmp_path):
         sim.run("pair_dc", "pair_dc", vbn=0.55)
 
 
-# ---- the steering cascode ------------------------------------------------------------------------
+# the steering cascode
 
 def test_map_cascode_groups_by_nets():
     m = ch.map_cascode((ROOT / "spice" / "lna_cascode.sp").read_text())

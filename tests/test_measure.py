@@ -14,7 +14,7 @@ import measure as m  # noqa: E402
 import post  # noqa: E402
 
 
-# ---- reading data ------------------------------------------------------------------------------
+# reading data
 
 def test_read_wrdata_complex_and_real():
     d = m.read_wrdata(CASES / "ac_good.dat")
@@ -36,7 +36,7 @@ def test_missing_vector_fails():
         m.need(d, "v(outp)", "v(outn)")
 
 
-# ---- closed-form checks: S11, Sdd11, gain, NF, balance ------------------------------------------
+# closed-form checks: S11, Sdd11, gain, NF, balance
 
 def test_s11_resistors_value_and_sign():
     # 100 ohm: +1/3; 25 ohm: -1/3 (a swapped sign or a factor 2 in z0 shows).
@@ -110,7 +110,7 @@ def test_band_and_point():
         m.at_freq(f, f, 0.55e9)
 
 
-# ---- attenuators through ngspice, the board model and the bench post-processing ------------------
+# attenuators through ngspice, the board model and the bench post-processing
 
 def _shunt(f, c=0.15e-12, l=220e-9, dcr=1.5, rp=13.8e3):
     w = 2 * np.pi * f
@@ -243,7 +243,7 @@ def test_post_fails_on_missing_data(tmp_path):
     assert post.main(["post.py", "nonsense", str(tmp_path)]) == 2
 
 
-# ---- transient measurements ---------------------------------------------------------------------
+# transient measurements
 
 def test_tone_phasor_amplitude_and_phase():
     t = np.arange(0, 40e-9, 5e-12)
@@ -340,7 +340,7 @@ def test_iip3_refuses_off_bin_window():
         m.iip3_dbm(t, y, 500e6, 510e6, -30.0, 100e-9, 195e-9, 10e-12)
 
 
-# ---- 1 dB compression (compress) ----------------------------------------------------------------
+# 1 dB compression (compress)
 
 F0, T_ON, T_STEP, DT = 500e6, 100e-9, 40e-9, 50e-12
 
@@ -454,7 +454,7 @@ def test_compress_fails_without_compression_or_data(tmp_path, capsys):
     assert post.main(["post.py", "compress", str(tmp_path)]) == 1
 
 
-# ---- input admittance (stab) --------------------------------------------------------------------
+# input admittance (stab)
 
 def _runs(y, v1, v2):
     """Port voltages and currents of two runs of a known two-port y (2x2, siemens)."""

@@ -63,7 +63,7 @@ def g_for_a(a: float, eta=0.17) -> float:
     return a / ((2 / 3 + eta) * z.RS)
 
 
-# --- matching ---------------------------------------------------------------------------------
+# matching
 
 def test_a_equal_one_gives_no_reflection():
     c = circuit(ideal(g=g_for_a(1.0)), "se")
@@ -87,7 +87,7 @@ def test_sdd11_follows_the_closed_form():
         assert abs(got - abs(1 - d) / (1 + d)) < 1e-3
 
 
-# --- gain and balance -------------------------------------------------------------------------
+# gain and balance
 
 def test_gain_is_g_dp_rl_a_f_in_both_modes():
     ch = ideal()
@@ -109,7 +109,7 @@ def test_se_amplitude_imbalance_is_one_plus_eta_over_alpha():
     assert amp > 0
 
 
-# --- noise ------------------------------------------------------------------------------------
+# noise
 
 def test_m1_noise_vanishes_at_the_cancellation_condition():
     g = 1 / ((2 / 3) * z.RS)          # alpha*g*Rs = 1
@@ -136,7 +136,7 @@ def test_noise_scales_with_temperature():
     assert hot == pytest.approx(2 * cold, rel=1e-6)
 
 
-# --- the gain step ----------------------------------------------------------------------------
+# the gain step
 
 def test_no_steering_is_the_high_gain_model():
     # low gain with k = 0 and the high-gain cascode, loads and output stage is the high-gain model
@@ -205,7 +205,7 @@ def test_cross_terms_of_the_shared_gates():
     assert abs(c.gain(F_LOW, "diff")[0]) == pytest.approx(abs(c0.gain(F_LOW, "diff")[0]), rel=1e-6)
 
 
-# --- the balun LNA ----------------------------------------------------------------------------
+# the balun LNA
 
 def test_balun_with_equal_branches_is_the_symmetric_core_in_se():
     ch = ideal()
@@ -229,7 +229,7 @@ def test_usual_balun_loses_its_gain_on_a_balanced_feed():
     assert diff < 0.3 * se
 
 
-# --- distortion -------------------------------------------------------------------------------
+# distortion
 
 def test_iip3_of_cubic_devices_follows_the_closed_form():
     # a2 = b2 = 0: IM3 from the cubic terms alone.  In SE the CS device (M2) has vg = alpha*v and
@@ -277,7 +277,7 @@ def test_second_order_feedback_moves_iip3():
     assert abs(c1 - c0) > 0.1
 
 
-# --- the characterisation file ----------------------------------------------------------------
+# the characterisation file
 
 def write(tmp_path, data) -> pathlib.Path:
     p = tmp_path / "char.json"

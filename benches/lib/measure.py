@@ -1,9 +1,4 @@
-"""Measurement code of the zapduo benches: S-parameters, gain, noise figure, balance, tone
-amplitude, ring ratio and IIP3, computed from the data that the ngspice decks write with wrdata.
-
-Every function raises MeasureError on input that it cannot measure (missing, empty, non-finite or
-mis-shaped data); it never returns a stand-in value.
-"""
+"""Measurement code of the zapduo benches; raises MeasureError, never a stand-in value."""
 from __future__ import annotations
 
 import math
@@ -17,9 +12,7 @@ class MeasureError(ValueError):
     """Raised when data is missing, garbled or cannot give the figure asked for."""
 
 
-# ---------------------------------------------------------------------------------------------
 # Reading ngspice's wrdata files
-# ---------------------------------------------------------------------------------------------
 
 def read_wrdata(path: str | pathlib.Path) -> dict[str, np.ndarray]:
     """Read a file written by ngspice `wrdata` with `set wr_vecnames` and `set wr_singlescale`.
@@ -113,9 +106,7 @@ def need(d: dict[str, np.ndarray], *names: str) -> list[np.ndarray]:
     return [d[n] for n in names]
 
 
-# ---------------------------------------------------------------------------------------------
 # Small-signal figures
-# ---------------------------------------------------------------------------------------------
 
 def _finite(*arrays: np.ndarray) -> None:
     for a in arrays:
@@ -225,9 +216,7 @@ def worst(values, kind: str) -> float:
     raise MeasureError(f"worst: kind {kind!r} is neither max nor min")
 
 
-# ---------------------------------------------------------------------------------------------
 # Transient figures
-# ---------------------------------------------------------------------------------------------
 
 def resample(t, x, dt: float, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
     """Linear interpolation of a transient onto a uniform grid from t0 to t1."""
@@ -402,9 +391,7 @@ def p1db_dbm(pin_dbm, gain_db, n_ref: int = 2, ref_tol_db: float = 0.05) -> tupl
     return float(pin[k - 1] + frac * (pin[k] - pin[k - 1])), g0
 
 
-# ---------------------------------------------------------------------------------------------
 # Two-port admittance (input stability)
-# ---------------------------------------------------------------------------------------------
 
 def y2_from_runs(va1, vb1, ia1, ib1, va2, vb2, ia2, ib2) -> np.ndarray:
     """2x2 admittance matrix of a two-port at every point, from two AC runs with independent

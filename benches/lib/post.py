@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of a zapduo bench from the data its deck wrote (wrdata files in the run folder).
-
-    post.py BENCH [DIR]      DIR defaults to $SIGNOFF_DIR
-
-Prints "name = number" lines.  Exits non-zero, printing the reason, when a figure can't be
-measured: a missing or garbled file, a missing vector, a band with no point, a circuit that had
-not settled before the measurement window.
-"""
+"""Figures of a zapduo bench from the data its deck wrote; fails on data it cannot measure."""
 from __future__ import annotations
 
 import os

@@ -514,7 +514,32 @@ which carry the same DC current as M1 and M2, so the probes hold on the extracte
   driven through a 1 F block from a probe source; two AC runs (INA driven, INB driven) give the
   2x2 Y matrix, Y = I*V^-1, from 1 MHz to 20 GHz in both modes; re_y_min_ms is the least of
   Re(Y11), Re(Y22) and the DIFF common mode Re(Y11 + Y12 + Y21 + Y22); re_y_dm_ms and herm_min_ms
-  (the least eigenvalue of (Y + Y^H)/2) are printed.
+  (the least eigenvalue of (Y + Y^H)/2) are printed; both runs again in low gain, and the row
+  takes the least of both gains.
+- ac_se, ac_diff, noise_se, balance: each runs its analysis in high gain, then `alterparam glow=1`
+  and `reset` and again in low gain in the same deck (GS through ctl_drive at glow*VDD); the
+  locked rows read the high-gain figures, the low-gain ones carry `_low` in their names.
+- noise_diff: the balanced 100 ohm source as two 50 ohm legs at 290 K (instance temp=-10.15); NF
+  is all output noise over the part due to both legs (measure.nf_db with their densities added in
+  power; tested on a balanced matched pad, whose NF is its loss).
+- iip3: two tones 500 and 510 MHz at -25 dBm a tone in high gain; the same deck with glow = 1
+  (the row iip3_low, `at = {glow = 1}`) raises the tones by 12 dB in low gain. The currents must be
+  within 2 % of their operating point over the 50 ns before the tones start (with the tones on,
+  their mean moves by itself); a 100 ns rectangular-window DFT puts every tone and product on a
+  bin; IIP3 = P_tone + (P_fund - P_IM3)/2.
+- compress: one copy a run (`at = {diff, glow}`, four stretch rows at tt), a 500 MHz tone whose
+  available power steps by 1.5 dB every 40 ns (20 periods), from -30 dBm in high gain and -22 dBm
+  in low gain; the gain of each step from the tone phasors over its last 20 ns against the source
+  EMF; P1dB where the gain first falls 1 dB under the mean of the first steps (measure.p1db_dbm).
+  Gear integration: with the default trapezoidal rule the large steps collapsed the time step
+  (time step too small at 2.36 to 2.52 us in three of the four set-ups).
+- settle: SE and DIFF copies side by side; the register (d_cosim, as in tran) writes 0x02 at 2 us
+  (GS rises at the eighth SCLK rise, 2.06 us) and 0x00 2 us later; a -40 dBm tone throughout. The
+  gain at 1 us after each edge (ten periods) is compared with its final value: the high-gain one
+  just before the first edge, once the currents are within 2 % of the operating point, and the
+  low-gain one just before the second edge, which must not move more than 0.05 dB over the last
+  0.5 us (else the bench fails: no final value). It also prints vcas's dip, da's and db's least
+  value and the outputs' common-mode excursion after each edge, each from a one-period mean.
 
 ## The gain step
 
@@ -598,3 +623,11 @@ expected.
   over the five corners in high gain (row nf_diff, 4.5 dB), 10.5 to 12.5 dB in low gain
   (`signoff sim signoff/zapduo.toml noise_diff --corner C`, lna_pair extracted). SE NF in low gain
   11.95 dB at tt (noise_se).
+- **The model's output-stage two-tone stalled at ss_cold.** With the steering groups in, the
+  characterisation's two-tone of the cascode, load and follower alone (model/decks/output_2tone.sp,
+  gear, reltol 1e-6, abstol 1e-14) did not finish in its 600 s limit at ss_cold: 2 ns of it took
+  more than 90 s. Edited copies at ss_cold: without the dump groups it ran in 1 s; with them, and
+  their gates held hard at VSS, it still stalled, so the time step is set by the off dump devices
+  (rfmode=1, non-quasi-static terms, -40 C) under the tight tolerances. Fix: trapezoidal, reltol
+  1e-4 for this deck: 20 ns in 11 s at ss_cold, and the model bench at ss_cold in 2.7 min with
+  model_match 0.31 dB (0.25 dB at tt).
