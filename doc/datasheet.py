@@ -741,12 +741,12 @@ def block_gain_step(cx: Context) -> list[str]:
                             ("least output common mode (V)", "cm_se_min_v", 3)):
         out.append(f"| {label} | " + " | ".join(f"{fig('settle', c, name):.{nd}f}" for c in settled) + " |")
     tt = []
-    for label, bench, name in (("input 1 dB compression, SE, high gain (dBm)", "compress", "p1db_dbm@tt_diff_0.0_glow_0.0"),
-                               ("input 1 dB compression, SE, low gain (dBm)", "compress", "p1db_dbm@tt_diff_0.0_glow_1.0"),
-                               ("input 1 dB compression, DIFF, high gain (dBm)", "compress", "p1db_dbm@tt_diff_1.0_glow_0.0"),
-                               ("input 1 dB compression, DIFF, low gain (dBm)", "compress", "p1db_dbm@tt_diff_1.0_glow_1.0"),
+    for label, bench, name in (("input 1 dB compression, SE, high gain (dBm)", "compress", "p1db_dbm@tt_diff_0_glow_0"),
+                               ("input 1 dB compression, SE, low gain (dBm)", "compress", "p1db_dbm@tt_diff_0_glow_1"),
+                               ("input 1 dB compression, DIFF, high gain (dBm)", "compress", "p1db_dbm@tt_diff_1_glow_0"),
+                               ("input 1 dB compression, DIFF, low gain (dBm)", "compress", "p1db_dbm@tt_diff_1_glow_1"),
                                ("IIP3, SE, high gain (dBm)", "iip3", "iip3_dbm"),
-                               ("IIP3, SE, low gain (dBm)", "iip3", "iip3_dbm@tt_glow_1.0")):
+                               ("IIP3, SE, low gain (dBm)", "iip3", "iip3_dbm@tt_glow_1")):
         name, _, where = name.partition("@")
         tt.append(f"| {label} | {fig(bench, where or 'tt', name):.1f} | {bench} |")
     out += ["", "Large signal at 500 MHz, tt, available source power ([Z]):", "",

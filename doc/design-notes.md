@@ -631,3 +631,8 @@ expected.
   (rfmode=1, non-quasi-static terms, -40 C) under the tight tolerances. Fix: trapezoidal, reltol
   1e-4 for this deck: 20 ns in 11 s at ss_cold, and the model bench at ss_cold in 2.7 min with
   model_match 0.31 dB (0.25 dB at tt).
+- **CI time.** The clean-clone CI run with the gain step took 29 min 51 s on 8 cores (spec check
+  25 min), against an aim of 20 minutes; `make twotone` shared two cores with it for its first 12
+  minutes. The longest runs were iip3 in low gain (11 min at tt) and settle (8.5 min at tt and at
+  ss_cold), and signoff started them late. Not fixed yet: shorter power-up windows for the
+  transient benches, or the settle bench's second edge sooner, are the levers.
