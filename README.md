@@ -114,10 +114,11 @@ From `signoff run signoff/zapduo.toml` of 2026-12-23 16:40 UTC: lna_pair as its 
 <!-- end of results -->
 
 The run above is the `.ci/run` of a clean clone with an empty HOME and the shared copy beside it
-(29 min 51 s on 8 cores, both configurations SIGNOFF PASS; `make twotone`, two iip3 runs, ran
-beside it on two cores for its first 12 minutes). That misses the 20 minute aim: the spec check
-took 25 min, set by the longest runs started last (iip3 in low gain 11 min, settle at tt and
-ss_cold 8.5 min each). signoff's own row lines and its values.csv call every row "on the
+(29 min 51 s on 8 cores, both configurations SIGNOFF PASS; `make twotone` ran beside it on two
+cores for its first 12 minutes). A second clean-clone run on the same tree with the longest rows
+listed first in signoff/zapduo.toml, alone on the machine, took 24 min 28 s and also ended SIGNOFF
+PASS on both configurations: still over the 20 minute aim, set by iip3 in low gain (about 11 min,
+started late) and the two settle runs (about 8.5 min each). signoff's own row lines and its values.csv call every row "on the
 schematic"; its netlists folder for the run holds lna_pair's extraction (lna_pair.spice) and the
 other blocks' schematics, and the table's netlist column is taken from there. Rows with `at`
 conditions (iip3_low at glow = 1, the p1db rows at diff and glow) are shown under their corner.
@@ -379,7 +380,7 @@ stand above; "crossings" is the run of `make crossings` recorded in doc/crossing
 | R15 | Switched cascode gates kick vcas, and per-side switches add noise | each steered group's gate net is shared by both sides (one switch for the common mode only); make-before-break driver (early and late edges) with 600 kohm rhigh feeds and no capacitor on a switched net; settle prints vcas's dip and da's least value after each GS edge (CI at tt and ss_cold, `make settle` at the five corners, doc/settle.md); noise_se at the hot corners with the steering groups in | vcas dips 5.4 to 9.3 mV (make settle; 10.3 mV at ss_hot with 500 kohm feeds, the second attempt); da's least value 0.149 to 0.197 V on the return to high gain, for about 100 ns; NF 3.99 dB at ss_hot and 3.96 dB at ff_hot, 0.20 dB below the figure without the steering groups, not above it: the shared nets float for the common mode (doc/design-notes.md, The gain step) |
 | R16 | The return to high gain collapses the follower tails | settle: GS stepped both ways by the register over the serial port, SE and DIFF side by side; row step_settle (0.5 dB, 1 us after each edge) at tt and ss_cold in CI, the five corners in `make settle`; no DC sink | row met: 0.12 dB at ss_cold, the worst corner, 0.001 dB at tt (make settle); the outputs' common mode rises 0.22 to 0.23 V and falls 0.22 to 0.23 V, least 0.21 V (ss_cold), since the ramped gates spread the step over the follower gates' recovery |
 | R17 | The input is not left alone in low gain | ac_se and ac_diff run both gains; rows s11_se_low and s11_diff_low at every corner; id_m1_low_ma printed | rows met (results table); Sdd11 in low gain -10.4 dB at ff_hot, its worst, from -11.1 dB in high gain; the pair's current rises 2 to 4 % in low gain |
-| R18 | CI time breaks the 30 minute aim once the blocks are drawn | one settle run per corner with SE and DIFF side by side, in CI at two corners; compression one staircase a run, one copy a run at tt; IIP3 in low gain as its own run | missed for this issue's aim: 29 min 51 s on 8 cores (the spec check 25 min, iip3 in low gain and the two settle runs the longest; `make twotone` ran beside it for 12 min), under CI's 120 min limit; the blocks other than lna_pair are not drawn yet |
+| R18 | CI time breaks the 30 minute aim once the blocks are drawn | one settle run per corner with SE and DIFF side by side, in CI at two corners; compression one staircase a run, one copy a run at tt; IIP3 in low gain as its own run | over the 20 minute aim: 24 min 28 s on 8 cores alone (29 min 51 s with `make twotone` beside it), iip3 in low gain and the two settle runs the longest; under CI's 120 min limit; the blocks other than lna_pair are not drawn yet |
 | R19 | The drawn blocks' configurations had no locked limits to include | signoff's lock check on each configuration | not built yet: the cascode, loads, followers and bias are not drawn, so no configuration of theirs exists |
 
 The cases of the second review of the plan are in doc/design_review.rst.

@@ -634,5 +634,7 @@ expected.
 - **CI time.** The clean-clone CI run with the gain step took 29 min 51 s on 8 cores (spec check
   25 min), against an aim of 20 minutes; `make twotone` shared two cores with it for its first 12
   minutes. The longest runs were iip3 in low gain (11 min at tt) and settle (8.5 min at tt and at
-  ss_cold), and signoff started them late. Not fixed yet: shorter power-up windows for the
+  ss_cold), and signoff started them late. With the longest rows listed first in signoff/zapduo.toml, a
+  second clean-clone run alone on the machine took 24 min 28 s; iip3 in low gain still started
+  late and ended last. Not fixed yet: shorter power-up windows for the
   transient benches, or the settle bench's second edge sooner, are the levers.
