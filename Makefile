@@ -4,7 +4,7 @@ PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS  := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+BLOCKS  := bias_tb core_tb follower_tb
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -31,6 +31,7 @@ pytest: venv
 # The drawn blocks' GDS (signoff builds nothing; build/ is never committed).
 layout: venv
 	$(PY) layout/lna_pair.py build/gds/lna_pair.gds
+	$(PY) layout/lna_cascode.py build/gds/lna_cascode.gds
 
 signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -93,6 +94,20 @@ settle: venv layout cosim
 	  'rm -rf $(SETTLE_RUNS)/{} && signoff sim signoff/zapduo.toml settle --corner {} -j 1 --out $(SETTLE_RUNS)/{} > $(SETTLE_RUNS)/{}.log 2>&1 \
 	   || echo "settle bench failed at {}: $(SETTLE_RUNS)/{}.log"'
 	$(PY) doc/settle.py $(SETTLE_RUNS)
+
+# iip3 in low gain (and in high gain, the iip3 row's run, for comparison) and the four compression
+# staircases at tt, three at a time, one core each, then doc/linearity.md (doc/linearity.py, which
+# exits non-zero, after writing it, if any run or figure failed)
+LINEARITY_RUNS := build/linearity
+.PHONY: linearity
+linearity: venv layout
+	@rm -rf $(LINEARITY_RUNS) && mkdir -p $(LINEARITY_RUNS)
+	@$(PY) doc/linearity.py runs | xargs -P 3 -L 1 sh -c \
+	  'n=$$0 b=$$1; shift; s=$$(date +%s); \
+	   signoff sim signoff/zapduo.toml $$b --corner tt -j 1 --out $(LINEARITY_RUNS)/$$n "$$@" > $(LINEARITY_RUNS)/$$n.log 2>&1; \
+	   rc=$$?; echo "$$rc $$s $$(date +%s)" > $(LINEARITY_RUNS)/$$n.rc; \
+	   [ $$rc -eq 0 ] || echo "$$b failed for $$n: $(LINEARITY_RUNS)/$$n.log"'
+	$(PY) doc/linearity.py write $(LINEARITY_RUNS)
 
 # The datasheet from a signoff run (DATASHEET_RUN, default build/signoff/zapduo; the lna_pair run
 # beside it) and, where they exist, the model's characterisations (build/model, make chars) and

@@ -22,9 +22,9 @@ set wr_vecnames
 set wr_singlescale
 * high gain
 op
-* pair currents: the three cascode groups of a side
-let id1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids]) * 1e3
-let id2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids]) * 1e3
+* pair currents: pin ammeters
+let id1 = (i(v.xba.xch.vchk) + v(ina)/13.8e3) * 1e3
+let id2 = (i(v.xbb.xch.vchk) + v(inb)/13.8e3) * 1e3
 echo "id_m1_ma = $&id1"
 echo "id_m2_ma = $&id2"
 ac lin 111 0.1e9 1.2e9
@@ -33,7 +33,7 @@ wrdata ac.dat v(ina) v(inb) v(outp) v(outn) i(v.xba.vprb) i(v.xbb.vprb)
 alterparam glow=1
 reset
 op
-let id1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids]) * 1e3
+let id1 = (i(v.xba.xch.vchk) + v(ina)/13.8e3) * 1e3
 echo "id_m1_low_ma = $&id1"
 ac lin 111 0.1e9 1.2e9
 wrdata ac_low.dat v(ina) v(inb) v(outp) v(outn) i(v.xba.vprb) i(v.xbb.vprb)

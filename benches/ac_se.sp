@@ -20,9 +20,9 @@ set wr_vecnames
 set wr_singlescale
 * high gain
 op
-* pair currents: the three cascode groups of a side
-let id1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids]) * 1e3
-let id2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids]) * 1e3
+* pair currents: ina's ammeter; m2 from the loads
+let id1 = (i(v.xba.xch.vchk) + v(ina)/13.8e3) * 1e3
+let id2 = id1 * (v(vdd) - v(xdut.ob))/(v(vdd) - v(xdut.oa))
 echo "id_m1_ma = $&id1"
 echo "id_m2_ma = $&id2"
 ac lin 111 0.1e9 1.2e9
@@ -31,7 +31,7 @@ wrdata ac.dat v(ina) v(outp) v(outn) i(v.xba.vprb)
 alterparam glow=1
 reset
 op
-let id1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids]) * 1e3
+let id1 = (i(v.xba.xch.vchk) + v(ina)/13.8e3) * 1e3
 echo "id_m1_low_ma = $&id1"
 ac lin 111 0.1e9 1.2e9
 wrdata ac_low.dat v(ina) v(outp) v(outn) i(v.xba.vprb)

@@ -18,15 +18,15 @@ vprb mid pin 0
 xch pin vss board_choke
 .ends board_pin
 
-* receiver's pmos reference, from vdd
-.subckt ibias_src ibias vdd
-ib vdd ibias dc {ibias} pwl(0 0 20n {ibias})
+* receiver's pmos reference, from vdd; ramp=0 holds it from t = 0
+.subckt ibias_src ibias vdd ramp=1
+ib vdd ibias dc {ibias} pwl(0 {(1 - ramp)*ibias} 20n {ibias})
 rpar vdd ibias 1meg
 cpar vdd ibias 0.2p
 .ends ibias_src
 
-* control line for se or gs: 1 kohm, 50 ps edges
-.subckt ctl_drive pin level=0
-vctl drv 0 dc {level} pwl(0 0 20n 0 20.05n {level})
+* control line for se or gs: 1 kohm, 50 ps edges; ramp=0 holds it from t = 0
+.subckt ctl_drive pin level=0 ramp=1
+vctl drv 0 dc {level} pwl(0 {(1 - ramp)*level} 20n {(1 - ramp)*level} 20.05n {level})
 rctl drv pin 1k
 .ends ctl_drive

@@ -23,8 +23,11 @@ vts pts 0 dc {t_stop}
 set wr_vecnames
 set wr_singlescale
 op
-let op_dut_m1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids])
-let op_dut_m2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids])
+* pair currents: ina's ammeter; m2 from the loads
+let op_dut_m1 = i(v.xba.xch.vchk) + v(ina)/13.8e3
+let op_dut_m2 = op_dut_m1 * (v(vdd) - v(xdut.ob))/(v(vdd) - v(xdut.oa))
+let gl_dut = op_dut_m1/(v(vdd) - v(xdut.oa))
+set gl_dut = "$&gl_dut"
 let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn
@@ -45,10 +48,10 @@ echo "v_outn_dc_v = $&v_outn_dc"
 echo "v_ina_dc_mv = $&v_ina_dc"
 echo "v_inb_dc_mv = $&v_inb_dc"
 echo "v_ibias_v = $&v_ibias_dc"
-save v(vdd) i(vvdd) v(ibias) i(vibp) @n.xdut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) i(vvdd) v(ibias) i(vibp) v(ina) i(v.xba.xch.vchk) v(xdut.ob) @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 0.2n $&t_stop
-let i_dut_m1 = (@n.xdut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm3d.nsg13_lv_nmos[ids])
-let i_dut_m2 = (@n.xdut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdut.xcas.xm4d.nsg13_lv_nmos[ids])
+let i_dut_m1 = i(v.xba.xch.vchk) + v(ina)/13.8e3
+let i_dut_m2 = $gl_dut * (v(vdd) - v(xdut.ob))
 let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata tran.dat v(vdd) i(vvdd) v(ibias) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn i(vibp)

@@ -1,15 +1,16 @@
-* zapduo settle: gain step through both gs edges, se and diff side by side, gs from the register
-.param t_a=2u t_e1=2.06u t_e2={t_e1 + 2u} t_w=20n t_stop={t_e2 + 1u + t_w} t_save=1.95u
-.param tck=40n tr=100p t_rst=30n t_f1={t_e1 - 7*tck} t_f2={t_e2 - 7*tck}
+* zapduo settle: gain step through both gs edges, se and diff side by side, gs from the register, from the operating point
+.param tck=40n tr=100p t_rst=30n t_f1=0.2u t_e1={t_f1 + 7*tck} t_e2={t_e1 + 2u} t_f2={t_e2 - 7*tck}
+.param t_a={t_e1 - 60n} t_w=20n t_stop={t_e2 + 1u + t_w} t_save={t_f1 - 60n}
 .param logic=0
 .include ../spice/zapduo.sp
 .include board.sp
 
-vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vvdd vdd 0 dc {vdd}
 vta pta 0 dc {t_a}
 vte1 pte1 0 dc {t_e1}
 vte2 pte2 0 dc {t_e2}
 vtw ptw 0 dc {t_w}
+vtf ptf 0 dc {t_f1}
 
 .if (logic == 1)
 * host: 0x02 (gs = 1) in frame 1, 0x00 in frame 2
@@ -53,15 +54,15 @@ rgs1 gs_drv se_gs 1k
 rgs2 gs_drv df_gs 1k
 rse2 se_drv df_se 1k
 .else
-xgs1 se_gs ctl_drive level=0
-xgs2 df_gs ctl_drive level=0
-xse2 df_se ctl_drive level=0
+xgs1 se_gs ctl_drive level=0 ramp=0
+xgs2 df_gs ctl_drive level=0 ramp=0
+xse2 df_se ctl_drive level=0 ramp=0
 .endif
 
 * se copy: 50 ohm at ina, -40 dbm
-xib1 se_ibias vdd ibias_src
-xse1 se_se ctl_drive level={vdd}
-vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg 1u)
+xib1 se_ibias vdd ibias_src ramp=0
+xse1 se_se ctl_drive level={vdd} ramp=0
+vsa1 se_sa 0 dc 0 sin(0 6.32m 500meg 0)
 rsa1 se_sa se_exta 50
 xba1 se_ina se_exta 0 board_pin
 xbb1 se_inb 0 board_choke
@@ -70,9 +71,9 @@ clp1 se_outp 0 0.3p
 cln1 se_outn 0 0.3p
 
 * diff copy: balanced 100 ohm, -40 dbm
-xib2 df_ibias vdd ibias_src
-vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg 1u)
-vsb2 df_sb 0 dc 0 sin(0 -4.47m 500meg 1u)
+xib2 df_ibias vdd ibias_src ramp=0
+vsa2 df_sa 0 dc 0 sin(0 4.47m 500meg 0)
+vsb2 df_sb 0 dc 0 sin(0 -4.47m 500meg 0)
 rsa2 df_sa df_exta 50
 rsb2 df_sb df_extb 50
 xba2 df_ina df_exta 0 board_pin
@@ -81,35 +82,60 @@ xdf_dut df_ina df_inb df_outp df_outn df_ibias df_se df_gs vdd 0 zapduo
 clp2 df_outp 0 0.3p
 cln2 df_outn 0 0.3p
 
+* replica reference: rs2's size, known current
+irs 0 rrs {1.14*ibias}
+xrrs rrs 0 0 rppd w=1u l=7.7u b=0
+virs pirs 0 dc {1.14*ibias}
+
 .control
 set wr_vecnames
 set wr_singlescale
 * operating point, high gain
 op
-let op_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+* pair currents: pin ammeters; in se, m2 from the loads
+let op_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
+let op_se_m2 = op_se_m1 * (v(vdd) - v(xse_dut.ob))/(v(vdd) - v(xse_dut.oa))
+let gl_se = op_se_m1/(v(vdd) - v(xse_dut.oa))
+set gl_se = "$&gl_se"
 let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let op_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_se_rep = v(pirs) * v(xse_dut.xbias.sb)/v(rrs)
+let op_se_m1r = @n.xse_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+let op_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
+let op_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
 let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-wrdata op.dat op_se_m1 op_se_fp op_df_m1 op_df_fp
+let op_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_df_rep = v(pirs) * v(xdf_dut.xbias.sb)/v(rrs)
+let op_df_m1r = @n.xdf_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_se_rep op_se_m1r op_df_m1 op_df_m2 op_df_fp op_df_fn op_df_rep op_df_m1r
 let t_a = v(pta)
 let t_e1 = v(pte1)
 let t_e2 = v(pte2)
 let t_w = v(ptw)
-wrdata times.dat t_a t_e1 t_e2 t_w
+let t_f1 = v(ptf)
+wrdata times.dat t_a t_e1 t_e2 t_w t_f1
 let t_stop = v(pte2) + 1e-6 + v(ptw)
-let t_save = v(pta) - 50e-9
+let t_save = v(ptf) - 60e-9
 set tstop = "$&t_stop"
 set tsave = "$&t_save"
 * the transient with the register in
 alterparam logic=1
 reset
 set xtrtol=7
-save v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
+save v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids] v(xse_dut.xbias.sb) @n.xse_dut.xbias.xm1r.nsg13_lv_nmos[ids] v(xdf_dut.xbias.sb) @n.xdf_dut.xbias.xm1r.nsg13_lv_nmos[ids] v(rrs) v(pirs)
 tran 10p $tstop $tsave 100p
-let i_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
+let i_se_m2 = $gl_se * (v(vdd) - v(xse_dut.ob))
 let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
+let i_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_se_rep = v(pirs) * v(xse_dut.xbias.sb)/v(rrs)
+let i_se_m1r = @n.xse_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+let i_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
+let i_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
 let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-wrdata tran.dat v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i_se_m1 i_se_fp i_df_m1 i_df_fp
+let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_df_rep = v(pirs) * v(xdf_dut.xbias.sb)/v(rrs)
+let i_df_m1r = @n.xdf_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+wrdata tran.dat v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i_se_m1 i_se_m2 i_se_fp i_se_fn i_se_rep i_se_m1r i_df_m1 i_df_m2 i_df_fp i_df_fn i_df_rep i_df_m1r
 .endc
 .end

@@ -84,12 +84,15 @@ set wr_vecnames
 set wr_singlescale
 * pass 1: operating point
 op
-let op_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
-let op_se_m2 = (@n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids])
+* pair currents: pin ammeters; in se, m2 from the loads
+let op_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
+let op_se_m2 = op_se_m1 * (v(vdd) - v(xse_dut.ob))/(v(vdd) - v(xse_dut.oa))
+let gl_se = op_se_m1/(v(vdd) - v(xse_dut.oa))
+set gl_se = "$&gl_se"
 let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-let op_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
-let op_df_m2 = (@n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids])
+let op_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
+let op_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
 let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let op_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_df_m1 op_df_m2 op_df_fp op_df_fn
@@ -105,7 +108,7 @@ set tsave = "$&t_save"
 alterparam logic=1
 reset
 set xtrtol=7
-save v(vdd) v(se_se) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) @n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) v(se_se) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 tran 10p $tstop 0 100p
 * se pin whole run, rest from t_save
 wrdata se.dat v(se_se) v(se_gs) v(vdd)
@@ -121,12 +124,12 @@ let w_df_ina = v(df_ina)[i0,i1]
 let w_df_inb = v(df_inb)[i0,i1]
 let w_df_outp = v(df_outp)[i0,i1]
 let w_df_outn = v(df_outn)[i0,i1]
-let i_se_m1 = (@n.xse_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm3d.nsg13_lv_nmos[ids])
-let i_se_m2 = (@n.xse_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xse_dut.xcas.xm4d.nsg13_lv_nmos[ids])
+let i_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
+let i_se_m2 = $gl_se * (v(vdd) - v(xse_dut.ob))
 let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
-let i_df_m1 = (@n.xdf_dut.xcas.xm3.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm3d.nsg13_lv_nmos[ids])
-let i_df_m2 = (@n.xdf_dut.xcas.xm4.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4o.nsg13_lv_nmos[ids] + @n.xdf_dut.xcas.xm4d.nsg13_lv_nmos[ids])
+let i_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
+let i_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
 let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
 let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
 let w_se_m1 = i_se_m1[i0,i1]

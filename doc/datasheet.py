@@ -330,6 +330,7 @@ class Sources:
 class Context:
     run: Run
     pair: Run
+    cascode: Run
     model_runs: pathlib.Path
     src: Sources
     extracted: list[str]
@@ -351,21 +352,24 @@ class Context:
 # Blocks
 
 def block_runs(cx: Context) -> list[str]:
-    run, pair = cx.run, cx.pair
-    where = (f"{', '.join(cx.extracted)} as its extracted layout (capacitance only), every other "
-             "block as a schematic with junction areas and the estimated wire loads of the routes "
-             "outside the drawn pair" if cx.extracted else "every block as a schematic")
+    run, pair, cas = cx.run, cx.pair, cx.cascode
+    where = (f"{' and '.join(cx.extracted)} as their extracted layouts (capacitance only), every "
+             "other block as a schematic with junction areas and the estimated wire loads of the "
+             "routes between the blocks" if cx.extracted else "every block as a schematic")
     lines = [f"- [Z] `signoff run {run.config}` of {when(run.stamp)}: {where}; verdict "
              f"SIGNOFF {run.report['verdict']} (what is open stands in signoff/pending).",
              f"- [L] `signoff run {pair.config}` of {when(pair.stamp)}: the drawn lna_pair alone "
              f"(the kit's DRC and LVS, its row on the extracted pair with the cascode, loads and "
-             f"bias as schematics); verdict SIGNOFF {pair.report['verdict']}."]
+             f"bias as schematics); verdict SIGNOFF {pair.report['verdict']}.",
+             f"- [C] `signoff run {cas.config}` of {when(cas.stamp)}: the drawn lna_cascode alone "
+             f"(the kit's DRC and LVS, its rows on the extracted cascode with the pair, load, bias "
+             f"and followers as schematics); verdict SIGNOFF {cas.report['verdict']}."]
     for label, text in cx.src.items:
-        if label not in ("Z", "L"):
+        if label not in ("Z", "L", "C"):
             lines.append(f"- [{label}] {text}")
-    lines += ["", "Z-labelled figures are transistor simulations with lna_pair extracted and the "
-              "rest schematic; L-labelled ones the drawn pair's own run; figures from the model "
-              "(model/zapduo.py) say so wherever they stand."]
+    lines += ["", f"Z-labelled figures are transistor simulations with {cx.netlist}; L- and "
+              "C-labelled ones the drawn pair's and the drawn cascode's own runs; figures from the "
+              "model (model/zapduo.py) say so wherever they stand."]
     return lines
 
 
@@ -541,7 +545,7 @@ def block_pins(cx: Context) -> list[str]:
            f"{span(1e3 * min(dif.values()), 1e3 * max(dif.values()), 'mV')} peak per tone "
            f"across OUTP-OUTN, {span(1e3 * min(one.values()), 1e3 * max(one.values()), 'mV')} "
            f"peak per tone at OUTP alone, with the third-order products {num(rej)} dB under the "
-           f"tones. No compression point or larger-signal swing was simulated."]
+           f"tones. Compression points: the large-signal table under Gain step."]
     return out
 
 
@@ -647,6 +651,11 @@ def block_table(cx: Context) -> list[str]:
     for row in pair_cfg.get("spec", []):
         emit(row["name"], row, cx.pair, "[L]", "lna_pair",
              "lna_pair extracted; cascode, loads and bias schematic")
+    cas_cfg = tomllib.loads((ROOT / "signoff" / "lna_cascode.toml").read_text())
+    for row in cas_cfg.get("spec", []):
+        emit(row["name"], row, cx.cascode, "[C]", "lna_cascode",
+             "lna_cascode's extraction" if row["name"] == "gate_net_cap" else
+             "lna_cascode extracted; pair, load, bias and followers schematic")
     if missing:
         raise DatasheetError("figures missing from the run and not pending: " + ", ".join(missing))
     if not cx.run.values.get(("model_match", "tt")) and any(w == "M" for _, w in cx.chars.values()):
@@ -657,7 +666,8 @@ def block_table(cx: Context) -> list[str]:
                   "\"not run\": it is, but the run holds no run of it (the run predates it). Rows: every row of "
                   "signoff/zapduo.limits.toml and signoff/lna_pair.limits.toml (the "
                   "specification's, locked) and the project's own rows of signoff/zapduo.toml "
-                  f"({', '.join(own_rows())})."]
+                  f"({', '.join(own_rows())}) and signoff/lna_cascode.toml "
+                  f"({', '.join(r['name'] for r in cas_cfg.get('spec', []))})."]
 
 
 def deck_emf(deck: str) -> float:
@@ -704,7 +714,7 @@ def block_gain_source(cx: Context) -> list[str]:
 
 
 def block_gain_step(cx: Context) -> list[str]:
-    """Low-gain figures at each corner, and the large-signal and settling figures where run."""
+    """Low-gain figures at each corner, and the settling figures where run."""
     def fig(bench: str, c: str, name: str) -> float:
         f = cx.run.figures(bench, c)
         return need(f, cx.run.bench(bench, c), name)[0]
@@ -740,18 +750,68 @@ def block_gain_step(cx: Context) -> list[str]:
                             ("output common-mode drop, to high gain (V)", "cm_se_drop_to_high_v", 3),
                             ("least output common mode (V)", "cm_se_min_v", 3)):
         out.append(f"| {label} | " + " | ".join(f"{fig('settle', c, name):.{nd}f}" for c in settled) + " |")
-    tt = []
-    for label, bench, name in (("input 1 dB compression, SE, high gain (dBm)", "compress", "p1db_dbm@tt_diff_0_glow_0"),
-                               ("input 1 dB compression, SE, low gain (dBm)", "compress", "p1db_dbm@tt_diff_0_glow_1"),
-                               ("input 1 dB compression, DIFF, high gain (dBm)", "compress", "p1db_dbm@tt_diff_1_glow_0"),
-                               ("input 1 dB compression, DIFF, low gain (dBm)", "compress", "p1db_dbm@tt_diff_1_glow_1"),
-                               ("IIP3, SE, high gain (dBm)", "iip3", "iip3_dbm"),
-                               ("IIP3, SE, low gain (dBm)", "iip3", "iip3_dbm@tt_glow_1")):
-        name, _, where = name.partition("@")
-        tt.append(f"| {label} | {fig(bench, where or 'tt', name):.1f} | {bench} |")
-    out += ["", "Large signal at 500 MHz, tt, available source power ([Z]):", "",
-            "| figure | tt | bench |", "|---|---|---|"] + tt
     return out
+
+
+# name in `make linearity`, figure, label
+LARGE_SIGNAL = [
+    ("p1db_se", "p1db_dbm", "input 1 dB compression, SE, high gain (dBm)"),
+    ("p1db_se_low", "p1db_dbm", "input 1 dB compression, SE, low gain (dBm)"),
+    ("p1db_diff", "p1db_dbm", "input 1 dB compression, DIFF, high gain (dBm)"),
+    ("p1db_diff_low", "p1db_dbm", "input 1 dB compression, DIFF, low gain (dBm)"),
+    ("iip3_low", "iip3_dbm", "IIP3, SE, low gain (dBm)"),
+    ("iip3_high", "iip3_dbm", "IIP3, SE, high gain (dBm): the iip3 row's bench, run again"),
+]
+
+
+def block_large_signal(runs: pathlib.Path, src: Sources | None = None,
+                       z_run: pathlib.Path | None = None) -> tuple[list[str], list[str]]:
+    """The large-signal table at tt from `make linearity`'s runs; a run that failed or lacks its
+    figure is written as not available, with the reason; with z_run, whether the runs simulated
+    its netlists. Returns (lines, misses)."""
+    import linearity
+
+    spec = {name: (bench, at) for name, bench, at, _ in linearity.RUNS}
+    got, misses = {}, []
+    for name, _, _ in LARGE_SIGNAL:
+        try:
+            got[name] = linearity.read_run(runs, name, *spec[name])
+        except linearity.Miss as exc:
+            misses.append(f"{name}: {exc}")
+    nets = sorted({r["netlist"] for r in got.values()})
+    ref = "[N]"
+    if got:
+        t0 = min(r["start"] for r in got.values())
+        t1 = max(r["end"] for r in got.values())
+        text = (f"`make linearity` of {when(t0)} to {t1:%H:%M} UTC: `signoff sim "
+                f"signoff/zapduo.toml BENCH --corner tt -j 1` into {rel(runs)}/NAME, one run each "
+                f"({'; '.join(nets)}); outside CI, recorded in \"zapduo linearity at tt\"")
+        if src is not None:
+            ref = src.add("N", text)
+        head = [f"Large signal at 500 MHz, tt, available source power, from {ref} ({text}):"]
+    else:
+        head = [f"Large signal at 500 MHz, tt: no run of `make linearity` in {rel(runs)}."]
+    out = head + ["", "| figure | tt | run |", "|---|---|---|"]
+    why = dict(ms.split(": ", 1) for ms in misses)
+    for name, fig, label in LARGE_SIGNAL:
+        if name in got:
+            out.append(f"| {label} | {got[name]['figures'][fig]:.1f} | {ref} {name} |")
+        else:
+            short = why[name].split("cannot measure: ")[-1].split(" (")[0]
+            out.append(f"| {label} | not available: {short} (the whole reason is in the "
+                       "linearity record) | - |")
+    tones = [f"{got[n]['figures']['pin_tone_dbm']:.1f} dBm a tone in {g} gain"
+             for n, g in (("iip3_high", "high"), ("iip3_low", "low")) if n in got]
+    out += ["", "The specification's iip3 row (high gain) is judged in the signoff run, under "
+            "Features and key figures; the figure here is the same bench run again beside the "
+            "others." + (f" The iip3 runs' tones: {' and '.join(tones)}." if tones else "")]
+    digests = {r["digest"] for r in got.values()}
+    if z_run is not None and digests:
+        same = digests == {linearity.netlist_digest(z_run)}
+        out[-1] += (" These runs simulated the signoff run's own netlists." if same else
+                    " These runs did not simulate the signoff run's netlists (the circuit "
+                    "changed between them), so their figures and the signoff run's may differ.")
+    return out, misses
 
 
 def block_curves(cx: Context) -> list[str]:
@@ -959,45 +1019,52 @@ def device_area(netlist: pathlib.Path) -> float:
 
 
 def block_area(cx: Context) -> list[str]:
-    area = cx.pair.report["figures"].get("lna_pair.area_um2")
-    if not isinstance(area, (int, float)):
-        raise DatasheetError(f"{rel(cx.pair.path)}/report.json: no lna_pair.area_um2")
-    gds = cx.pair.path / "cells" / "lna_pair" / "flat.gds"
-    if not gds.is_file():
-        raise DatasheetError(f"{gds}: missing")
     import gdstk
 
-    lib = gdstk.read_gds(str(gds))
-    tops = lib.top_level()
-    if len(tops) != 1:
-        raise DatasheetError(f"{gds}: {len(tops)} top cells")
-    (x0, y0), (x1, y1) = tops[0].bounding_box()
-    um = lib.unit / 1e-6
-    w, h = (x1 - x0) * um, (y1 - y0) * um
     nets = cx.run.path / "netlists"
-    pair_net = nets / "lna_pair.spice"
+    drawn = []
+    for name, run, label in (("lna_pair", cx.pair, "[L]"), ("lna_cascode", cx.cascode, "[C]")):
+        area = run.report["figures"].get(f"{name}.area_um2")
+        if not isinstance(area, (int, float)):
+            raise DatasheetError(f"{rel(run.path)}/report.json: no {name}.area_um2")
+        gds = run.path / "cells" / name / "flat.gds"
+        if not gds.is_file():
+            raise DatasheetError(f"{gds}: missing")
+        lib = gdstk.read_gds(str(gds))
+        tops = lib.top_level()
+        if len(tops) != 1:
+            raise DatasheetError(f"{gds}: {len(tops)} top cells")
+        (x0, y0), (x1, y1) = tops[0].bounding_box()
+        um = lib.unit / 1e-6
+        net = nets / f"{name}.spice"
+        if not net.is_file():
+            raise DatasheetError(f"{net}: missing; [Z] did not simulate {name} as its layout")
+        dev = device_area(net)
+        if dev <= 0:
+            raise DatasheetError(f"{net}: no device read")
+        drawn.append((name, label, (x1 - x0) * um, (y1 - y0) * um, dev, area))
     rest = sorted(nets.glob("*.schematic.spice"))
-    if not pair_net.is_file() or not rest:
-        raise DatasheetError(f"{nets}: no lna_pair.spice or schematic netlists")
-    pair_dev = device_area(pair_net)
-    if pair_dev <= 0:
-        raise DatasheetError(f"{pair_net}: no device read")
-    factor = area / pair_dev
-    lines = ["| block | drawn | device area, um2 | area, um2 |", "|---|---|---|---|",
-             f"| lna_pair | yes: {w:.1f} x {h:.1f} um [L] | {pair_dev:,.0f} | {area:,.0f} "
-             f"(the cell, [L]) |"]
+    if not rest:
+        raise DatasheetError(f"{nets}: no schematic netlists")
+    factor = sum(d[5] for d in drawn) / sum(d[4] for d in drawn)
+    lines = ["| block | drawn | device area, um2 | area, um2 |", "|---|---|---|---|"]
+    for name, label, w, h, dev, area in drawn:
+        lines.append(f"| {name} | yes: {w:.1f} x {h:.1f} um {label} | {dev:,.0f} | {area:,.0f} "
+                     f"(the cell, {label}) |")
     est = 0.0
     for p in rest:
         dev = device_area(p)
         est += dev * factor
         lines.append(f"| {p.name.split('.')[0]} | no | {dev:,.0f} | {dev * factor:,.0f} "
                      f"(ESTIMATE) |")
-    lines += [f"| all | | | {area + est:,.0f}, of which {est:,.0f} ESTIMATED |", "",
+    cells = sum(d[5] for d in drawn)
+    lines += [f"| all | | | {cells + est:,.0f}, of which {est:,.0f} ESTIMATED |", "",
               f"Device area: MIM plates and resistor bodies w x l, transistors w x (l + 0.6 um), "
-              f"from the run's netlists ([Z]; lna_pair's extracted one). The drawn pair's cell is "
-              f"{factor:.2f} times its own device area (guard and tap rings, spacing, wiring); the "
-              f"blocks not yet drawn are ESTIMATED at the same factor, which a MIM-heavy block "
-              f"such as lna_bias may beat. Routing between the blocks is not included."]
+              f"from the run's netlists ([Z]; the drawn blocks' extracted ones). The drawn cells "
+              f"are {factor:.2f} times their own device area together (guard and tap rings, "
+              f"spacing, wiring; " + ", ".join(f"{n} {a / d:.2f}" for n, _, _, _, d, a in drawn)
+              + "); the blocks not yet drawn are ESTIMATED at that factor, which a MIM-heavy block "
+              "such as lna_bias may beat. Routing between the blocks is not included."]
     return lines
 
 
@@ -1230,7 +1297,7 @@ def replace_blocks(text: str, blocks: dict[str, list[str]]) -> str:
 
 
 def make(run_path: pathlib.Path, model_runs: pathlib.Path, doc: pathlib.Path,
-         out_dir: pathlib.Path) -> str:
+         out_dir: pathlib.Path, linearity_runs: pathlib.Path = ROOT / "build" / "linearity") -> str:
     run = load_run(run_path, "signoff/zapduo.toml")
     pair = load_run(run_path.parent / "lna_pair", "signoff/lna_pair.toml")
     try:
@@ -1243,14 +1310,19 @@ def make(run_path: pathlib.Path, model_runs: pathlib.Path, doc: pathlib.Path,
         state = "not built"
     else:
         state = "built" if chars else "not run"
-    cx = Context(run, pair, model_runs, Sources(), extracted, netlist, chars, state)
+    cascode = load_run(run_path.parent / "lna_cascode", "signoff/lna_cascode.toml")
+    cx = Context(run, pair, cascode, model_runs, Sources(), extracted, netlist, chars, state)
     cx.src.add("Z", "")
     cx.src.add("L", "")
+    cx.src.add("C", "")
     if not doc.is_file():
         raise DatasheetError(f"{doc}: missing")
     text = doc.read_text()
     written = touchstones(cx, out_dir)
     checks = rerun_checks(cx)
+    large, lin_misses = block_large_signal(linearity_runs, cx.src, run_path)
+    for ms in lin_misses:
+        print(f"datasheet.py: large signal not available: {ms}")
     blocks = {
         "key": block_key(cx),
         "pins": block_pins(cx),
@@ -1258,6 +1330,7 @@ def make(run_path: pathlib.Path, model_runs: pathlib.Path, doc: pathlib.Path,
         "table": block_table(cx),
         "gain_source": block_gain_source(cx),
         "gain_step": block_gain_step(cx),
+        "large_signal": large,
         "curves": block_curves(cx),
         "model": block_model(cx),
         "records": block_records(cx),
@@ -1272,14 +1345,15 @@ def make(run_path: pathlib.Path, model_runs: pathlib.Path, doc: pathlib.Path,
     return replace_blocks(text, blocks)
 
 
-USAGE = "usage: doc/datasheet.py [RUN] [MODEL_RUNS] [--doc FILE] [--touchstone DIR]"
+USAGE = ("usage: doc/datasheet.py [RUN] [MODEL_RUNS] [--doc FILE] [--touchstone DIR] "
+         "[--linearity DIR] [--only large_signal]")
 
 
 def main(argv: list[str]) -> int:
     args, opts = [], {}
     it = iter(argv[1:])
     for a in it:
-        if a in ("--doc", "--touchstone"):
+        if a in ("--doc", "--touchstone", "--linearity", "--only"):
             opts[a] = pathlib.Path(next(it, ""))
         elif a.startswith("-"):
             print(USAGE)
@@ -1293,8 +1367,25 @@ def main(argv: list[str]) -> int:
     model_runs = args[1] if len(args) > 1 else ROOT / "build" / "model"
     doc = opts.get("--doc", DOC)
     out_dir = opts.get("--touchstone", ROOT / "build" / "datasheet")
+    lin = opts.get("--linearity", ROOT / "build" / "linearity").resolve()
+    if "--only" in opts:
+        # the one block that needs no signoff run
+        if str(opts["--only"]) != "large_signal" or args:
+            print(USAGE)
+            return 2
+        try:
+            if not doc.is_file():
+                raise DatasheetError(f"{doc}: missing")
+            lines, misses = block_large_signal(lin)
+            doc.write_text(replace_blocks(doc.read_text(), {"large_signal": lines}))
+        except DatasheetError as exc:
+            print(f"datasheet.py: {exc}")
+            return 1
+        print(f"datasheet.py: filled the large_signal block of {doc} from {lin}"
+              + "".join(f"\n  not available: {ms}" for ms in misses))
+        return 1 if misses else 0
     try:
-        text = make(run.resolve(), model_runs.resolve(), doc, out_dir)
+        text = make(run.resolve(), model_runs.resolve(), doc, out_dir, lin)
     except DatasheetError as exc:
         print(f"datasheet.py: {exc}")
         return 1

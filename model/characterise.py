@@ -591,8 +591,10 @@ class Sim:
         except (KeyError, ValueError) as exc:
             raise CharError(f"{src.name}: a value is missing for {exc}") from None
         c = self.corner
+        # noopiter: the operating point starts with gmin stepping; a drawn rhigh chain's inner
+        # nodes make the plain first Newton step singular, with the same solution after it
         deck = (f"* zapduo characterisation: {name} at corner {c.name} (from model/decks/{src.name})\n"
-                f".include {c.header}\n.include {c.netlist}\n" + body)
+                f".include {c.header}\n.include {c.netlist}\n.options noopiter\n" + body)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         t0 = time.monotonic()

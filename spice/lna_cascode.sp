@@ -2,16 +2,16 @@
 
 .subckt lna_cascode da db oa ob vcas gs vdd vss
 
-* each side 100u in four groups of 25u: 5u fingers, rfmode=1 as the kit's rfnmos
+* each side 100u on, in units of 25u: 3 rf fingers of 8.33u, rfmode=1 as the kit's rfnmos
 * fixed group, always to the output; a side's gm + gmb 16.6 ms at tt
-XM3 oa vcas da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=5 rfmode=1
-XM4 ob vcas db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=5 rfmode=1
+XM3 oa vcas da vss sg13_lv_nmos w=8.33u l=0.13u ng=1 m=3 rfmode=1
+XM4 ob vcas db vss sg13_lv_nmos w=8.33u l=0.13u ng=1 m=3 rfmode=1
 * steered groups to the output, on in high gain
-XM3O oa go da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
-XM4O ob go db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
+XM3O oa go da vss sg13_lv_nmos w=8.33u l=0.13u ng=1 m=9 rfmode=1
+XM4O ob go db vss sg13_lv_nmos w=8.33u l=0.13u ng=1 m=9 rfmode=1
 * steered groups to vdd, on in low gain: k = 3/4, 12 dB
-XM3D vdd gd da vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
-XM4D vdd gd db vss sg13_lv_nmos w=5u l=0.13u ng=1 m=15 rfmode=1
+XM3D vdd gd da vss sg13_lv_nmos w=8.33u l=0.13u ng=1 m=9 rfmode=1
+XM4D vdd gd db vss sg13_lv_nmos w=8.33u l=0.13u ng=1 m=9 rfmode=1
 
 * gate feeds, shared by both sides: 600k x 0.27 pf, vcas dip < 10 mv
 XRGO so go vss rhigh w=0.5u l=186u b=0
@@ -21,9 +21,6 @@ XMPO so ao vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMNO so ao vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPD sd ad vcas vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMND sd ad vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* estimated wiring of the shared gate nets, 150 um each
-cw_go go vss 15f
-cw_gd gd vss 15f
 
 * driver: early edge e; late edge l after 1m x 0.49 pf
 XMN1 gsb gs vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -7,15 +7,15 @@
 xca ga oa cap_cmim w=36u l=36u
 * gate bias 87k rhigh: 0.9 mhz corner, no dc current
 xra vsf ga vss rhigh w=0.5u l=26.7u b=0
-* follower 100u, 1.81 ma at tt, 18 ua/um; 25 rf fingers of 4u
-xmfa vdd ga outp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=25 rfmode=1
-* tail 64 x 1u at l 0.5, gm/id 6.7: quiet, vdsat 0.27 v
-xmta outp vtail vss vss sg13_lv_nmos w=64u l=0.5u ng=64
+* follower 100u, 1.84 ma at tt, 18 ua/um; 10 rf fingers of 10u, rg 7 ohm
+xmfa vdd ga outp vss sg13_lv_nmos w=10u l=0.13u ng=1 m=10 rfmode=1
+* tail 32 x 2u at l 0.5, mt's finger: gm/id 6.7, vdsat 0.27 v
+xmta outp vtail vss vss sg13_lv_nmos w=64u l=0.5u ng=32
 
 * side b: ob to outn, as side a
 xcb gb ob cap_cmim w=36u l=36u
 xrb vsf gb vss rhigh w=0.5u l=26.7u b=0
-xmfb vdd gb outn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=25 rfmode=1
-xmtb outn vtail vss vss sg13_lv_nmos w=64u l=0.5u ng=64
+xmfb vdd gb outn vss sg13_lv_nmos w=10u l=0.13u ng=1 m=10 rfmode=1
+xmtb outn vtail vss vss sg13_lv_nmos w=64u l=0.5u ng=32
 
 .ends lna_follower

@@ -8,7 +8,7 @@ xload oa ob vdd vss lna_load
 xbias ibias vbn vcas vsf vtail vdd vss lna_bias
 xfol oa ob outp outn vsf vtail vdd vss lna_follower
 
-* estimated wire loads, routes outside the drawn pair
+* estimated wire loads, routes between the blocks
 * pad to pair
 cw_ina ina vss 30f
 cw_inb inb vss 30f

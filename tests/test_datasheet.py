@@ -1,7 +1,7 @@
 """The datasheet's own measurement code on inputs whose answer is known: the power breakdown of
 the power bench (benches/lib/post.py), the input reflection from a two-port admittance, the
-Touchstone files, the board model's reading, the timing diagram's VCD reader and decoder, and
-doc/datasheet.py on a missing or garbled run."""
+Touchstone files, the board model's reading, the timing diagram's VCD reader and decoder, the
+large-signal table from the linearity runs, and doc/datasheet.py on a missing or garbled run."""
 import json
 import pathlib
 import shutil
@@ -311,3 +311,57 @@ def test_datasheet_fails_on_a_garbled_run(tmp_path, capsys):
     assert rc == 1
     assert "no number" in capsys.readouterr().out
     assert doc.read_text() == before
+
+
+# the large-signal table from `make linearity`'s runs (tests/cases/linearity)
+
+LIN = CASES / "linearity"
+LIN_POST = "p1db_se/spec/compress/tt_diff_0.0_glow_0.0/post.log"
+
+
+def lin_runs(tmp_path, post=None):
+    d = tmp_path / "linearity"
+    shutil.copytree(LIN / "good", d)
+    if post:
+        shutil.copy(LIN / post, d / LIN_POST)
+    return d
+
+
+def table_row(lines, start):
+    return next(ln for ln in lines if ln.startswith(f"| {start}"))
+
+
+def test_large_signal_from_the_linearity_runs(tmp_path):
+    lines, misses = ds.block_large_signal(lin_runs(tmp_path))
+    assert misses == []
+    assert table_row(lines, "input 1 dB compression, SE, high gain").endswith("| -12.9 | [N] p1db_se |")
+    assert "| 6.1 | [N] iip3_low |" in table_row(lines, "IIP3, SE, low gain")
+    assert "-13.0 dBm a tone in low gain" in lines[-1]
+    lines, _ = ds.block_large_signal(lin_runs(tmp_path / "a"), z_run=LIN / "good" / "p1db_se")
+    assert "simulated the signoff run's own netlists" in lines[-1]
+    z = tmp_path / "a" / "linearity" / "p1db_se"
+    (z / "netlists" / "lna_load.schematic.spice").write_text(".subckt lna_load\n* 434 ohm\n.ends\n")
+    lines, _ = ds.block_large_signal(lin_runs(tmp_path / "b"), z_run=z)
+    assert "did not simulate the signoff run's netlists" in lines[-1]
+
+
+@pytest.mark.parametrize("post, words", [("post_no_p1db.log", "no p1db_dbm"),
+                                         ("post_garbled.log", "does not read")])
+def test_large_signal_missing_or_garbled_is_not_a_number(tmp_path, post, words):
+    lines, misses = ds.block_large_signal(lin_runs(tmp_path, post))
+    assert len(misses) == 1 and words in misses[0]
+    row = table_row(lines, "input 1 dB compression, SE, high gain")
+    assert row.split(" | ")[1].startswith("not available") and words in row
+
+
+def test_large_signal_only_fills_its_block(tmp_path, capsys):
+    doc = tmp_path / "datasheet.md"
+    shutil.copy(ROOT / "doc" / "datasheet.md", doc)
+    before = doc.read_text()
+    assert ds.main(["datasheet.py", "--only", "large_signal", "--linearity",
+                    str(lin_runs(tmp_path, "post_no_p1db.log")), "--doc", str(doc)]) == 1
+    after = doc.read_text()
+    assert "not available" in capsys.readouterr().out
+    head, tail = before.split(ds.begin("large_signal"))
+    assert after.startswith(head) and after.endswith(tail.split(ds.end("large_signal"))[1])
+    assert "| -1.0 | [N] p1db_se_low |" in after

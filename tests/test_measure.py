@@ -411,6 +411,10 @@ def test_staircase_refuses_windows_off_the_period():
         m.staircase_phasors(t, x, x, F0, T_ON, T_STEP, 6)
 
 
+# a settled operating point: M1, M2, the followers, Rs2 and M1r (12.5 x 0.112 mA = 1.4 mA)
+OP_CURRENTS = {"m1": 1.4e-3, "m2": 1.4e-3, "fp": 0.9e-3, "fn": 0.9e-3, "rep": 0.110e-3, "m1r": 0.112e-3}
+
+
 def _compress_files(where, vs, r, n=16, p_first=-40.0, p_step=2.0, op_off=0.0):
     """The files of a compress run: an ideal amplifier vs*tanh(x/vs) of gain 1 from its port
     voltage x (half its source's EMF), split into antiphase outputs; source r ohm (50: SE; 100:
@@ -420,10 +424,12 @@ def _compress_files(where, vs, r, n=16, p_first=-40.0, p_step=2.0, op_off=0.0):
     ea, eb = (emf, 0 * emf) if r == 50 else (emf / 2, -emf / 2)
     y = vs * np.tanh(emf / 2 / vs)
     cols = {"v(emfa)": ea, "v(emfb)": eb, "v(outp)": 0.6 + y / 2, "v(outn)": 0.6 - y / 2,
-            "i_dut_m1": np.full_like(t, 1.4e-3), "i_dut_fp": np.full_like(t, 0.9e-3)}
+            **{f"i_dut_{k}": np.full_like(t, v) for k, v in OP_CURRENTS.items()}}
     (where / "tran.dat").write_text(" ".join(["time", *cols]) + "\n" + "\n".join(
         " ".join(f"{v:.9e}" for v in row) for row in np.column_stack([t, *cols.values()])) + "\n")
-    (where / "op.dat").write_text(f"op_dut_m1 op_dut_fp\n{1.4e-3 * (1 + op_off):.6e} {0.9e-3:.6e}\n")
+    (where / "op.dat").write_text(" ".join(f"op_dut_{k}" for k in OP_CURRENTS) + "\n"
+                                  + " ".join(f"{v * (1 + op_off):.6e}" for v in OP_CURRENTS.values()) + "\n")
+    shutil.copy(CASES / "opcheck" / "run_clean.log", where / "run.log")
     (where / "times.dat").write_text("t_on t_step n_steps f0 r_src\n"
                                      f"{T_ON:.9e} {T_STEP:.9e} {n} {F0:.6e} {r:g}\n")
 
@@ -444,6 +450,13 @@ def test_compress_fails_without_compression_or_data(tmp_path, capsys):
     _compress_files(tmp_path, 0.05, 50.0, op_off=0.05)  # 5 % away from the operating point
     assert post.main(["post.py", "compress", str(tmp_path)]) == 1
     assert "not settled" in capsys.readouterr().out
+    _compress_files(tmp_path, 0.05, 50.0)
+    (tmp_path / "run.log").write_text((CASES / "opcheck" / "run_tran_op.log").read_text())
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
+    assert "transient operating point" in capsys.readouterr().out
+    (tmp_path / "run.log").unlink()
+    assert post.main(["post.py", "compress", str(tmp_path)]) == 1
+    assert "cannot read the ngspice log" in capsys.readouterr().out
     _compress_files(tmp_path, 0.05, 50.0)
     text = (tmp_path / "tran.dat").read_text()
     (tmp_path / "tran.dat").write_text(text.replace("v(emfb)", "v(emfx)"))

@@ -1,17 +1,19 @@
 """The settle bench's figures on a synthetic gain step whose answer is known."""
 import math
+import shutil
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import measure as m  # noqa: E402
 import post  # noqa: E402
 
 TA, TE1, TE2, TW = 2.0e-6, 2.06e-6, 4.06e-6, 20e-9
+TF1 = 2.02e-6  # first write; the operating point's window ends 10 ns before it
 T0, T1, DT = 1.96e-6, TE2 + 1e-6 + TW, 50e-12
 F = 500e6
 G_HIGH, G_LOW = 10.0, 2.5  # 20 dB and 7.96 dB
@@ -55,13 +57,14 @@ def _window_db(t0, res_low, res_high):
     return 20 * math.log10(np.mean(_gain(t, res_low, res_high)))
 
 
-def _write(where, res_low=0.02, res_high=0.05, gs_rises=True, drop=0.0):
+def _write(where, res_low=0.02, res_high=0.05, gs_rises=True, drop=0.0, **op_kw):
     t = np.arange(T0, T1 + DT / 2, DT)
     s = np.sin(2 * math.pi * F * t)
     vin = 1e-3 * s
     cols = {"v(vdd)": np.full_like(t, 1.2),
             "v(se_gs)": np.where((t >= TE1) & (t < TE2) & gs_rises, 1.2, 0.0)}
-    i_m1, i_fp = 1.4e-3, 1.8e-3
+    op = {"m1": 1.4e-3, "m2": 1.4e-3, "fp": 1.8e-3, "fn": 1.8e-3, "rep": 0.110e-3, "m1r": 0.112e-3}
+    op |= op_kw
     g = _gain(t, res_low, res_high)
     for copy in ("se", "df"):
         cm = 0.57 + np.where((t >= TE2) & (t < TE2 + 0.3e-6), -drop, 0.0)
@@ -72,12 +75,14 @@ def _write(where, res_low=0.02, res_high=0.05, gs_rises=True, drop=0.0):
         cols |= {f"v(x{copy}_dut.vcas)": 0.838 - np.where((t >= TE1) & (t < TE1 + 50e-9), 0.008, 0.0),
                  f"v(x{copy}_dut.da)": np.full_like(t, 0.25),
                  f"v(x{copy}_dut.db)": np.full_like(t, 0.25),
-                 f"i_{copy}_m1": np.full_like(t, i_m1), f"i_{copy}_fp": np.full_like(t, i_fp)}
+                 **{f"i_{copy}_{k}": np.full_like(t, v) for k, v in op.items()}}
     head = "time " + " ".join(cols)
     rows = np.column_stack([t] + list(cols.values()))
     np.savetxt(where / "tran.dat", rows, header=head, comments="", fmt="%.9g")
-    (where / "times.dat").write_text(f"t_a t_e1 t_e2 t_w\n{TA:g} {TE1:g} {TE2:g} {TW:g}\n")
-    (where / "op.dat").write_text(f"op_se_m1 op_se_fp op_df_m1 op_df_fp\n{i_m1:g} {i_fp:g} {i_m1:g} {i_fp:g}\n")
+    (where / "times.dat").write_text(f"t_a t_e1 t_e2 t_w t_f1\n{TA:g} {TE1:g} {TE2:g} {TW:g} {TF1:g}\n")
+    names = [f"op_{c}_{k}" for c in ("se", "df") for k in op]
+    (where / "op.dat").write_text(" ".join(names) + "\n" + " ".join(f"{v:g}" for v in [*op.values()] * 2) + "\n")
+    shutil.copy(CASES / "opcheck" / "run_clean.log", where / "run.log")
 
 
 def _figures(where, capsys):
@@ -129,3 +134,22 @@ def test_settle_refuses_missing_or_garbled_data(tmp_path, capsys):
     (tmp_path / "tran.dat").write_text("time v(se_gs)\n1e-6 garbage\n")
     assert post.main(["post.py", "settle", str(tmp_path)]) == 1
     assert "cannot measure" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spoil, what", [
+    (lambda d: (d / "run.log").unlink(), "run.log"),
+    (lambda d: (d / "times.dat").write_text(f"t_a t_e1 t_e2 t_w\n{TA:g} {TE1:g} {TE2:g} {TW:g}\n"), "t_f1"),
+    (lambda d: (d / "op.dat").write_text((d / "op.dat").read_text().replace("op_df_m1r", "op_df_m1x")),
+     "op_df_m1r"),
+    (lambda d: shutil.copy(CASES / "opcheck" / "run_tran_op.log", d / "run.log"), "transient operating point")])
+def test_settle_refuses_a_missing_or_failed_op_check(tmp_path, capsys, spoil, what):
+    _write(tmp_path)
+    spoil(tmp_path)
+    assert post.main(["post.py", "settle", str(tmp_path)]) == 1
+    assert what in capsys.readouterr().out
+
+
+def test_settle_refuses_a_pair_off_m1r(tmp_path, capsys):
+    _write(tmp_path, m1=1.06 * 12.5 * 0.112e-3, m2=1.06 * 12.5 * 0.112e-3)
+    assert post.main(["post.py", "settle", str(tmp_path)]) == 1
+    assert "m1/m1r" in capsys.readouterr().out

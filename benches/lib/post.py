@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
+import opcheck  # noqa: E402
 
 # Bands and points of the specification's rows.
 GAIN_BAND = (0.15e9, 1.0e9)
@@ -158,6 +159,13 @@ def _settle(d: pathlib.Path, a: dict, prefix: str, t0: float, t1: float) -> None
     print(f"settled ({prefix}): " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in sorted(errs.items())))
 
 
+def _opcheck(d: pathlib.Path, a: dict, prefixes, t0: float, t1: float) -> None:
+    """A bench started from its operating point: the operating point against the design and the
+    window before the stimulus against the operating point (opcheck.check_run)."""
+    worst = opcheck.check_run(d, a, prefixes, t0, t1)
+    print("op check: largest " + ", ".join(f"{k} {100 * v:.3f} %" for k, v in worst.items()))
+
+
 def _tread(d: pathlib.Path) -> tuple[dict, dict]:
     """The transient data (tran.dat) and the deck's window times and frequencies (times.dat)."""
     a = m.read_wrdata(d / "tran.dat")
@@ -201,8 +209,8 @@ def ring(d: pathlib.Path) -> None:
     t_kick = tm["t_kick"]
     t = a["time"]
     ratios, directs = {}, {}
+    _opcheck(d, a, [f"s{s}" for s in range(1, 6)], t_kick - 20e-9, t_kick)
     for s in range(1, 6):
-        _settle(d, a, f"s{s}", t_kick - 20e-9, t_kick)
         vp, vn, va, vb = m.need(a, f"v(s{s}_outp)", f"v(s{s}_outn)", f"v(s{s}_ina)", f"v(s{s}_inb)")
         for tag, x in (("outp", vp), ("outn", vn), ("incm", (va + vb) / 2)):
             r, dpp = m.ring_ratio(t, x, t_kick)
@@ -271,7 +279,7 @@ def tran(d: pathlib.Path) -> None:
 def iip3(d: pathlib.Path) -> None:
     a, tm = _tread(d)
     t0, t1, t_on = tm["t_meas"], tm["t_stop"], tm["t_on"]
-    _settle(d, a, "dut", t_on - 50e-9, t_on)
+    _opcheck(d, a, ["dut"], t_on - 50e-9, t_on)
     t, vs, vp, vn = m.need(a, "time", "v(sa)", "v(outp)", "v(outn)")
     f1, f2 = tm["f1"], tm["f2"]
     tones = m.spectrum_lines(t, vs, [f1, f2], t0, t1, 10e-12)
@@ -347,7 +355,7 @@ def compress(d: pathlib.Path) -> None:
     t_on, t_step, f0, r = tm["t_on"], tm["t_step"], tm["f0"], tm["r_src"]
     n = int(round(tm["n_steps"]))
     t = np.real(m.need(a, "time")[0])
-    _settle(d, a, "dut", t_on - 50e-9, t_on)
+    _opcheck(d, a, ["dut"], t_on - 50e-9, t_on)
     ea, eb, vp, vn = m.need(a, "v(emfa)", "v(emfb)", "v(outp)", "v(outn)")
     e, out = m.staircase_phasors(t, np.real(ea - eb), np.real(vp - vn), f0, t_on, t_step, n)
     pin = np.array([m.dbm(abs(x) / 2.0, r) for x in e])  # available: half the emf into r
@@ -384,6 +392,9 @@ def settle(d: pathlib.Path) -> None:
     a, tm = _tread(d)
     ta, te1, te2, tw = tm["t_a"], tm["t_e1"], tm["t_e2"], tm["t_w"]
     t = np.real(a["time"])
+    if "t_f1" not in tm:
+        raise m.MeasureError("times.dat has no t_f1, the first write's start")
+    _opcheck(d, a, ["se", "df"], tm["t_f1"] - 50e-9, tm["t_f1"] - 10e-9)
     _settle(d, a, "se", ta, ta + tw)
     _settle(d, a, "df", ta, ta + tw)
     win = {"high": (ta, ta + tw),

@@ -1,0 +1,2 @@
+.subckt lna_bias
+.ends

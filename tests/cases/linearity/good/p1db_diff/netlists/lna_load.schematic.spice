@@ -1,0 +1,2 @@
+.subckt lna_load
+.ends

@@ -1,0 +1,2 @@
+.subckt lna_cascode
+.ends

@@ -1,0 +1,2 @@
+.subckt lna_follower
+.ends

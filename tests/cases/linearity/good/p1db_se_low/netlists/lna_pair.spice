@@ -1,0 +1,3 @@
+* extracted
+.subckt lna_pair ina inb da db vbn se vdd vss
+.ends

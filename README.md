@@ -41,11 +41,11 @@ bits and runs inside the whole circuit's transients. The datasheet is [doc/datas
 | file | subcircuit | holds |
 |---|---|---|
 | spice/lna_pair.sp | `lna_pair ina inb da db vbn se vdd vss` | M1, M2 (25 RF fingers of 5.2u/0.13u), the two 2 pF cap_cmim cross-couplings, 83 kohm rhigh gate bias, switch MSW (500u in 20 fingers) and its identical dummy MDU, the switch driver; drawn by layout/lna_pair.py |
-| spice/lna_cascode.sp | `lna_cascode da db oa ob vcas gs vdd vss` | per side a fixed group (25u) and a steered group (75u) to the output and a dump group (75u) to VDD, 5u/0.13u RF fingers; the two shared gate nets with 500 kohm rhigh feeds, their vcas-level switches and the make-before-break driver from GS |
+| spice/lna_cascode.sp | `lna_cascode da db oa ob vcas gs vdd vss` | per side a fixed group (25u) and a steered group (75u) to the output and a dump group (75u) to VDD, 8.33u/0.13u RF fingers; the two shared gate nets with 600 kohm rhigh feeds, their vcas-level switches and the make-before-break driver from GS; drawn by layout/lna_cascode.py |
 | spice/lna_load.sp | `lna_load oa ob vdd vss` | two rppd loads of 434 ohm, body to VSS |
-| spice/lna_bias.sp | `lna_bias ibias vbn vcas vsf vtail vdd vss` | temperature-shaping mirror (rsil over rppd, 8:1 density step) from IBIAS, low-voltage cascode replica of M1/M3 at 1/12.5, vcas and vtail branches, filtered vsf, MIM decoupling, start-up device |
-| spice/lna_follower.sp | `lna_follower oa ob outp outn vsf vtail vdd vss` | 1.95 pF C_ac, 87 kohm rhigh gate bias from vsf, NMOS followers of 25 RF fingers of 4u/0.13u, 64u/0.5u tails |
-| spice/zapduo.sp | `zapduo ina inb outp outn ibias se gs vdd vss` | the top: the five blocks and, in one marked section, the estimated wire loads of the routes outside the drawn pair |
+| spice/lna_bias.sp | `lna_bias ibias vbn vcas vsf vtail vdd vss` | temperature-shaping mirror (rsil over rppd, 8:1 density step, 8u fingers) from IBIAS, low-voltage cascode replica of M1/M3 at 1/12.5, vcas and vtail branches, filtered vsf, MIM decoupling, start-up device |
+| spice/lna_follower.sp | `lna_follower oa ob outp outn vsf vtail vdd vss` | 1.95 pF C_ac, 87 kohm rhigh gate bias from vsf, NMOS followers of 10 RF fingers of 10u/0.13u, 64u/0.5u tails in 2u fingers |
+| spice/zapduo.sp | `zapduo ina inb outp outn ibias se gs vdd vss` | the top: the five blocks and, in one marked section, the estimated wire loads of the routes between the blocks |
 
 Pins: INA, INB (RF inputs at the pair's sources, DC a few mV above VSS through the chokes), OUTP,
 OUTN (to the mixer; OUTP follows the M1 side, in phase with INA), IBIAS (100 uA into the IP),
@@ -288,9 +288,10 @@ bug), and signoff must see it fail a check that passes without it:
 
     make            simulate the whole LNA at typical in both modes: gain, S11, NF and phase error
     make test       the project's tests (pytest), then `make layout` and `signoff run` on each
-                    configuration in signoff/ (zapduo.toml, the whole LNA; lna_pair.toml, the
-                    drawn core's DRC, LVS and its own row)
-    make layout     draw lna_pair (layout/lna_pair.py) into build/gds/lna_pair.gds
+                    configuration in signoff/ (zapduo.toml, the whole LNA; lna_pair.toml and
+                    lna_cascode.toml, the drawn blocks' DRC, LVS and their own rows)
+    make layout     draw lna_pair and lna_cascode (layout/lna_pair.py, layout/lna_cascode.py, with
+                    their shared primitives in layout/prims.py) into build/gds/
     make crossings  outside CI: the shortest benches at the crossings of the specification's
                     ranges, ring and tran at the worst two, and the table doc/crossings.md
     make logic      the control logic's Icarus benches; make flow: its OpenROAD flow
@@ -298,6 +299,9 @@ bug), and signoff must see it fail a check that passes without it:
                     depends on it)
     make settle     outside CI: the settle bench at the five corners, its table doc/settle.md and
                     the plot doc/img/settle.png (doc/settle.py)
+    make linearity  outside CI: at tt, iip3 in low gain (and again in high gain) and the four
+                    compression staircases (SE and DIFF, both gains), three runs at a time; the
+                    record doc/linearity.md (doc/linearity.py), which lists its misses
     make chars      the model bench at the five corners into build/model/
     make sweeps, make twotone, make compare
                     outside CI, the model's records (doc/sweeps.md, doc/twotone.md, doc/compare.md)
@@ -329,30 +333,34 @@ Also: `make tables` (regenerates the gm/ID tables in tables/ with tables/gmid.py
 ## Layout of the repository
 
 - spice/: the blocks and the top level. benches/: the plain ngspice decks of every row, the board
-  and port models (board.sp) and the measurement code (lib/measure.py, lib/post.py), which turns
-  each deck's data into figures. benches/blocks/: each block's own bench.
-- layout/lna_pair.py: the drawn core (gdstk, with the kit's PCells made one at a time by KLayout's
-  Python); its sizes are parameters at the top and follow spice/lna_pair.sp.
+  and port models (board.sp) and the measurement code (lib/measure.py, lib/post.py, the
+  operating-point check lib/opcheck.py, the drawn blocks' figures lib/blocks.py), which turns each
+  deck's data into figures. benches/blocks/: each block's own bench.
+- layout/: the drawn blocks, lna_pair.py and lna_cascode.py (gdstk, with the kit's PCells made one
+  at a time by KLayout's Python), and prims.py, the primitives they share; each script's sizes are
+  parameters at the top and follow its block's netlist.
 - model/: the model (zapduo.py), its characterisation (characterise.py, with its deck templates
   in model/decks/), the model bench's command (bench.py) and the records' generator (records.py).
 - rtl/: the control register, its benches (rtl/tb/) and their runner; flow/: its flow script,
   configuration and constraints.
 - tables/: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos (generated by tables/gmid.py).
-- signoff/: the locked limits (unchanged copies), the two configurations and the pending list.
+- signoff/: the locked limits (unchanged copies), the configurations (zapduo.toml, lna_pair.toml,
+  lna_cascode.toml) and the pending list.
 - crossings/: the crossings' configuration (outside signoff/, so CI does not run it), the runner
   and the table generator.
 - tests/: pytest of the measurement code on resistive attenuators, passive networks and known
   signals (balanced pads for DIFF noise, tanh compressors for the staircase, a synthetic gain step
   for the settle figures), of the crossings table, of the noise of the resistors the NF benches
-  rely on, of the model's equations and the characterisation's fits, and of the datasheet's
-  generators;
+  rely on, of the model's equations and the characterisation's fits, of the operating-point check,
+  the gate-net capacitance reader and the bench-time table, and of the datasheet's and the
+  linearity record's generators;
   tests/cases/: inputs those tests use; tests/faults/: the planted faults.
 - doc/: every document, plot and generator: datasheet.md (its blocks generated by datasheet.py,
   with plot_model.py and timing.py, the serial port's diagram from an Icarus run of
   timing_tb.sv), design-notes.md (each design failure met, with cause and fix),
   design_review.rst (the cases of the second review of the plan), crossings.md, settle.md,
-  sweeps.md, twotone.md and compare.md (generated records), results.py, plots.py, settle.py and
-  plot_layout.py, and img/.
+  linearity.md, sweeps.md, twotone.md and compare.md (generated records), results.py, plots.py,
+  settle.py, linearity.py and plot_layout.py, and img/.
 
 ## Review table
 

@@ -236,6 +236,47 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
   whole-circuit configuration plants a slip in a block that is still a schematic (a dropped digit
   in RL2's length: gain_diff 14.5 dB at ss_hot and 14.1 dB at ff_hot on a patched copy).
 
+## lna_cascode drawn and extracted
+
+layout/lna_cascode.py, with the primitives it shares with layout/lna_pair.py in layout/prims.py.
+Each side is a column of seven rfnmos units of 25 um (3 fingers of 8.33 um), bottom up O D D F O O
+D (O steered to the output, D dumped to VDD, F fixed): each group's centroid sits mid-column, so a
+gradient along the column moves the three groups alike and k stays 3/4 on each side; the two
+columns mirror about the pair's axis, so a gradient across it moves both sides' groups alike. The
+units' guard rings coincide at a 3.98 um pitch. Six Metal3 bars run over each column (da, oa and
+VDD twice), with one Via2 where a bar crosses a stripe of its net; each unit's gate leaves its
+gate ring on the inner side in Metal2 to one of five Metal4 buses on the axis (vcas twice, go
+twice, gd on the axis). The driver, the vcas-level switches, the rhigh feeds and the delay
+capacitor sit left of side A, away from oa and ob: eleven NMOS below eleven PMOS, one Metal3
+track a net above and below the rows, nets on both sides joined by Metal2 links; the three rhigh
+resistors as 22 segments of 31 um in series (LVS merges them); the 18 um MIM beside them. go, gd
+and vcas reach the buses on Metal5 below the columns.
+
+- **First draws: DRC found six kinds of error, LVS one.** Metal1 area of the gate-contact pads
+  (0.29 um square, 0.084 um2 against 0.09): pads 0.32 um square. pSD and EXTBlock spacing between
+  the resistor segments at a 0.9 um pitch (0.04 um gaps): 0.86 um, where the implants abut and
+  merge. A Metal2 notch where a resistor end's Via1 pad and Via2 pad differed in size: one pad for
+  both. Metal2 spacing between the feed stacks at 0.6 um: 0.8 um. TopMetal1 under 1.64 um wide
+  at the capacitor's strap: 1.8 um. LVS: vcas's track in the logic ended short of its line to the
+  buses, so the two PMOS switches' sources formed a net of their own; the track now runs to the
+  line.
+- **Fingers.** The schematic's 5 um fingers (70 RF fingers for both sides) became 8.33 um (42):
+  a 25 um unit is 3 fingers, and the steered fraction stays 9 to 3 fingers. The rows barely moved
+  (ac_se at tt, cascode still a schematic: gain_min 20.18 dB against 20.1 dB, step 12.28 dB).
+- **Gate-net capacitance (R23).** From the extraction (the row gate_net_cap of
+  signoff/lna_cascode.toml, benches/lib/blocks.py reading the simulated netlist): go 24.8 fF to
+  VSS, 6.7 fF to vcas, 0.5 fF to VDD; gd 24.2 fF to VSS, 11.6 fF to VDD, 3.0 fF to vcas; the most
+  24.8 fF against 100 fF. The schematic's estimate (15 fF each to VSS) left the netlist.
+- **The model's characterisation stopped on a warning.** With the drawn cascode, ngspice reported
+  a singular matrix at an inner node of an rhigh chain in the first Newton step of cascode_dc's
+  operating point, then found it by gmin stepping; characterise.py fails on that warning. Every
+  characterisation deck now asks for `.options noopiter`, which starts with gmin stepping: the
+  same solution to the last printed digit (v(da) 0.260463 V at tt), no warning.
+- **Extraction factor.** power at tt (`signoff sim ... power --corner tt -j 1`, the same deck both
+  ways, six other single-thread runs on the machine): 38.1 s with the cascode as a schematic
+  (pair extracted), 60.5 s with both extracted: 1.59 times. The cascode brings 42 RF fingers, 22
+  plain transistors, 22 resistor segments and one MIM.
+
 ## Crossings
 
 - **One DIFF operating point at fs came out wrong.** In a crossings run on an earlier state of the
@@ -314,8 +355,9 @@ and DIFF copies side by side:
 - Two passes (parameter logic): the operating point with the logic out and the SE copy's pins
   held through ctl_drive (SE at VDD, GS at 0: its SE-mode, high-gain point), then the logic in for
   the one transient (an Icarus run serves one analysis).
-- M1 and M2 currents are read in M3 and M4, which carry the same DC current, so the probes hold on
-  the extracted pair.
+- M1 and M2 currents are read at the pins, as in the operating-point checks (How the currents are
+  read): INA's choke ammeter plus V(INA) over its Rp, INB's the same in the DIFF copy, and in the
+  SE copy M2 from the two loads; no probe sits in a device of the extracted pair or cascode.
 - Supply ramp 20 ns; tones from 300 ns before t_meas (2 us); time step at most 100 ps.
 - post.py: V(SE) low until 2 ns before the eighth rise and near VDD at t_meas (se_before_v,
   se_after_v), the M1, M2 and follower currents of both copies within 2 % of their operating point,
@@ -424,7 +466,8 @@ gave a = 0.83 (SE) and d = 1.51 (DIFF) at 500 MHz, tt.
 **lna_cascode.** See the gain step below. Each side keeps the 100u of the first cascode (gm/ID
 12.5 at L 0.13; gm + gmb 16.6 mS, 60 ohm at da, which keeps the da pole near 18 GHz). VDS in high
 gain (op, schematic): 0.34 V at tt, 0.36 V at ss_cold, 0.22 V at ss_hot and 0.19 V at ff_hot, against
-a Vdsat of about 0.15 V.
+a Vdsat of about 0.15 V. Drawn in units of 25u, three RF fingers of 8.33u each: a side is the fixed
+unit, three steered and three dump units (21 fingers; lna_cascode drawn and extracted, above).
 
 **lna_load.** rppd at 260 ohm/sq, 5.0 um wide (0.25 mA/um) and 8.1 um long: 434 ohm at tt (429 ohm
 for l 8u, about 13 ohm of heads). I*RL is 0.61 V at tt, 0.51 V at ss_cold (oa 0.57 V) and 0.64 V at
@@ -455,13 +498,17 @@ together, so their ratio holds within 4.5 %. V(IBIAS) = Vgs(Msa) + IBIAS*Rs1 is 
   0.12 V at ss_cold, where Mp1 has only VDD - vcas = 0.19 V).
 - Start-up: with vcas low M3r cannot take I_r, nr rises and Ms (0.3u) pulls the PMOS gates down;
   in operation it sees about 0.3 V of Vgs and carries a few nA.
-- vtail: Mp2 (I_r/4) through 11.9 kohm, which drops 0.3 V so that Mp2's Vsd (0.49 V) is near
-  Mp0's (0.46 V), into the diode Mt (1u at L 0.5, 25 uA/um, gm/ID 6.7): a low gm/ID halves the
-  tails' noise current against gm/ID 12 (0.056 to 0.035 of F per tail at ss_hot), and its Vdsat
-  of about 0.2 V fits the 0.45 V that the tails keep at ss_cold. 2.5 pF: 300 ohm at 150 MHz.
+- vtail: Mp2 (I_r/2, 48u as Mp0) through 6.0 kohm (rppd 2u by 46u), which drops 0.34 V, into the
+  diode Mt (one 2u finger at L 0.5, the tails' finger, 25 uA/um, gm/ID 6.7): a low gm/ID halves
+  the tails' noise current against gm/ID 12 (0.056 to 0.035 of F per tail at ss_hot), and its
+  Vdsat of about 0.2 V fits the 0.45 V that the tails keep at ss_cold. Mp2's Vsd is 0.28 V at tt
+  (op); the first cut's text gave 0.49 V, near Mp0's, for its 11.9 kohm, where the op read 0.27 V
+  at tt and 0.13 V at ss_hot (the branch then ran about 15 % under its ratio). 2.5 pF: 300 ohm at
+  150 MHz, -38 dB from VDD (-44.8 dB with the first cut's 1u Mt at I_r/4; bias_tb at tt).
 - vsf: VDD through 11 kohm rhigh into 5.0 pF, a 2.9 MHz pole (-34 dB at 150 MHz), 55 ns (80 ns
   at ss_cold).
-- Supply current of the block: 347 uA at tt (bias_tb), IBIAS on top. Decoupling criterion over
+- Supply current of the block: about 375 uA at tt (bias_tb; 347 uA before Mt took the tails'
+  2u finger at I_r/2), IBIAS on top. Decoupling criterion over
   150 MHz to 1 GHz: |Z| <= 400 ohm and VDD to the net <= -30 dB (bias_tb).
 
 **lna_follower.** Gates at vsf put the outputs at VDD - Vgs: 0.57 V at tt, 0.42 V at ss_cold,
@@ -475,13 +522,14 @@ rhigh 5-8 ohm).
   division 0.97; the bottom plate on oa, the driven side, about 20 fF, estimated in the top level.
 - Gate bias 87 kohm rhigh: 0.9 MHz high-pass with C_ac; its noise current into the core's 440 ohm
   adds 0.003 of F per side at 200 MHz; the gates settle after power-up within 1.5 us at ss_cold.
-- Follower 100u (25 fingers of 4u, rfmode=1) at 1.81 mA, 18 uA/um, gm 18.7 mS: the followers and
-  tails were 0.29 of F at ss_hot, 1 GHz at 0.89 mA in 80u, 0.24 at 1.1 mA in 100u and 0.16 at
-  1.6-1.8 mA, against the gate load on oa (0.7 fF/um) and power.
-- Tail 64 x 1u at L 0.5u, the vtail diode's density: gm/ID 6.7, gamma 0.83, half the noise
-  current of a gm/ID-12 tail.
+- Follower 100u at 1.81 mA, 18 uA/um, gm 18.7 mS: the followers and tails were 0.29 of F at
+  ss_hot, 1 GHz at 0.89 mA in 80u, 0.24 at 1.1 mA in 100u and 0.16 at 1.6-1.8 mA, against the gate
+  load on oa (0.7 fF/um) and power. Written as 10 RF fingers of 10u (rfmode=1, 7 ohm of gate
+  resistance; 25 of 4u before, Device budget below).
+- Tail 64u at L 0.5u in 32 fingers of 2u, the vtail diode's finger and density: gm/ID 6.7, gamma
+  0.83, half the noise current of a gm/ID-12 tail.
 
-**Top level, estimated wire loads** (routes outside the drawn pair, about 0.1 fF/um on Metal2 to
+**Top level, estimated wire loads** (routes between the blocks, about 0.1 fF/um on Metal2 to
 Metal4 with fringe): pad to pair 30 fF a pin (the pair's own wiring, its capacitors' bottom plates
 and the switch's metal, 90 fF a pin, are in its extraction); pair to cascode 10 fF; oa, ob 30 fF
 (10 fF of route and C_ac's bottom plate, 1.95 pF at 36 um square: 20 fF); follower outputs to the
@@ -491,8 +539,8 @@ edge, about 100 um, 10 fF; bias nets 5 to 10 fF (decoupled by MIM, these only sl
 benches/board.sp: per pin a 220 nH choke with 1.5 ohm DCR in series and 13.8 kohm across it
 (Q = 20 at 500 MHz), a 0.15 pF pad and a 1 nF DC block from the source; IBIAS 100 uA from VDD with
 1 Mohm and 0.2 pF beside it, ramped with the supply; SE and GS through 1 kohm with 50 ps edges
-(ctl_drive). The pair's currents are read as the sum of the three cascode groups of each side,
-which carry the same DC current as M1 and M2, so the probes hold on the extracted pair.
+(ctl_drive). The pair's currents are read at the board's ammeters and the loads' drops, never in
+a device of a drawn block (Operating-point checks, below).
 - balance: SE at 1 GHz with device mismatch (fixed seeds); phase_err_deg = |180 - phase(outp/outn)|,
   amp_err_db = |20 log |outp/outn||.
 - modes: SE and DIFF copies side by side, each with its own bias source and board; delta_db at
@@ -523,11 +571,11 @@ which carry the same DC current as M1 and M2, so the probes hold on the extracte
   is all output noise over the part due to both legs (measure.nf_db with their densities added in
   power; tested on a balanced matched pad, whose NF is its loss).
 - iip3: two tones 500 and 510 MHz at -25 dBm a tone in high gain; the same deck with glow = 1
-  (the row iip3_low, `at = {glow = 1}`) raises the tones by 12 dB in low gain. The currents must be
+  (`--at glow=1`, in `make linearity`) raises the tones by 12 dB in low gain. The currents must be
   within 2 % of their operating point over the 50 ns before the tones start (with the tones on,
   their mean moves by itself); a 100 ns rectangular-window DFT puts every tone and product on a
   bin; IIP3 = P_tone + (P_fund - P_IM3)/2.
-- compress: one copy a run (`at = {diff, glow}`, four stretch rows at tt), a 500 MHz tone whose
+- compress: one copy a run (`--at diff=D --at glow=G`, four runs at tt in `make linearity`), a 500 MHz tone whose
   available power steps by 1.5 dB every 40 ns (20 periods), from -30 dBm in high gain and -22 dBm
   in low gain; the gain of each step from the tone phasors over its last 20 ns against the source
   EMF; P1dB where the gain first falls 1 dB under the mean of the first steps (measure.p1db_dbm).
@@ -541,11 +589,96 @@ which carry the same DC current as M1 and M2, so the probes hold on the extracte
   0.5 us (else the bench fails: no final value). It also prints vcas's dip, da's and db's least
   value and the outputs' common-mode excursion after each edge, each from a one-period mean.
 
+## Device budget
+
+A drawn block is simulated finger by finger: each RF finger, and each finger of a plain device
+with ng fingers, becomes an instance of its own. So before the followers and the bias block are
+drawn, their schematics get fewer, wider fingers, and each mirror keeps one finger width for a
+ratio device and its reference. The counts below are the MOS instances that an extraction would
+give (RF fingers counted by m, plain ones by ng). Resistors and capacitors (4 in lna_follower,
+10 in lna_bias) are not counted, and neither are the loads, which have no fingers.
+
+| block | before | after |
+|---|---|---|
+| lna_follower | 178: followers 2 x 25 RF of 4u, tails 2 x 64 of 1u | 84: followers 2 x 10 RF of 10u, tails 2 x 32 of 2u |
+| lna_bias | 78 | 55 |
+| both | 256 | 139 |
+
+lna_pair (94, drawn) and lna_cascode (92 in 5u fingers, 64 in 8.33u fingers) are not changed here.
+
+- Followers: 10 RF fingers of 10u (the rfnmos PCell's widest) instead of 25 of 4u, 100u in
+  total as before. The kit's 40 ohm rgo is now shared by 10 fingers, not 25, and each finger's
+  poly is 2.5 times longer. The model's op gives 7.0 ohm of gate resistance per follower, against
+  3.0 ohm (tt). In noise_se's table, the gate-resistance part of each follower rises from 0.0017
+  to 0.0040 of F at ss_hot, 200 MHz (from 0.0019 to 0.0046 at 1 GHz). The two followers as a
+  whole stay at 0.074 at 200 MHz and fall from 0.104 to 0.102 at 1 GHz. With their tails they
+  are 0.060 of F at ss_hot and ff_hot, 1 GHz, against the plan's 0.15. The 10u fingers also lower
+  the followers' Vgs by 21 mV (narrow-width effect, tt), so the outputs sit 21 mV higher and the
+  tails get that much more Vds. The same change with the old tails and bias gave 3.98 dB at
+  ss_hot and 19.26 dB least SE gain (noise_se, ac_se).
+- Tails: each tail mirrors the vtail diode Mt, across blocks, so a tail finger must be Mt's.
+  Against a 1u Mt kept as it was, 64u in 8u fingers carried 26 % more than 64u in 1u fingers at tt
+  and 42 % more at ss_cold (hand-run op: a 1u diode at the branch current into 64u of each finger
+  width at 0.45 V). So Mt becomes one 2u finger at the same density (28 uA/um, gm/ID 6.7). The
+  vtail branch then carries I_r/2 instead of I_r/4: Mp2 is 48u like Mp0, and 6.0 kohm replaces
+  11.9 kohm with the same 0.34 V drop. Each tail becomes 32 fingers of 2u. The cost is 29 uA more
+  in the bias block at tt. VDD to vtail is -38.0 dB instead of -44.8 dB (benches/blocks/bias_tb.sp
+  at tt, hand-run on the schematic), against the block's -30 dB criterion. 4u fingers (tails of
+  16, Mt at I_r, Mp2 96u) would give 113 instead of 139, but they cost 86 uA, and VDD to vtail read
+  -31.2 dB (same bench), so they were not taken.
+- Mirrors in 8u fingers, with one finger width for each ratio: Msa 2 and Msb 16 (8:1), Mq0 and
+  Mq1 6 each (1:1), Mp0 6, Mp1 3 and Mp2 6 (2:1:2). The kit's nmos and pmos PCells take fingers
+  up to 10u, so 16u for Msa means two 8u fingers. M1r, M3r, Mn0 and Mnc keep the replica fingers
+  of the pair and cascode. Msa's wider fingers lower V(IBIAS) by 15 mV, and the shaping mirror's
+  output does not move: the pair's current is the same at tt, +0.10 % at ss_hot and -0.08 % at
+  ss_cold (ac_se's id_m1_ma).
+
+The followers draw 0.9 % more current at tt and 1.8 % more at ss_hot. Of that, 0.6 to 0.7 %
+comes from their lower Vgs. The rest comes from Mt's wider finger, which sits 7 mV lower at tt
+and 9 mV lower at ss_hot and gives Mp2 that much more Vsd. Mp2 runs at 0.28 V of Vsd at tt and
+0.13 V at ss_hot, where its branch is 14 to 15 % under its ratio to Mp0, both before and after
+this change.
+
+Figures before and after. Each comes from `signoff sim signoff/zapduo.toml BENCH --corner C -j 1`
+on 2026-12-23 between 22:18 and 22:45 UTC, with lna_pair extracted and the rest as schematics
+(the cascode in its 5u RF fingers). balance gives the worst of its mismatch samples.
+
+| figure (bench), before / after | tt | ss_hot | other corners |
+|---|---|---|---|
+| NF, dB (noise_se) | 3.406 / 3.396 | 3.990 / 3.977 | ff_hot 3.963 / 3.951 |
+| F - 1 at 1 GHz (noise_se) | 1.191 / 1.186 | 1.506 / 1.498 | ff_hot 1.490 / 1.484 |
+| followers and tails, share of F at 1 GHz | 0.048 / 0.046 | 0.062 / 0.060 | ff_hot 0.062 / 0.060 |
+| least SE gain, dB (ac_se, at 1 GHz) | 20.08 / 20.21 | 19.13 / 19.26 | ss_cold 20.20 / 20.32 |
+| S11, dB (ac_se) | -17.07 / -17.08 | -16.69 / -16.70 | ss_cold -15.92 / -15.91 |
+| pair current, mA (ac_se id_m1_ma) | 1.4095 / 1.4095 | 1.5558 / 1.5574 | ss_cold 1.0872 / 1.0863 |
+| least DIFF gain, dB (ac_diff) | 20.19 / 20.32 | 19.32 / 19.45 | |
+| Sdd11, dB (ac_diff) | -11.15 / -11.15 | -11.04 / -11.05 | |
+| phase error, deg (balance) | 1.85 / 1.83 | 1.95 / 1.94 | |
+| amplitude error, dB (balance) | 1.64 / 1.64 | 1.73 / 1.73 | |
+| supply power, mW (power) | 8.32 / 8.39 | 7.59 / 7.69 | ss_cold 5.41 / 5.47 |
+| followers' current, mA (power) | 3.64 / 3.67 | 3.41 / 3.47 | ss_cold 2.47 / 2.50 |
+| tail Vds, V (power) | 0.573 / 0.594 | 0.446 / 0.466 | ss_cold 0.415 / 0.436 |
+| IBIAS margin, V (power) | 0.407 / 0.422 | 0.248 / 0.264 | ss_cold 0.242 / 0.259 |
+| model's SE gain error, dB (model) | 0.249 / 0.249 | | |
+| func, dB (tran) | | | ss_cold 21.05 / 21.13 |
+
+The same runs of noise_se, ac_se and power at 22:47 to 22:58 UTC, with the cascode's schematic in
+three RF fingers of 8.33u per 25u unit (the fingers of its layout) and the benches as they stood
+then, gave before / after: NF 3.373 / 3.363 dB at tt, 3.956 / 3.942 dB at ss_hot and
+3.931 / 3.920 dB at ff_hot. Followers and tails were 0.063 / 0.060 of F at ss_hot, 1 GHz, and
+0.063 / 0.061 at ff_hot. The pair's current was 1.4249 mA at tt both times and 0.10 % higher at
+ss_hot after. Power at tt was 8.35 / 8.43 mW. The model bench at tt, after the change, gave an
+SE gain error of 0.237 dB.
+
+Not run on this change: ring, iip3, compress, settle, stab, modes, noise_diff and pair_match,
+and the corner ff_cold. The followers and the bias block are not drawn yet, so none of these
+figures comes from their extraction, and the time saved is not measured.
+
 ## The gain step
 
 lna_cascode takes the step by current steering after the pair, so the pair's bias and gm stay.
-Each side's 100u cascode is four groups of 25u (5 fingers of 5u; the first cascode's 4u fingers
-do not split in four): a fixed group at vcas that always feeds the output, a steered group (75u)
+Each side's 100u cascode is four groups of 25u (first 5 fingers of 5u, since the first cascode's
+4u fingers do not split in four; 3 fingers of 8.33u since it was drawn): a fixed group at vcas that always feeds the output, a steered group (75u)
 to the output and a dump group (75u) to VDD. High gain: the steered group's gate net go at vcas,
 the dump group's gd at VSS. Low gain: the reverse, so three quarters of the signal current goes to
 VDD (k = 3/4, 20 log 4 = 12.04 dB) while the width that is on, the cascodes' Vgs and da's DC point
@@ -559,7 +692,8 @@ current) gives the late edge l. ao = e and l switches go, ad = not (e or l) swit
 groups that come on follow the early edge and the groups that go off follow the late one, so the
 switch is make-before-break, and da never sees less than the full cascode width. Each gate net
 is fed through an rhigh (600 kohm) into its own gate capacitance (about 0.27 pF with both sides
-and 15 fF of estimated wiring), which ramps the on-coming gates; no capacitor sits on a switched
+and its wiring: 15 fF estimated, 65 fF (go) and 61 fF (gd) extracted to all nets, lna_cascode drawn and
+extracted), which ramps the on-coming gates; no capacitor sits on a switched
 gate net.
 
 ac_se and ac_diff (both gains, one deck each; `signoff sim ... --corner C`, lna_pair extracted):
@@ -603,13 +737,15 @@ expected.
   differential output, as M1's noise does. This reading is not proved; what was run is the NF
   with and without the floating net, and its dependence on the net's capacitance to ground (edited
   copies with a capacitor on go and gd at ss_hot): 3.99 dB with 20 fF, 4.06 dB with 100 fF,
-  4.13 dB with 300 fF. The netlist carries 15 fF of estimated wiring on each shared gate net:
-  3.99 dB at ss_hot, 3.96 dB at ff_hot and 3.40 dB at tt, so the stretch row nf_typ (3.5 dB at tt)
+  4.13 dB with 300 fF. With 15 fF of estimated wiring on each shared gate net (the schematic of
+  that landing): 3.99 dB at ss_hot, 3.96 dB at ff_hot and 3.40 dB at tt, so the stretch row nf_typ (3.5 dB at tt)
   is met for the first time.
   The common-mode input admittance stays passive in both gains (stab: least Re(Y) of the DIFF
   common mode 5.7 mS in high gain and 7.4 mS in low gain at tt).
 - **Fault**: the driver's second inverter on gs instead of gsb (tests/faults/gs_driver_polarity.patch)
-  inverts the step: gain_se 7.3 dB at ss_hot on a patched copy, caught by gain_se at every corner.
+  inverts the step: gain_se 7.3 dB at ss_hot on a patched copy, caught by gain_se at every corner
+  while the cascode was a schematic; since it is drawn, the patch reaches no simulated netlist,
+  and signoff/lna_cascode.toml catches it by LVS.
 - **SE amplitude balance in low gain.** The plan expected the SE amplitude error to stay as in
   high gain, since both sides steer the same fraction. The balance bench in low gain (printed, no
   row) gives 2.55 to 3.48 dB at 1 GHz over 30 mismatch samples at tt, against 1.35 to 1.64 dB in
@@ -638,3 +774,215 @@ expected.
   second clean-clone run alone on the machine took 24 min 28 s; iip3 in low gain still started
   late and ended last. Not fixed yet: shorter power-up windows for the
   transient benches, or the settle bench's second edge sooner, are the levers.
+
+## Where high gain compresses
+
+Input P1dB at tt is about -13 dBm in high gain and about -1 dBm in low gain (SE), 12 dB apart,
+so the pair's current does not set the high-gain figure. Run: an edited copy of the compress
+deck (build/ only; the same staircase from -30 dBm, SE, high gain, saving oa, ob, da, db, the
+follower gates, OUTP, OUTN, the cascode and follower currents and the tails' currents), `signoff
+sim` at tt on 2026-12-23 22:18 UTC, lna_pair extracted, the rest schematic (the cascode in units
+of three 8.33u RF fingers, the followers 25 RF fingers of 4u); P1dB -12.9 dBm. Again at 22:55
+with the followers as 10 RF fingers of 10u and the bias block's new fingering, the netlists that
+`make linearity` of 23:10 UTC simulated (the same sha256 in its record): every gain in the table
+within 0.03 dB and every voltage and current within 1 mV and 0.01 mA, the followers adding 0.04
+dB at -13.5 dBm. Gain of each step from the EMF, against the first step, at the nodes along the
+path:
+
+| available power (dBm) | da - db | oa - ob | ga - gb | OUTP - OUTN | M3's least Vds (V) | least V(oa) (V) | M1's least current (mA) |
+|---|---|---|---|---|---|---|---|
+| -22.5 | +0.18 | -0.04 | -0.04 | -0.04 | 0.174 | 0.388 | 1.01 |
+| -18.0 | +0.86 | -0.16 | -0.16 | -0.17 | 0.097 | 0.260 | 0.77 |
+| -15.0 | +1.86 | -0.47 | -0.47 | -0.50 | 0.061 | 0.151 | 0.55 |
+| -13.5 | +2.32 | -0.77 | -0.77 | -0.82 | 0.050 | 0.095 | 0.43 |
+| -12.0 | +2.61 | -1.20 | -1.20 | -1.28 | 0.042 | 0.042 | 0.31 |
+
+At rest oa is 0.58 V and da 0.26 V: the cascode M3 has 0.32 V of Vds against a saturation
+voltage of 0.175 V (an op of the first run's circuit). Its Vds reaches that at about -22.5 dBm, where oa's
+trough is 0.19 V under rest; from there the gain at oa - ob falls, and at -13.5 dBm oa's trough
+is 0.095 V, 50 mV above da. The cascode in triode no longer takes the pair's signal current
+whole, so da - db grows (+2.3 dB) while oa - ob shrinks. The followers add 0.05 dB at -13.5 dBm
+(OUTP's trough 0.195 V puts the tail at 1.47 mA for that instant, from 1.82 mA), and M1's current
+still has 0.43 mA (of 1.42 mA) at its trough: the pair and the output stage are not what clips.
+So high gain compresses at oa and ob, on the side of the M1 branch first (SE, its larger swing),
+from the cascode's headroom: its 0.32 V between da and oa.
+
+In low gain (the same copy with glow = 1) oa rests at 1.05 V and carries a quarter of the
+signal: the gain at oa - ob first rises 0.25 dB as M1's current falls under 0.1 mA in its
+troughs (from about -7 dBm), then falls; at -1 dBm it is down 0.55 dB and OUTP - OUTN 0.92 dB, the
+followers taking the rest as OUTP's trough reaches 41 mV. Not probed: DIFF, and corners other than
+tt. More headroom for the cascode (oa higher at rest, a smaller load or current) is the lever;
+no change was tried.
+
+## Operating-point checks
+
+ring, iip3, compress and settle start their transient from the operating point: the supply, IBIAS
+(ibias_src with `ramp=0`) and the SE and GS lines (ctl_drive with `ramp=0`) hold their values
+from t = 0, and the kick, the tones or the first serial write come 0.2 us in. tran and power keep
+the 20 ns supply ramp, so start-up is still simulated at every corner. A DC solution is an
+equilibrium of the transient started from it, so each of the four checks its operating point
+against the design (benches/lib/opcheck.py, called by post.py; a failed check fails the bench): M1
+and M2 within 5 % of each other and each within 5 % of 12.5 times the replica M1r's own drain
+current (M1 is 25 fingers of 5.2u, M1r two), M1r within 10 % of Rs2's current (the bias block's
+state, below), the two followers within 5 % of each other, ngspice's log (run.log in the run's
+folder) showing the transient's start and no "transient op" (a missing or unreadable log fails),
+and each of these currents' mean over the 20 to 50 ns before the stimulus within 2 % of its
+operating-point value. Differences are taken over the mean of the two currents.
+
+How the currents are read. Signoff renumbers an extracted block's devices, so no current is read in
+a device of lna_pair or lna_cascode. M1 is the INA pin's DC current on the board: the choke's
+ammeter (vchk) plus V(INA)/13.8 kohm in its Rp; nothing else on INA carries DC (the dummy switch
+is off), so this is M1's source current in both modes and both gains. In DIFF, M2 is read at INB
+the same way. In SE the switch shorts INB on the chip and the pin sees only part of M2's current,
+so M2 = M1 (VDD - V(ob))/(VDD - V(oa)): the two loads are the same rppd at nearly the same
+voltages, so load A carrying M1's pin current is the reference resistor for load B, at the
+corner's resistor model and temperature. In high gain each load carries its side's whole current;
+in low gain both sides steer the same share to VDD (shared gate nets), so the ratio holds there
+too, 0.05 to 0.07 % low (the two sides' drains differ by a few mV). In a transient, M2 is the
+operating point's load conductance times VDD - V(ob). A reference rppd of the loads' size (w 5u
+l 8.1u, body to ground, fed 1.4 mA) read 434.2 ohm at tt and gave M1 from the load's drop within
+1e-6, but it needs high gain, so the ratio is used. M1r's current is read in the device,
+@n.<copy>.xbias.xm1r.nsg13_lv_nmos[ids]: lna_bias is still a schematic, so its device names hold;
+once it is drawn and extracted its devices are renumbered like the pair's, and M1r will need
+another read. Rs2's current (net sb, rppd w 1u l 7.7u, body to VSS), which the 1:1 PMOS mirror
+copies into M3r and M1r, is V(sb)/R, R from the bench's own rppd of that size, body to ground, fed
+1.14 x IBIAS (about Rs2's current). The followers are still read in their devices (xfol.xmfa,
+xfol.xmfb). ac_se's and ac_diff's id_m1_ma, id_m2_ma and id_m1_low_ma, and the pair currents that
+power adds up and tran checks, come from the same reads.
+
+Against the device probes they replace (each side's three cascode groups), with both in the decks,
+`signoff sim` at tt on a copy of the tree (lna_pair extracted, the rest schematic, 2026-12-23
+22:27 to 22:45 UTC): M1 and M2 agree within 6e-7 in ring's five copies, iip3, compress, settle,
+power, ac_se and ac_diff; the SE M2 of low gain reads 0.06 % low (hand op, below). 12.5 x Rs2's
+current is 1.4192 mA against M1's 1.4249 mA; M1r itself carries 115.3 uA, 1.6 % above Rs2's
+113.5 uA.
+
+The pair against M1r at 5 %, and Rs2 as a second check at 10 %. The PMOS mirror copies Rs2's
+current into the replica with its two drains at different voltages: M1r carries -1.8 to +4.6 % more
+than Rs2 over the five corners, most at ff_cold (1.32 V); the pair's current rises 2.1 to 4.4 % in
+low gain, and SE adds M2's 1.4 to 1.8 %. Operating points by hand (op only, SE and DIFF copies of
+the circuit of ring's tt run below, lna_pair extracted, the rest schematic), the worse half against
+12.5 x Rs2's current and against 12.5 x M1r's:
+
+| corner | high gain, Rs2 | low gain, Rs2 | against 12.5 x M1r, worst |
+|---|---|---|---|
+| tt | +2.0 % | +5.0 % | 3.5 % |
+| ss_hot | -3.3 % | +1.7 % | 2.6 % |
+| ss_cold | -3.2 % | -1.2 % | 2.2 % |
+| ff_cold | +6.0 % | +8.2 % | 3.8 % |
+| ff_hot | +1.0 % | +5.4 % | 3.7 % |
+
+Against Rs2's current 5 % fails ring at ff_cold in high gain (M2 6.0 % above), and iip3 and
+compress in SE low gain at tt, ff_cold and ff_hot; against M1r's own current the pair is within
+3.8 % at every corner and both gains, so the architecture's 5 % holds for the replica itself and
+the mirror's error in front of it is checked on its own. That second check, M1r within 10 % of
+Rs2's current, is kept because Rs2 alone catches the bias block's second state (M1r off, vbn low,
+the pair off), where Rs2 still carries IBIAS's share: there the pair agrees with 12.5 x M1r (both
+near zero) and only M1r against Rs2 fails, by nearly 200 %. Its 10 %: the mirror's copy error is at
+most 4.6 % (ff_cold), 4.49 % in ring's ff_cold run below; 5 % would leave 0.4 % between a good
+block and a failed check at that corner, while a mirror at twice or half its current is 67 % off
+and the second state nearly 200 %, so 10 % is a little over twice the largest copy error and far
+below any broken state. The check fails a dead half, both halves at twice or half the mirror's
+current, both halves dead, M1r dead under a live pair, the second state, M1r 12 % off Rs2, the pair
+6 % off 12.5 x M1r either way and a swapped sign (tests/test_opcheck.py). A cascoded or
+drain-matched PMOS mirror in lna_bias would take most of the 4.6 % away.
+
+settle's GS edges stay 2 us apart: with the second edge 1.5 us after the first, the bench's own
+test that low gain has a final value (within 0.05 dB over its last 0.5 us) failed at ss_cold
+(0.078 dB).
+
+Results of the earlier check, the pair against 12.5 x Rs2's current at 10 %, before M1r was read,
+`signoff sim` of each bench alone at each corner (2026-12-23 22:45 to 00:03 UTC, lna_pair
+extracted, the rest schematic; lna_bias's finger counts changed during these runs, same widths;
+iip3 and compress in SE and high gain), the largest difference of each kind over a bench's copies,
+and the bench's figure (no_ring's ratio, iip3 in dBm, P1dB in dBm, step_settle in dB; iip3's row
+is judged at tt only):
+
+| bench | corner | M1/M2 (%) | pair/(12.5 x Rs2) (%) | followers (%) | window (%) | figure |
+|---|---|---|---|---|---|---|
+| ring | tt | 1.646 | 2.05 | 0.000 | 0.008 | 2.52e-07 |
+| ring | ss_hot | 1.401 | 3.31 | 0.000 | 0.004 | 1.45e-07 |
+| ring | ss_cold | 1.460 | 3.22 | 0.000 | 0.015 | 2.28e-07 |
+| ring | ff_cold | 1.743 | 6.05 | 0.000 | 0.015 | 2.55e-07 |
+| ring | ff_hot | 1.427 | 0.96 | 0.000 | 0.003 | 1.19e-07 |
+| iip3 | tt | 1.646 | 2.04 | 0.000 | 0.009 | -2.22 |
+| iip3 | ss_hot | 1.401 | 3.34 | 0.000 | 0.004 | -5.64 |
+| iip3 | ss_cold | 1.460 | 3.22 | 0.000 | 0.017 | -2.47 |
+| iip3 | ff_cold | 1.743 | 6.05 | 0.000 | 0.016 | 2.31 |
+| iip3 | ff_hot | 1.427 | 0.96 | 0.000 | 0.004 | -5.44 |
+| compress | tt | 1.646 | 2.04 | 0.000 | 0.009 | -12.9 |
+| compress | ss_hot | 1.401 | 3.34 | 0.000 | 0.004 | -14.5 |
+| compress | ss_cold | 1.460 | 3.22 | 0.000 | 0.017 | -14 |
+| compress | ff_cold | 1.743 | 6.05 | 0.000 | 0.016 | -11.4 |
+| compress | ff_hot | 1.427 | 0.96 | 0.000 | 0.004 | -14.5 |
+| settle | tt | 1.646 | 2.04 | 0.000 | 0.033 | 0.00554 |
+| settle | ss_hot | 1.401 | 3.34 | 0.000 | 0.016 | 0.000551 |
+| settle | ss_cold | 1.460 | 3.22 | 0.000 | 0.053 | 0.107 |
+| settle | ff_cold | 1.743 | 6.05 | 0.000 | 0.048 | 0.0552 |
+| settle | ff_hot | 1.427 | 0.96 | 0.000 | 0.008 | 0.000563 |
+
+The transient currents stay within 0.06 % of the operating point before the stimulus at every
+corner. The runs of `make linearity` at tt (2026-12-23 23:13 to 23:17 UTC, the same benches: iip3
+in both gains, the four compression staircases, DIFF through INB's ammeter) pass it too, SE low
+gain with M2 5.0 % above 12.5 x Rs2's current.
+
+Results of the check as it is now, the pair against 12.5 x M1r at 5 % and M1r against Rs2 at
+10 %, `signoff sim` of each bench alone on the work tree (2026-12-24 00:04 to 00:27 UTC, lna_pair
+and lna_cascode extracted, lna_load, lna_bias and lna_follower schematic; iip3 in SE low gain,
+`--at glow=1`; compress in SE high gain), the largest difference of each kind over a bench's
+copies and the bench's figure, as above:
+
+| bench | corner | M1/M2 (%) | pair/(12.5 x M1r) (%) | M1r/Rs2 (%) | followers (%) | window (%) | figure |
+|---|---|---|---|---|---|---|---|
+| ring | ff_cold | 1.743 | 1.554 | 4.493 | 0.000 | 0.013 | 2.12e-07 |
+| iip3, low gain | tt | 1.677 | 3.468 | 1.569 | 0.000 | 0.015 | 5.63 |
+| iip3, low gain | ff_cold | 1.755 | 3.710 | 4.493 | 0.000 | 0.034 | 4.29 |
+| iip3, low gain | ff_hot | 1.547 | 3.624 | 1.731 | 0.000 | 0.006 | 8.16 |
+| compress | tt | 1.646 | 1.176 | 1.569 | 0.000 | 0.008 | -12.9 |
+| settle | tt | 1.646 | 1.176 | 1.569 | 0.000 | 0.032 | 0.0153 |
+
+All pass; the closest are the pair at 3.71 % of 12.5 x M1r (SE low gain at ff_cold, M2 above)
+against 5 %, and M1r at 4.49 % above Rs2 (ff_cold) against 10 %. M1r carries 98.65 uA at ff_cold
+and 115.34 uA at tt, and its window difference prints as 0.000 % in every run. Not run with this check: ring at the
+other four corners, iip3 in high gain, compress and settle at the other corners, the DIFF and low
+gain staircases of `make linearity`; their operating points are those of the hand table above. With
+lna_cascode extracted, step_settle at tt reads 0.0153 dB against 0.00554 dB in the earlier table
+(lna_cascode schematic there); that change was not looked into.
+
+A broken copy, ring at tt with M2's gate tied to VSS through 1 kohm (an edited copy of the run's
+deck in build/, with a temporary include in the extracted lna_pair; ngspice by hand, post.py on
+its folder), has M2 at 4.9 nA and M1 at 1.348 mA: the check fails it (M1 and M2 differ by 200 %).
+The old test alone, the pre-kick window against the operating point, passed four of its five
+copies (M2 within 1.0 to 1.2 % of its 4.9 nA) and failed the fifth only on the relative noise of
+that nA current.
+
+Cost and figures, before (2 us after the supply ramp) and after (from the operating point), both
+`signoff sim` at tt on the same copy of the tree (lna_pair extracted, the rest schematic,
+2026-12-23 22:17 to 23:25 UTC); CPU is user plus system time of the whole `signoff sim`
+(/usr/bin/time):
+
+| bench | CPU before (s) | CPU after (s) | simulated before | simulated after | figure before | figure after |
+|---|---|---|---|---|---|---|
+| ring | 512 | 127 | 2.21 us | 0.41 us | no_ring 2.49e-06 | 2.50e-07 |
+| iip3 | 713 | 263 | 2.1 us | 0.6 us | iip3 -2.166 dBm | -2.167 dBm |
+| compress | 184 | 128 | 2.6 us | 1.0 us | p1db -12.911 dBm | -12.912 dBm |
+| settle | 484 | 349 | 5.08 us | 3.5 us | step_settle 0.00292 dB | 0.00258 dB |
+| the four | 1894 | 867 | | | | |
+
+At ss_cold, the same way: no_ring 8.06e-06 before and 2.22e-07 after; step_settle 0.104 dB
+before and 0.131 dB after.
+
+The other locked rows' benches were run before and after at tt and ss_cold where their decks
+changed: ac_se and ac_diff (gain_se, gain_diff, s11_se, s11_diff, step_se, step_diff, s11_se_low,
+s11_diff_low and the printed id_m1_ma, id_m2_ma, id_m1_low_ma), power (power, ibias_margin; tt
+only) and tran (func_tt, func) read the same to every printed digit; their analyses did not
+change, only where the pair currents are read. noise_se, noise_diff, modes, balance, stab and
+model were not rerun (their decks did not change).
+
+Two rows moved by more than their noise, both toward the circuit's steady state. no_ring fell
+tenfold at tt and 36-fold at ss_cold: 2 us after the ramp the bias was still settling, and that
+drift, through the 50 MHz high-pass, was most of the late window's residue; both are at the
+numerical floor against the 0.1 limit. step_settle at ss_cold rose from 0.104 to 0.131 dB: 2 us
+after the ramp the high-gain gain at ss_cold was still 0.05 dB short of its steady value
+(21.151 dB, against 21.200 dB from the operating point and 21.206 dB in ac_se's AC at 500 MHz),
+and the return to high gain is now measured against the settled value.
