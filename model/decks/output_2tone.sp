@@ -19,7 +19,8 @@ idb1 db 0 dc $id2
 rgdb db ndb $rdb
 vndb ndb 0 dc $vdb
 cdb db 0 $cdb
-.options method=trap reltol=1e-4
+* trtol 50: the 5 ps step cap sets the accuracy; the drawn cascode at ss_cold cut steps to 0.4 ps
+.options method=trap reltol=1e-4 trtol=50
 .control
 set wr_vecnames
 set wr_singlescale

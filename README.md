@@ -11,8 +11,9 @@ Differential and Single-Ended Inputs" (IEEE Microwave and Wireless Components Le
 Section II; on SG13G2 the low-voltage NMOS share the substrate, so the gain comes from the
 capacitor cross-coupling and the sizing, not from body cross-coupling. Every block is a
 hand-written ngspice subcircuit sized from gm/ID tables of the kit's devices. The core, lna_pair,
-is drawn (layout/lna_pair.py), passes the kit's DRC and LVS, and every row runs on its extracted
-netlist; the other blocks are still simulated as schematics. The RF path is simulated as the
+and the steering cascode, lna_cascode, are drawn (layout/lna_pair.py, layout/lna_cascode.py), pass
+the kit's DRC and LVS, and every row runs on their extracted netlists; the loads, bias and
+followers are still simulated as schematics. The RF path is simulated as the
 kit's RF MOS extracts, finger by finger with its gate resistance, substrate network and
 non-quasi-static terms (`rfmode=1`), and the bias current rises with temperature so that the
 pair's gm holds from -40 to 85 C. A switched gain step for strong blockers (pin GS, the control
@@ -177,6 +178,21 @@ pair with the cascode, loads and bias as schematics: -16.2 dB at ss_cold, its wo
 extracted wiring capacitance (lna_pair.wiring_fF), 89 fF of it from each pin to VSS. The
 extraction is capacitance only; the metal's resistance (the switch's path, the feeds) is not
 simulated.
+
+lna_cascode is drawn by layout/lna_cascode.py (its primitives shared with the pair's in
+layout/prims.py): each side a column of seven rfnmos units of 25 um (three fingers of 8.33 um),
+bottom up O D D F O O D (O steered to the output, D dumped to VDD, F fixed), so that each group's
+centroid sits mid-column and the steered fraction stays 3/4 on each side under a gradient; the
+two columns mirrored about the pair's axis, their guard rings merged; Metal3 bars over each
+column for da, oa and VDD; each unit's gate out on the axis side to five Metal4 buses (vcas and go
+twice, gd on the axis), so that go and gd each join both sides; the driver (eleven NMOS under
+eleven PMOS), the vcas-level switches, the three rhigh feeds (22 segments of 31 um in series) and
+the 0.49 pF delay MIM beside side A, away from oa and ob; a p+ substrate ring around the whole and
+every port labelled on metal.
+
+![lna_cascode layout](doc/img/lna_cascode_layout.png)
+
+<!-- CASCODE_LAYOUT_FIGURES -->
 
 ## Model
 

@@ -272,6 +272,17 @@ and vcas reach the buses on Metal5 below the columns.
   operating point, then found it by gmin stepping; characterise.py fails on that warning. Every
   characterisation deck now asks for `.options noopiter`, which starts with gmin stepping: the
   same solution to the last printed digit (v(da) 0.260463 V at tt), no warning.
+- **The output stage's two-tone stalled at ss_cold with the drawn cascode.** The model bench's
+  output_2tone deck (cascode, load and followers alone, 200 ns on a 5 ps step cap, trapezoidal,
+  reltol 1e-4) did not finish in the characterisation's 600 s at ss_cold in the clean-clone CI
+  run, so model_match and model_match_low were not measured there and the wire-slip fault could
+  not be judged; at the other corners it took 100 to 113 s. Over the first 2 ns at ss_cold the
+  truncation-error control took 4,590 steps (0.4 ps) against 455 at tt, and 1,427 with the
+  cascode as its schematic; neither the rhigh chains (as ideal resistors) nor the wiring
+  capacitors (removed) changed it, so it comes from the RF fingers' own networks. Fix: trtol 50
+  for that deck alone, so that the 5 ps cap sets the step (448 steps over the 2 ns): 136 s at
+  ss_cold, and at tt the fundamental and the third-order product at 490 MHz agree with trtol 7's
+  within 4e-6 relative (IM3 -55.5463 dB both ways; runs by hand on the CI run's deck).
 - **Extraction factor.** power at tt (`signoff sim ... power --corner tt -j 1`, the same deck both
   ways, six other single-thread runs on the machine): 38.1 s with the cascode as a schematic
   (pair extracted), 60.5 s with both extracted: 1.59 times. The cascode brings 42 RF fingers, 22
