@@ -361,14 +361,14 @@ def block_runs(cx: Context) -> list[str]:
              f"- [L] `signoff run {pair.config}` of {when(pair.stamp)}: the drawn lna_pair alone "
              f"(the kit's DRC and LVS, its row on the extracted pair with the cascode, loads and "
              f"bias as schematics); verdict SIGNOFF {pair.report['verdict']}.",
-             f"- [C] `signoff run {cas.config}` of {when(cas.stamp)}: the drawn lna_cascode alone "
+             f"- [D] `signoff run {cas.config}` of {when(cas.stamp)}: the drawn lna_cascode alone "
              f"(the kit's DRC and LVS, its rows on the extracted cascode with the pair, load, bias "
              f"and followers as schematics); verdict SIGNOFF {cas.report['verdict']}."]
     for label, text in cx.src.items:
-        if label not in ("Z", "L", "C"):
+        if label not in ("Z", "L", "D"):
             lines.append(f"- [{label}] {text}")
     lines += ["", f"Z-labelled figures are transistor simulations with {cx.netlist}; L- and "
-              "C-labelled ones the drawn pair's and the drawn cascode's own runs; figures from the "
+              "D-labelled ones the drawn pair's and the drawn cascode's own runs; figures from the "
               "model (model/zapduo.py) say so wherever they stand."]
     return lines
 
@@ -653,7 +653,7 @@ def block_table(cx: Context) -> list[str]:
              "lna_pair extracted; cascode, loads and bias schematic")
     cas_cfg = tomllib.loads((ROOT / "signoff" / "lna_cascode.toml").read_text())
     for row in cas_cfg.get("spec", []):
-        emit(row["name"], row, cx.cascode, "[C]", "lna_cascode",
+        emit(row["name"], row, cx.cascode, "[D]", "lna_cascode",
              "lna_cascode's extraction" if row["name"] == "gate_net_cap" else
              "lna_cascode extracted; pair, load, bias and followers schematic")
     if missing:
@@ -1023,7 +1023,7 @@ def block_area(cx: Context) -> list[str]:
 
     nets = cx.run.path / "netlists"
     drawn = []
-    for name, run, label in (("lna_pair", cx.pair, "[L]"), ("lna_cascode", cx.cascode, "[C]")):
+    for name, run, label in (("lna_pair", cx.pair, "[L]"), ("lna_cascode", cx.cascode, "[D]")):
         area = run.report["figures"].get(f"{name}.area_um2")
         if not isinstance(area, (int, float)):
             raise DatasheetError(f"{rel(run.path)}/report.json: no {name}.area_um2")
@@ -1314,7 +1314,7 @@ def make(run_path: pathlib.Path, model_runs: pathlib.Path, doc: pathlib.Path,
     cx = Context(run, pair, cascode, model_runs, Sources(), extracted, netlist, chars, state)
     cx.src.add("Z", "")
     cx.src.add("L", "")
-    cx.src.add("C", "")
+    cx.src.add("D", "")
     if not doc.is_file():
         raise DatasheetError(f"{doc}: missing")
     text = doc.read_text()

@@ -64,9 +64,11 @@ def main(argv: list[str]) -> int:
     except FileNotFoundError as exc:
         print(f"results.py: {exc}")
         return 1
-    where = (f"{', '.join(drawn)} as its extracted layout (C only), every other block as a schematic"
+    names = " and ".join(drawn)
+    where = (f"{names} as {'its' if len(drawn) == 1 else 'their'} extracted "
+             f"layout{'' if len(drawn) == 1 else 's'} (C only), every other block as a schematic"
              if drawn else "every block as a schematic")
-    netlist = f"{', '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
+    netlist = f"{names} extracted, the rest schematic" if drawn else "schematic"
     out = [BEGIN, "",
            f"From `signoff run signoff/zapduo.toml` of {stamp:%Y-%m-%d %H:%M} UTC: {where} (with "
            "junction areas and the estimated wire loads of the routes outside the drawn blocks), "
@@ -241,10 +243,10 @@ def times_block(run: pathlib.Path, stamp) -> list[str]:
     times = bench_times(run)
     total = sum(t for _, t in times.values())
     out = [f"From the same `signoff run` ({stamp:%Y-%m-%d %H:%M} UTC): each bench's runs (one "
-           "corner, sample or `at` point a run, one ngspice thread each) and their seconds, each "
-           "run timed from the first file written in its folder to the last (so about its CPU "
-           "time, since a run is one thread), largest first; a fault is its patched copy's whole "
-           "run.", "",
+           "corner, sample or `at` point a run, one ngspice thread each, with Icarus beside it in "
+           "tran and settle) and their seconds, each run timed from the first file written in its "
+           "folder to the last: its wall-clock span, which is its CPU time only while no run waits "
+           "for a core; largest first; a fault is its patched copy's whole run.", "",
            "| bench | runs | seconds | share |", "|---|---|---|---|"]
     for name, (n, t) in sorted(times.items(), key=lambda kv: -kv[1][1]):
         out.append(f"| {name} | {n} | {t:.0f} | {100 * t / total:.1f} % |")

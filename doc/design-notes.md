@@ -283,6 +283,17 @@ and vcas reach the buses on Metal5 below the columns.
   for that deck alone, so that the 5 ps cap sets the step (448 steps over the 2 ns): 136 s at
   ss_cold, and at tt the fundamental and the third-order product at 490 MHz agree with trtol 7's
   within 4e-6 relative (IM3 -55.5463 dB both ways; runs by hand on the CI run's deck).
+- **Rows with the cascode drawn** (the clean-clone CI run of 2026-12-24, pair and cascode
+  extracted, followers and bias in their new fingers): every row met at the five corners, and
+  three configurations SIGNOFF PASS. NF 3.96 dB at ss_hot, 3.94 dB at ff_hot and 3.39 dB at tt
+  (3.99, 3.96 and 3.41 dB before); model_match 0.17 to 0.40 dB (0.12 to 0.36). step_settle at
+  ss_cold rose from 0.13 dB (cascode as a schematic, Operating-point checks) to 0.41 dB, on the
+  edge to low gain (err_se_to_low_db 0.407, err_df_to_low_db 0.409; to high gain 0.18 dB): the
+  gain 1 us after the edge is still 0.4 dB from the low-gain value at the end of the 2 us. The
+  drawn gate nets carry 65 and 61 fF of wiring against the 15 fF estimated, which slows the
+  on-coming groups' ramp through 600 kohm; that reading was not checked by a run. The settle runs
+  also became the longest of CI: about 21.5 minutes each at tt and ss_cold, against 349 CPU-s at
+  tt with the cascode as a schematic.
 - **Extraction factor.** power at tt (`signoff sim ... power --corner tt -j 1`, the same deck both
   ways, six other single-thread runs on the machine): 38.1 s with the cascode as a schematic
   (pair extracted), 60.5 s with both extracted: 1.59 times. The cascode brings 42 RF fingers, 22
