@@ -9,6 +9,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import prims  # noqa: E402
 from prims import CONT, LAYER, boxes, cuts, label, pcells, rect, snap, stack, tap_ring, um  # noqa: E402
 
 # sizes, as spice/lna_pair.sp
@@ -311,15 +312,5 @@ def driver(cell, dev, dx: float, dy: float, x_swd: float, y_swd: float) -> None:
     rect(cell, "v1", x_swd - 0.095, y_swd - 0.095, x_swd + 0.095, y_swd + 0.095)
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: lna_pair.py OUT.gds", file=sys.stderr)
-        return 2
-    out = pathlib.Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build(out)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(prims.main(build, sys.argv))

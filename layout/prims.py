@@ -112,3 +112,14 @@ def boxes(cell, layer):
 
 def um(v: float) -> str:
     return f"{v:.4g}u"
+
+
+def main(build, argv: list[str]) -> int:
+    """A block script's command line: SCRIPT OUT.gds."""
+    if len(argv) != 2:
+        print(f"usage: {pathlib.Path(argv[0]).name} OUT.gds", file=sys.stderr)
+        return 2
+    out = pathlib.Path(argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build(out)
+    return 0
