@@ -356,9 +356,13 @@ bug), and signoff must see it fail a check that passes without it:
 - tests/faults/model_wire_slip.patch (signoff/zapduo.toml): a unit slip in the top level's wire
   loads (30p for 30f at oa), which the block simulations do not see: the model's gain stays and
   the whole circuit's falls, so model_match must fail at every corner.
-- tests/faults/gs_driver_polarity.patch (signoff/zapduo.toml): the gain-step driver's second
-  inverter takes its gate from gs instead of gsb, so GS = 0 gives low gain; gain_se must catch it
-  at every corner (7.3 dB at ss_hot on a patched copy).
+- tests/faults/gs_driver_polarity.patch (signoff/lna_cascode.toml): the gain-step driver's second
+  inverter takes its gate from gs instead of gsb, so GS = 0 gives low gain; since the cascode is
+  drawn the slip reaches no simulated netlist, and LVS must catch it (it did, CI run).
+- tests/faults/layout_dump_drain.patch (signoff/lna_cascode.toml): the dump groups' drains drawn to
+  their side's output instead of VDD, which LVS must catch.
+- tests/faults/cascode_gate_vbn.patch (signoff/zapduo.toml): the top level ties the cascode's gate
+  to vbn instead of vcas, which gain_se must catch (12.8 to 14.8 dB at the five corners, CI run).
 - tests/faults/logic_reset_value.patch (signoff/zapduo.toml): the control word resets to 0x01
   (se = 1) instead of 0x00, which the self-checking bench (logic_bench) must catch. (The reset
   test counts unknown outputs only, so a wrong but known value passes it; the bench compares the
