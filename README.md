@@ -113,7 +113,9 @@ From `signoff run signoff/zapduo.toml` of 2026-12-24 01:53 UTC: lna_cascode and 
 The run above is the `.ci/run` of a clean clone with an empty HOME and the shared copy beside it,
 alone on the machine: all three configurations SIGNOFF PASS (lna_pair.toml, lna_cascode.toml,
 zapduo.toml), 34 min 7 s wall on 8 cores and 141.2 CPU-minutes (user and system time of every
-process, .ci/run's last line); the times are in Cost of proof below. signoff's own row lines and
+process, .ci/run's last line); the times are in Cost of proof below. A second clean-clone run on
+the final tree (documents and the layout scripts' shared command line changed since, the GDS
+unchanged) also ended SIGNOFF PASS on all three, in 32 min 52 s and 137.9 CPU-minutes. signoff's own row lines and
 its values.csv call every row "on the schematic"; its netlists folder for the run holds
 lna_pair's and lna_cascode's extractions and the other blocks' schematics, and the table's netlist
 column is taken from there.
