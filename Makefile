@@ -32,6 +32,9 @@ pytest: venv
 layout: venv
 	$(PY) layout/lna_pair.py build/gds/lna_pair.gds
 	$(PY) layout/lna_cascode.py build/gds/lna_cascode.gds
+	$(PY) layout/lna_load.py build/gds/lna_load.gds
+	$(PY) layout/lna_follower.py build/gds/lna_follower.gds
+	$(PY) layout/lna_bias.py build/gds/lna_bias.gds
 
 signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -5,6 +5,8 @@
 .options method=gear
 .include ../spice/zapduo.sp
 .include board.sp
+* klu: faster on the extracted blocks (no .noise in this deck)
+.options klu
 
 vvdd vdd 0 dc {vdd}
 vto pto 0 dc {t_on}
@@ -41,6 +43,10 @@ virs pirs 0 dc {1.14*ibias}
 .control
 set wr_vecnames
 set wr_singlescale
+* followers and replica found by their nets
+set fp_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower ga vdd outp` )
+set fn_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower gb vdd outn` )
+set m1r_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_bias vbn d1r vss` )
 op
 let dsel = v(pdf)
 * pair currents: pin ammeters; in se, m2 from the loads
@@ -52,10 +58,22 @@ else
   let gl_dut = op_dut_m1/(v(vdd) - v(xdut.oa))
   set gl_dut = "$&gl_dut"
 end
-let op_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_dut_fp = 0
+foreach d $fp_dev
+let op_dut_fp = op_dut_fp + @n.xdut.xfol.{$d}[ids]
+save @n.xdut.xfol.{$d}[ids]
+end
+let op_dut_fn = 0
+foreach d $fn_dev
+let op_dut_fn = op_dut_fn + @n.xdut.xfol.{$d}[ids]
+save @n.xdut.xfol.{$d}[ids]
+end
 let op_dut_rep = v(pirs) * v(xdut.xbias.sb)/v(rrs)
-let op_dut_m1r = @n.xdut.xbias.xm1r.nsg13_lv_nmos[ids]
+let op_dut_m1r = 0
+foreach d $m1r_dev
+let op_dut_m1r = op_dut_m1r + @n.xdut.xbias.{$d}[ids]
+save @n.xdut.xbias.{$d}[ids]
+end
 wrdata op.dat op_dut_m1 op_dut_m2 op_dut_fp op_dut_fn op_dut_rep op_dut_m1r
 let t_on = v(pto)
 let t_step = v(ptt)
@@ -67,7 +85,7 @@ let t_stop = v(pto) + v(ptn) * v(ptt)
 let t_save = v(pto) - 60e-9
 set tstop = "$&t_stop"
 set tsave = "$&t_save"
-save v(emfa) v(emfb) v(outp) v(outn) v(vdd) v(ina) i(v.xba.xch.vchk) @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids] v(xdut.xbias.sb) @n.xdut.xbias.xm1r.nsg13_lv_nmos[ids] v(rrs) v(pirs) v(pdf)
+save v(emfa) v(emfb) v(outp) v(outn) v(vdd) v(ina) i(v.xba.xch.vchk) v(xdut.xbias.sb) v(rrs) v(pirs) v(pdf)
 if dsel > 0.5
   save v(inb) i(v.xbb.xch.vchk)
 else
@@ -81,10 +99,19 @@ if dsel > 0.5
 else
   let i_dut_m2 = $gl_dut * (v(vdd) - v(xdut.ob))
 end
-let i_dut_fp = @n.xdut.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_dut_fn = @n.xdut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_dut_fp = 0
+foreach d $fp_dev
+let i_dut_fp = i_dut_fp + @n.xdut.xfol.{$d}[ids]
+end
+let i_dut_fn = 0
+foreach d $fn_dev
+let i_dut_fn = i_dut_fn + @n.xdut.xfol.{$d}[ids]
+end
 let i_dut_rep = v(pirs) * v(xdut.xbias.sb)/v(rrs)
-let i_dut_m1r = @n.xdut.xbias.xm1r.nsg13_lv_nmos[ids]
+let i_dut_m1r = 0
+foreach d $m1r_dev
+let i_dut_m1r = i_dut_m1r + @n.xdut.xbias.{$d}[ids]
+end
 wrdata tran.dat v(emfa) v(emfb) v(outp) v(outn) i_dut_m1 i_dut_m2 i_dut_fp i_dut_fn i_dut_rep i_dut_m1r
 .endc
 .end

@@ -2,6 +2,8 @@
 .param t_kick=0.2u t_stop={t_kick + 210n} t_save={t_kick - 150n}
 .include ../spice/zapduo.sp
 .include board.sp
+* klu: faster on the extracted blocks (no .noise in this deck)
+.options klu
 
 vvdd vdd 0 dc {vdd}
 vtk ptk 0 dc {t_kick}
@@ -79,79 +81,85 @@ virs pirs 0 dc {1.14*ibias}
 .control
 set wr_vecnames
 set wr_singlescale
+* followers and replica found by their nets
+set fp_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower ga vdd outp` )
+set fn_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower gb vdd outn` )
+set m1r_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_bias vbn d1r vss` )
 op
 * pair currents: pin ammeters; in se, m2 from the loads
 let op_s1_m1 = i(v.xba1.xch.vchk) + v(s1_ina)/13.8e3
 let op_s1_m2 = op_s1_m1 * (v(vdd) - v(xs1.ob))/(v(vdd) - v(xs1.oa))
 let gl_s1 = op_s1_m1/(v(vdd) - v(xs1.oa))
 set gl_s1 = "$&gl_s1"
-let op_s1_fp = @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_s1_fn = @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids]
 let op_s1_rep = v(pirs) * v(xs1.xbias.sb)/v(rrs)
-let op_s1_m1r = @n.xs1.xbias.xm1r.nsg13_lv_nmos[ids]
 let op_s2_m1 = i(v.xba2.xch.vchk) + v(s2_ina)/13.8e3
 let op_s2_m2 = i(v.xbb2.xch.vchk) + v(s2_inb)/13.8e3
-let op_s2_fp = @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_s2_fn = @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids]
 let op_s2_rep = v(pirs) * v(xs2.xbias.sb)/v(rrs)
-let op_s2_m1r = @n.xs2.xbias.xm1r.nsg13_lv_nmos[ids]
 let op_s3_m1 = i(v.xba3.xch.vchk) + v(s3_ina)/13.8e3
 let op_s3_m2 = i(v.xbb3.xch.vchk) + v(s3_inb)/13.8e3
-let op_s3_fp = @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_s3_fn = @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids]
 let op_s3_rep = v(pirs) * v(xs3.xbias.sb)/v(rrs)
-let op_s3_m1r = @n.xs3.xbias.xm1r.nsg13_lv_nmos[ids]
 let op_s4_m1 = i(v.xba4.xch.vchk) + v(s4_ina)/13.8e3
 let op_s4_m2 = i(v.xbb4.vchk) + v(s4_inb)/13.8e3
-let op_s4_fp = @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_s4_fn = @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids]
 let op_s4_rep = v(pirs) * v(xs4.xbias.sb)/v(rrs)
-let op_s4_m1r = @n.xs4.xbias.xm1r.nsg13_lv_nmos[ids]
 let op_s5_m1 = i(v.xba5.xch.vchk) + v(s5_ina)/13.8e3
 let op_s5_m2 = op_s5_m1 * (v(vdd) - v(xs5.ob))/(v(vdd) - v(xs5.oa))
 let gl_s5 = op_s5_m1/(v(vdd) - v(xs5.oa))
 set gl_s5 = "$&gl_s5"
-let op_s5_fp = @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_s5_fn = @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids]
 let op_s5_rep = v(pirs) * v(xs5.xbias.sb)/v(rrs)
-let op_s5_m1r = @n.xs5.xbias.xm1r.nsg13_lv_nmos[ids]
+* followers and replica, every copy
+foreach s 1 2 3 4 5
+let op_s{$s}_fp = 0
+foreach d $fp_dev
+let op_s{$s}_fp = op_s{$s}_fp + @n.xs{$s}.xfol.{$d}[ids]
+save @n.xs{$s}.xfol.{$d}[ids]
+end
+let op_s{$s}_fn = 0
+foreach d $fn_dev
+let op_s{$s}_fn = op_s{$s}_fn + @n.xs{$s}.xfol.{$d}[ids]
+save @n.xs{$s}.xfol.{$d}[ids]
+end
+let op_s{$s}_m1r = 0
+foreach d $m1r_dev
+let op_s{$s}_m1r = op_s{$s}_m1r + @n.xs{$s}.xbias.{$d}[ids]
+save @n.xs{$s}.xbias.{$d}[ids]
+end
+end
 wrdata op.dat op_s1_m1 op_s1_m2 op_s1_fp op_s1_fn op_s1_rep op_s1_m1r op_s2_m1 op_s2_m2 op_s2_fp op_s2_fn op_s2_rep op_s2_m1r op_s3_m1 op_s3_m2 op_s3_fp op_s3_fn op_s3_rep op_s3_m1r op_s4_m1 op_s4_m2 op_s4_fp op_s4_fn op_s4_rep op_s4_m1r op_s5_m1 op_s5_m2 op_s5_fp op_s5_fn op_s5_rep op_s5_m1r
 let t_kick = v(ptk)
 let t_stop = v(pts)
 let t_save = v(ptv)
 wrdata times.dat t_kick t_stop
-save v(vdd) v(rrs) v(pirs) v(s1_outp) v(s1_outn) v(s1_ina) v(s1_inb) i(v.xba1.xch.vchk) v(xs1.ob) @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids] v(xs1.xbias.sb) @n.xs1.xbias.xm1r.nsg13_lv_nmos[ids] v(s2_outp) v(s2_outn) v(s2_ina) v(s2_inb) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids] v(xs2.xbias.sb) @n.xs2.xbias.xm1r.nsg13_lv_nmos[ids] v(s3_outp) v(s3_outn) v(s3_ina) v(s3_inb) i(v.xba3.xch.vchk) i(v.xbb3.xch.vchk) @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids] v(xs3.xbias.sb) @n.xs3.xbias.xm1r.nsg13_lv_nmos[ids] v(s4_outp) v(s4_outn) v(s4_ina) v(s4_inb) i(v.xba4.xch.vchk) i(v.xbb4.vchk) @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids] v(xs4.xbias.sb) @n.xs4.xbias.xm1r.nsg13_lv_nmos[ids] v(s5_outp) v(s5_outn) v(s5_ina) v(s5_inb) i(v.xba5.xch.vchk) v(xs5.ob) @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids] @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids] v(xs5.xbias.sb) @n.xs5.xbias.xm1r.nsg13_lv_nmos[ids]
+save v(vdd) v(rrs) v(pirs) v(s1_outp) v(s1_outn) v(s1_ina) v(s1_inb) i(v.xba1.xch.vchk) v(xs1.ob) v(xs1.xbias.sb) v(s2_outp) v(s2_outn) v(s2_ina) v(s2_inb) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) v(xs2.xbias.sb) v(s3_outp) v(s3_outn) v(s3_ina) v(s3_inb) i(v.xba3.xch.vchk) i(v.xbb3.xch.vchk) v(xs3.xbias.sb) v(s4_outp) v(s4_outn) v(s4_ina) v(s4_inb) i(v.xba4.xch.vchk) i(v.xbb4.vchk) v(xs4.xbias.sb) v(s5_outp) v(s5_outn) v(s5_ina) v(s5_inb) i(v.xba5.xch.vchk) v(xs5.ob) v(xs5.xbias.sb)
 tran 10p $&t_stop $&t_save 100p
 let i_s1_m1 = i(v.xba1.xch.vchk) + v(s1_ina)/13.8e3
 let i_s1_m2 = $gl_s1 * (v(vdd) - v(xs1.ob))
-let i_s1_fp = @n.xs1.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_s1_fn = @n.xs1.xfol.xmfb.nsg13_lv_nmos[ids]
 let i_s1_rep = v(pirs) * v(xs1.xbias.sb)/v(rrs)
-let i_s1_m1r = @n.xs1.xbias.xm1r.nsg13_lv_nmos[ids]
 let i_s2_m1 = i(v.xba2.xch.vchk) + v(s2_ina)/13.8e3
 let i_s2_m2 = i(v.xbb2.xch.vchk) + v(s2_inb)/13.8e3
-let i_s2_fp = @n.xs2.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_s2_fn = @n.xs2.xfol.xmfb.nsg13_lv_nmos[ids]
 let i_s2_rep = v(pirs) * v(xs2.xbias.sb)/v(rrs)
-let i_s2_m1r = @n.xs2.xbias.xm1r.nsg13_lv_nmos[ids]
 let i_s3_m1 = i(v.xba3.xch.vchk) + v(s3_ina)/13.8e3
 let i_s3_m2 = i(v.xbb3.xch.vchk) + v(s3_inb)/13.8e3
-let i_s3_fp = @n.xs3.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_s3_fn = @n.xs3.xfol.xmfb.nsg13_lv_nmos[ids]
 let i_s3_rep = v(pirs) * v(xs3.xbias.sb)/v(rrs)
-let i_s3_m1r = @n.xs3.xbias.xm1r.nsg13_lv_nmos[ids]
 let i_s4_m1 = i(v.xba4.xch.vchk) + v(s4_ina)/13.8e3
 let i_s4_m2 = i(v.xbb4.vchk) + v(s4_inb)/13.8e3
-let i_s4_fp = @n.xs4.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_s4_fn = @n.xs4.xfol.xmfb.nsg13_lv_nmos[ids]
 let i_s4_rep = v(pirs) * v(xs4.xbias.sb)/v(rrs)
-let i_s4_m1r = @n.xs4.xbias.xm1r.nsg13_lv_nmos[ids]
 let i_s5_m1 = i(v.xba5.xch.vchk) + v(s5_ina)/13.8e3
 let i_s5_m2 = $gl_s5 * (v(vdd) - v(xs5.ob))
-let i_s5_fp = @n.xs5.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_s5_fn = @n.xs5.xfol.xmfb.nsg13_lv_nmos[ids]
 let i_s5_rep = v(pirs) * v(xs5.xbias.sb)/v(rrs)
-let i_s5_m1r = @n.xs5.xbias.xm1r.nsg13_lv_nmos[ids]
+foreach s 1 2 3 4 5
+let i_s{$s}_fp = 0
+foreach d $fp_dev
+let i_s{$s}_fp = i_s{$s}_fp + @n.xs{$s}.xfol.{$d}[ids]
+end
+let i_s{$s}_fn = 0
+foreach d $fn_dev
+let i_s{$s}_fn = i_s{$s}_fn + @n.xs{$s}.xfol.{$d}[ids]
+end
+let i_s{$s}_m1r = 0
+foreach d $m1r_dev
+let i_s{$s}_m1r = i_s{$s}_m1r + @n.xs{$s}.xbias.{$d}[ids]
+end
+end
 wrdata tran.dat v(s1_outp) v(s1_outn) v(s1_ina) v(s1_inb) v(s2_outp) v(s2_outn) v(s2_ina) v(s2_inb) v(s3_outp) v(s3_outn) v(s3_ina) v(s3_inb) v(s4_outp) v(s4_outn) v(s4_ina) v(s4_inb) v(s5_outp) v(s5_outn) v(s5_ina) v(s5_inb) i_s1_m1 i_s1_m2 i_s1_fp i_s1_fn i_s1_rep i_s1_m1r i_s2_m1 i_s2_m2 i_s2_fp i_s2_fn i_s2_rep i_s2_m1r i_s3_m1 i_s3_m2 i_s3_fp i_s3_fn i_s3_rep i_s3_m1r i_s4_m1 i_s4_m2 i_s4_fp i_s4_fn i_s4_rep i_s4_m1r i_s5_m1 i_s5_m2 i_s5_fp i_s5_fn i_s5_rep i_s5_m1r
 .endc
 .end

@@ -4,6 +4,8 @@
 .param logic=0
 .include ../spice/zapduo.sp
 .include board.sp
+* klu: faster on the extracted blocks (no .noise in this deck)
+.options klu
 
 vvdd vdd 0 dc {vdd}
 vta pta 0 dc {t_a}
@@ -90,6 +92,10 @@ virs pirs 0 dc {1.14*ibias}
 .control
 set wr_vecnames
 set wr_singlescale
+* followers and replica found by their nets
+set fp_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower ga vdd outp` )
+set fn_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower gb vdd outn` )
+set m1r_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_bias vbn d1r vss` )
 * operating point, high gain
 op
 * pair currents: pin ammeters; in se, m2 from the loads
@@ -97,16 +103,40 @@ let op_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
 let op_se_m2 = op_se_m1 * (v(vdd) - v(xse_dut.ob))/(v(vdd) - v(xse_dut.oa))
 let gl_se = op_se_m1/(v(vdd) - v(xse_dut.oa))
 set gl_se = "$&gl_se"
-let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_se_fp = 0
+foreach d $fp_dev
+let op_se_fp = op_se_fp + @n.xse_dut.xfol.{$d}[ids]
+save @n.xse_dut.xfol.{$d}[ids]
+end
+let op_se_fn = 0
+foreach d $fn_dev
+let op_se_fn = op_se_fn + @n.xse_dut.xfol.{$d}[ids]
+save @n.xse_dut.xfol.{$d}[ids]
+end
 let op_se_rep = v(pirs) * v(xse_dut.xbias.sb)/v(rrs)
-let op_se_m1r = @n.xse_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+let op_se_m1r = 0
+foreach d $m1r_dev
+let op_se_m1r = op_se_m1r + @n.xse_dut.xbias.{$d}[ids]
+save @n.xse_dut.xbias.{$d}[ids]
+end
 let op_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
 let op_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
-let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_df_fp = 0
+foreach d $fp_dev
+let op_df_fp = op_df_fp + @n.xdf_dut.xfol.{$d}[ids]
+save @n.xdf_dut.xfol.{$d}[ids]
+end
+let op_df_fn = 0
+foreach d $fn_dev
+let op_df_fn = op_df_fn + @n.xdf_dut.xfol.{$d}[ids]
+save @n.xdf_dut.xfol.{$d}[ids]
+end
 let op_df_rep = v(pirs) * v(xdf_dut.xbias.sb)/v(rrs)
-let op_df_m1r = @n.xdf_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+let op_df_m1r = 0
+foreach d $m1r_dev
+let op_df_m1r = op_df_m1r + @n.xdf_dut.xbias.{$d}[ids]
+save @n.xdf_dut.xbias.{$d}[ids]
+end
 wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_se_rep op_se_m1r op_df_m1 op_df_m2 op_df_fp op_df_fn op_df_rep op_df_m1r
 let t_a = v(pta)
 let t_e1 = v(pte1)
@@ -122,20 +152,38 @@ set tsave = "$&t_save"
 alterparam logic=1
 reset
 set xtrtol=7
-save v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids] v(xse_dut.xbias.sb) @n.xse_dut.xbias.xm1r.nsg13_lv_nmos[ids] v(xdf_dut.xbias.sb) @n.xdf_dut.xbias.xm1r.nsg13_lv_nmos[ids] v(rrs) v(pirs)
+save v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) v(xse_dut.xbias.sb) v(xdf_dut.xbias.sb) v(rrs) v(pirs)
 tran 10p $tstop $tsave 100p
 let i_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
 let i_se_m2 = $gl_se * (v(vdd) - v(xse_dut.ob))
-let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_se_fp = 0
+foreach d $fp_dev
+let i_se_fp = i_se_fp + @n.xse_dut.xfol.{$d}[ids]
+end
+let i_se_fn = 0
+foreach d $fn_dev
+let i_se_fn = i_se_fn + @n.xse_dut.xfol.{$d}[ids]
+end
 let i_se_rep = v(pirs) * v(xse_dut.xbias.sb)/v(rrs)
-let i_se_m1r = @n.xse_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+let i_se_m1r = 0
+foreach d $m1r_dev
+let i_se_m1r = i_se_m1r + @n.xse_dut.xbias.{$d}[ids]
+end
 let i_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
 let i_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
-let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_df_fp = 0
+foreach d $fp_dev
+let i_df_fp = i_df_fp + @n.xdf_dut.xfol.{$d}[ids]
+end
+let i_df_fn = 0
+foreach d $fn_dev
+let i_df_fn = i_df_fn + @n.xdf_dut.xfol.{$d}[ids]
+end
 let i_df_rep = v(pirs) * v(xdf_dut.xbias.sb)/v(rrs)
-let i_df_m1r = @n.xdf_dut.xbias.xm1r.nsg13_lv_nmos[ids]
+let i_df_m1r = 0
+foreach d $m1r_dev
+let i_df_m1r = i_df_m1r + @n.xdf_dut.xbias.{$d}[ids]
+end
 wrdata tran.dat v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i_se_m1 i_se_m2 i_se_fp i_se_fn i_se_rep i_se_m1r i_df_m1 i_df_m2 i_df_fp i_df_fn i_df_rep i_df_m1r
 .endc
 .end

@@ -7,6 +7,8 @@
 .param t_r8={t_r1 + 7*tck} t_se0=20n t_se1={t_r8 - 2n}
 .include ../spice/zapduo.sp
 .include board.sp
+* klu: faster on the extracted blocks (no .noise in this deck)
+.options klu
 
 vvdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vtm ptm 0 dc {t_meas}
@@ -83,18 +85,33 @@ cln2 df_outn 0 0.3p
 set wr_vecnames
 set wr_singlescale
 * pass 1: operating point
+* followers and replica found by their nets
+set fp_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower ga vdd outp` )
+set fn_dev = ( `$ROOT/.venv/bin/python $ROOT/benches/lib/probe.py cells.spice lna_follower gb vdd outn` )
 op
 * pair currents: pin ammeters; in se, m2 from the loads
 let op_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
 let op_se_m2 = op_se_m1 * (v(vdd) - v(xse_dut.ob))/(v(vdd) - v(xse_dut.oa))
 let gl_se = op_se_m1/(v(vdd) - v(xse_dut.oa))
 set gl_se = "$&gl_se"
-let op_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_se_fp = 0
+foreach d $fp_dev
+let op_se_fp = op_se_fp + @n.xse_dut.xfol.{$d}[ids]
+end
+let op_se_fn = 0
+foreach d $fn_dev
+let op_se_fn = op_se_fn + @n.xse_dut.xfol.{$d}[ids]
+end
 let op_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
 let op_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
-let op_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let op_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let op_df_fp = 0
+foreach d $fp_dev
+let op_df_fp = op_df_fp + @n.xdf_dut.xfol.{$d}[ids]
+end
+let op_df_fn = 0
+foreach d $fn_dev
+let op_df_fn = op_df_fn + @n.xdf_dut.xfol.{$d}[ids]
+end
 wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_df_m1 op_df_m2 op_df_fp op_df_fn
 let t_meas = v(ptm)
 let t_stop = v(pts)
@@ -108,7 +125,10 @@ set tsave = "$&t_save"
 alterparam logic=1
 reset
 set xtrtol=7
-save v(vdd) v(se_se) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids] @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+save v(vdd) v(se_se) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk)
+foreach d $fp_dev $fn_dev
+save @n.xse_dut.xfol.{$d}[ids] @n.xdf_dut.xfol.{$d}[ids]
+end
 tran 10p $tstop 0 100p
 * se pin whole run, rest from t_save
 wrdata se.dat v(se_se) v(se_gs) v(vdd)
@@ -126,12 +146,24 @@ let w_df_outp = v(df_outp)[i0,i1]
 let w_df_outn = v(df_outn)[i0,i1]
 let i_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
 let i_se_m2 = $gl_se * (v(vdd) - v(xse_dut.ob))
-let i_se_fp = @n.xse_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_se_fn = @n.xse_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_se_fp = 0
+foreach d $fp_dev
+let i_se_fp = i_se_fp + @n.xse_dut.xfol.{$d}[ids]
+end
+let i_se_fn = 0
+foreach d $fn_dev
+let i_se_fn = i_se_fn + @n.xse_dut.xfol.{$d}[ids]
+end
 let i_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
 let i_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
-let i_df_fp = @n.xdf_dut.xfol.xmfa.nsg13_lv_nmos[ids]
-let i_df_fn = @n.xdf_dut.xfol.xmfb.nsg13_lv_nmos[ids]
+let i_df_fp = 0
+foreach d $fp_dev
+let i_df_fp = i_df_fp + @n.xdf_dut.xfol.{$d}[ids]
+end
+let i_df_fn = 0
+foreach d $fn_dev
+let i_df_fn = i_df_fn + @n.xdf_dut.xfol.{$d}[ids]
+end
 let w_se_m1 = i_se_m1[i0,i1]
 let w_se_m2 = i_se_m2[i0,i1]
 let w_se_fp = i_se_fp[i0,i1]

@@ -62,8 +62,9 @@ def main() -> int:
             fail(f"{var} is not set (run through signoff)")
     d = pathlib.Path(os.environ["SIGNOFF_DIR"])
     char = d / "char.json"
+    # gain and NF need no two-tone runs
     r = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--out", str(char),
-                        "--dir", str(d / "char")], cwd=ROOT)
+                        "--dir", str(d / "char"), "--small-signal"], cwd=ROOT)
     if r.returncode != 0:
         fail("characterisation failed")
     out = []

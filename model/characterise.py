@@ -17,6 +17,9 @@ import time
 import numpy as np
 from scipy import optimize
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from netlist import Instance, NetlistError, parse_subckt  # noqa: E402,F401
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
 BOARD = ROOT / "benches" / "board.sp"
@@ -147,69 +150,6 @@ def read_data(path: str | pathlib.Path, names: tuple[str, ...] | list[str] = (),
 
 
 @dataclasses.dataclass
-class Instance:
-    name: str
-    nodes: list[str]
-    model: str
-
-    @property
-    def kind(self) -> str:
-        if re.fullmatch(r"sg13_(lv|hv)_[np]mos", self.model):
-            return "mos"
-        if self.model in ("rhigh", "rppd", "rsil"):
-            return "res"
-        if self.model.startswith("cap_"):
-            return "cap"
-        return "other"
-
-    def noise_vector(self, path: str) -> str:
-        """The name of this instance's summary noise vector when it sits in instance `path`
-        (the kit's subcircuits hold the device as N<model>, Nr1 or R1)."""
-        inner = {"mos": f"n{self.model}", "res": "nr1", "cap": "r1"}.get(self.kind)
-        if inner is None:
-            raise CharError(f"no noise vector known for {self.name} ({self.model})")
-        prefix = "r" if self.kind == "cap" else "n"
-        return f"onoise_{prefix}.{path}.{self.name}.{inner}"
-
-    def param_path(self, path: str) -> str:
-        """ngspice's @-name of a MOS instance's device when it sits in instance `path`."""
-        if self.kind != "mos":
-            raise CharError(f"{self.name} is not a transistor")
-        return f"n.{path}.{self.name}.n{self.model}"
-
-
-def parse_subckt(text: str, name: str) -> tuple[list[str], list[Instance]]:
-    """Ports and X instances of subcircuit `name` in a SPICE netlist (case-insensitive)."""
-    joined: list[str] = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
-    ports: list[str] | None = None
-    insts: list[Instance] = []
-    for line in joined:
-        tok = line.lower().split()
-        if ports is None:
-            if tok[0] == ".subckt" and len(tok) > 1 and tok[1] == name.lower():
-                ports = [t for t in tok[2:] if "=" not in t]
-            continue
-        if tok[0] == ".ends":
-            return ports, insts
-        if tok[0].startswith("x"):
-            k = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
-            if k < 3:
-                raise CharError(f"unreadable instance line in {name}: {line}")
-            insts.append(Instance(tok[0], tok[1:k - 1], tok[k - 1]))
-    if ports is None:
-        raise CharError(f"no subcircuit {name} in the netlist")
-    raise CharError(f"subcircuit {name} has no .ends")
-
-
-@dataclasses.dataclass
 class PairMap:
     m1: list[Instance]
     m2: list[Instance]
@@ -299,10 +239,31 @@ def map_cascode(text: str, name: str = "lna_cascode") -> dict[str, dict[str, lis
 
 @dataclasses.dataclass
 class FollowerSide:
-    sf: Instance       # the follower transistor: drain at vdd, source at the output
-    tail: Instance     # its tail: drain at the output, source at vss
-    rbias: Instance    # gate bias resistor from vsf to the follower gate
-    cac: Instance      # coupling capacitor from the input to the follower gate
+    sf: list[Instance]      # the follower's fingers: drain at vdd, source at the output
+    tail: list[Instance]    # its tail: drain at the output, gate at vtail, source at vss
+    rbias: list[Instance]   # gate bias resistor from vsf to the follower gate, in series pieces
+    cac: list[Instance]     # coupling capacitor from the input to the follower gate
+
+
+def series_chain(insts: list[Instance], start: str, end: str, what: str) -> list[Instance]:
+    """The resistors in series from net `start` to net `end`: every net between them joins two
+    resistor ends and nothing else but capacitors (an extraction's wiring)."""
+    res = [i for i in insts if i.kind == "res"]
+    touch: dict[str, int] = {}
+    for i in insts:
+        if i.kind != "cap":
+            for n in set(i.nodes[:2] if i.kind == "res" else i.nodes):
+                touch[n] = touch.get(n, 0) + 1
+    chain, net, used = [], start, set()
+    while net != end:
+        step = [i for i in res if i.name not in used and net in i.nodes[:2]]
+        if len(step) != 1 or (net != start and touch.get(net, 0) != 2):
+            raise CharError(f"{what}: no single series path of resistors from {start} to {end}")
+        chain.append(step[0])
+        used.add(step[0].name)
+        a, b = step[0].nodes[:2]
+        net = b if a == net else a
+    return chain
 
 
 def map_follower(text: str, name: str = "lna_follower") -> dict[str, FollowerSide]:
@@ -311,23 +272,25 @@ def map_follower(text: str, name: str = "lna_follower") -> dict[str, FollowerSid
     if len(ports) != 8:
         raise CharError(f"{name} has {len(ports)} ports, 8 expected (oa ob outp outn vsf vtail vdd vss)")
     oa, ob, outp, outn, vsf, vtail, vdd, vss = ports
+    mos = [i for i in insts if i.kind == "mos"]
 
-    def one(found: list[Instance], what: str) -> Instance:
-        if len(found) != 1:
-            raise CharError(f"{name}: {len(found)} instances found for {what}, one expected")
-        return found[0]
+    def some(found: list[Instance], what: str) -> list[Instance]:
+        if not found:
+            raise CharError(f"{name}: no instance found for {what}")
+        return found
 
     sides = {}
     for side, vin, vout in (("a", oa, outp), ("b", ob, outn)):
-        sf = one([i for i in insts if i.kind == "mos" and i.nodes[0] == vdd and i.nodes[2] == vout],
-                 f"the follower of {vout}")
-        gate = sf.nodes[1]
-        tail = one([i for i in insts if i.kind == "mos" and i.nodes[0] == vout and i.nodes[2] == vss
-                    and i.nodes[1] == vtail], f"the tail of {vout}")
-        rbias = one([i for i in insts if i.kind == "res" and set(i.nodes[:2]) == {vsf, gate}],
-                    f"the gate bias resistor of {vout}")
-        cac = one([i for i in insts if i.kind == "cap" and set(i.nodes[:2]) == {vin, gate}],
-                  f"the coupling capacitor of {vout}")
+        sf = some([i for i in mos if {i.nodes[0], i.nodes[2]} == {vdd, vout}], f"the follower of {vout}")
+        gates = {i.nodes[1] for i in sf}
+        if len(gates) != 1:
+            raise CharError(f"{name}: the follower of {vout} has its fingers' gates on {sorted(gates)}")
+        gate = gates.pop()
+        tail = some([i for i in mos if {i.nodes[0], i.nodes[2]} == {vout, vss} and i.nodes[1] == vtail],
+                    f"the tail of {vout}")
+        rbias = series_chain(insts, gate, vsf, f"{name}: the gate bias resistor of {vout}")
+        cac = some([i for i in insts if i.kind == "cap" and set(i.nodes[:2]) == {vin, gate}],
+                   f"the coupling capacitor of {vout}")
         sides[side] = FollowerSide(sf, tail, rbias, cac)
     return sides
 
@@ -439,11 +402,13 @@ KEYS = {
                 "t_x_im"],
     "low_gain": ["k", "k_diff", "y_x_re", "y_x_im", "t_x_re", "t_x_im", "beta_500_re", "beta_500_im", "g_in",
                  "c_in", "c_out", "gds", "s_out", "s_dump", "rl_a", "rl_b", "c_a", "c_b", "vda", "vdb", "vo_a",
-                 "vo_b", "io_a", "io_b", "t1_re", "t1_im", "t3_re", "t3_im"],
+                 "vo_b", "io_a", "io_b"],
     "load": ["rl_a", "rl_b", "c_a", "c_b", "vo_a", "vo_b"],
     "follower": ["a0", "f_p", "c_in", "vn2_sf", "vn2_tail", "vn2_bias", "i_tail", "r_out"],
-    "output_stage": ["t1_re", "t1_im", "t3_re", "t3_im", "itone", "f1", "f2"],
 }
+# the output stage's two-tone runs, left out of a small-signal characterisation
+KEYS_TWO_TONE = {"output_stage": ["t1_re", "t1_im", "t3_re", "t3_im", "itone", "f1", "f2"],
+                 "low_gain": ["t1_re", "t1_im", "t3_re", "t3_im"]}
 
 
 def validate(doc: dict) -> None:
@@ -461,7 +426,13 @@ def validate(doc: dict) -> None:
             raise CharError(f"corner.{k}: missing")
     for k in ("vdd", "temp"):
         _check_number(corner.get(k), f"corner.{k}")
-    for block, keys in KEYS.items():
+    two_tone = doc.get("two_tone", True)
+    if not isinstance(two_tone, bool):
+        raise CharError("two_tone: not true or false")
+    blocks = list(KEYS.items()) + (list(KEYS_TWO_TONE.items()) if two_tone else [])
+    if not two_tone and "output_stage" in doc:
+        raise CharError("output_stage: present in a small-signal characterisation")
+    for block, keys in blocks:
         sec = doc.get(block)
         if not isinstance(sec, dict):
             raise CharError(f"{block}: missing")
@@ -880,7 +851,8 @@ def run_cascode(sim: Sim, bias: dict, dc: dict) -> tuple[dict, dict]:
     return main, extra
 
 
-def run_low_gain(sim: Sim, corner: Corner, bias: dict, dc: dict, pair: dict, cmap: dict) -> tuple[dict, dict]:
+def run_low_gain(sim: Sim, corner: Corner, bias: dict, dc: dict, pair: dict, cmap: dict,
+                 two_tone: bool = True) -> tuple[dict, dict]:
     """The cascode and loads with gs high: the dc point (rounds of cascode -> load until the current
     into oa, ob moves < DC_TOLERANCE), the steering, the loads there, the groups' channel noise with
     da, db held, and the output stage's two-tone."""
@@ -905,15 +877,16 @@ def run_low_gain(sim: Sim, corner: Corner, bias: dict, dc: dict, pair: dict, cma
     load = run_load(sim, {"vo_a": vo_a, "vo_b": vo_b}, tag="_low")
     res = cascode_ac(sim, bias, pd, GS_LOW, "_low", vda, vdb, vo_a, vo_b)
     noise = cascode_noise(sim, corner, bias, cmap, GS_LOW, "_low", vda, vdb, vo_a, vo_b)
-    out = run_output_stage(sim, bias, {"cas_vda": vda, "cas_vdb": vdb}, pair, GS_LOW, "_low")
     a = res["a"]
     main = {"k": a["k"], "k_diff": a["k_diff"], "y_x_re": a["y_x_re"], "y_x_im": a["y_x_im"],
             "t_x_re": a["t_x_re"], "t_x_im": a["t_x_im"], "beta_500_re": a["beta_500_re"], "beta_500_im": a["beta_500_im"], "g_in": a["g_in"],
             "c_in": a["c_in"], "c_out": a["c_out"], "gds": a["gds"], "s_out": noise["s_out"],
             "s_dump": noise["s_dump"], "rl_a": load["rl_a"], "rl_b": load["rl_b"], "c_a": load["c_a"],
             "c_b": load["c_b"], "vda": vda, "vdb": vdb, "vo_a": vo_a, "vo_b": vo_b,
-            "io_a": io_a, "io_b": io_b, "t1_re": out["t1_re"], "t1_im": out["t1_im"],
-            "t3_re": out["t3_re"], "t3_im": out["t3_im"]}
+            "io_a": io_a, "io_b": io_b}
+    if two_tone:
+        out = run_output_stage(sim, bias, {"cas_vda": vda, "cas_vdb": vdb}, pair, GS_LOW, "_low")
+        main.update({k: out[k] for k in KEYS_TWO_TONE["low_gain"]})
     extra = {f"low_cascode_b_{k}": v for k, v in res["b"].items()}
     extra.update({f"low_noise_{k}": v for k, v in noise.items() if k not in ("s_out", "s_dump")})
     extra.update({"low_dc_rounds": k, "low_da_shift": vda - dc["cas_vda"], "low_db_shift": vdb - dc["cas_vdb"]})
@@ -943,19 +916,24 @@ def cascode_noise(sim: Sim, corner: Corner, bias: dict, cmap: dict, gs: str, tag
 
 
 def run_follower(sim: Sim, bias: dict, dc: dict, fmap: dict[str, FollowerSide]) -> tuple[dict, dict]:
-    def vectors(s: FollowerSide) -> list[str]:
-        return [s.sf.noise_vector("xf"), s.tail.noise_vector("xf"), s.rbias.noise_vector("xf"),
-                s.cac.noise_vector("xf")]
+    def vectors(s: FollowerSide) -> list[list[str]]:
+        """Noise vectors of the follower, the tail, and the gate bias (resistor and capacitor)."""
+        return [[i.noise_vector("xf") for i in s.sf], [i.noise_vector("xf") for i in s.tail],
+                [i.noise_vector("xf") for i in s.rbias + s.cac]]
 
-    va, vb = vectors(fmap["a"]), vectors(fmap["b"])
+    def tail_sum(s: FollowerSide) -> str:
+        return "+".join(f"@{i.param_path('xf')}[ids]" for i in s.tail)
+
+    ga, gb = vectors(fmap["a"]), vectors(fmap["b"])
+    va, vb = sum(ga, []), sum(gb, [])
     sim.run("follower", "follower", vsf=bias["vsf"], vtail=bias["vtail"], voa=dc["vo_a"], vob=dc["vo_b"],
             fn=F_NOISE, fn_lo=F_NOISE * 0.8, fn_hi=F_NOISE * 1.2, cload=C_LOAD,
-            tail_a=fmap["a"].tail.param_path("xf"), tail_b=fmap["b"].tail.param_path("xf"),
+            tail_a=tail_sum(fmap["a"]), tail_b=tail_sum(fmap["b"]),
             vectors_a=" ".join(va), vectors_b=" ".join(vb))
     w = 2 * math.pi * F_NOISE
     op = sim.data("follower_op.dat", ["id_tail_a", "id_tail_b"], rows=1)
     res = {}
-    for s, out, vin, vecs in (("a", "v(outp)", "i(voa)", va), ("b", "v(outn)", "i(vob)", vb)):
+    for s, out, vin, vecs, groups in (("a", "v(outp)", "i(voa)", va, ga), ("b", "v(outn)", "i(vob)", vb, gb)):
         sw = sim.data(f"follower_{s}_sweep.dat", [out])
         a0_fit, f_p = fit_single_pole(sw["scale"], sw[out])
         if abs(sw["scale"][0] / 1e7 - 1) > 1e-6:
@@ -969,7 +947,8 @@ def run_follower(sim: Sim, bias: dict, dc: dict, fmap: dict[str, FollowerSide]) 
         if not i_tail > 0:
             raise CharError(f"follower: tail {s} carries {i_tail} A")
         res[s] = {"a0": abs(sw[out][0]), "f_p": f_p, "c_in": (-_at(fn, vin)).imag / w,
-                  "vn2_sf": part[vecs[0]], "vn2_tail": part[vecs[1]], "vn2_bias": part[vecs[2]] + part[vecs[3]],
+                  "vn2_sf": sum(part[v] for v in groups[0]), "vn2_tail": sum(part[v] for v in groups[1]),
+                  "vn2_bias": sum(part[v] for v in groups[2]),
                   "i_tail": i_tail, "r_out": 1 / (1 / zo).real,
                   "a0_fit": a0_fit, "a_500": abs(_at(fn, out)), "vn2_total": nd["inoise_spectrum"][1] ** 2}
     main = {k: res["a"][k] for k in KEYS["follower"]}
@@ -1015,7 +994,9 @@ def run_output_stage(sim: Sim, bias: dict, dc: dict, pair: dict, gs: str = "0", 
             "itone": OUT_TONE, "f1": OUT_F1, "f2": OUT_F2}
 
 
-def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout) -> dict:
+def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout, two_tone: bool = True) -> dict:
+    """Every block at one corner; two_tone False leaves out the output stage's two-tone runs (the
+    model's IIP3), which the model bench's gain and NF do not need."""
     sim = Sim(corner, folder, log)
     netlist = corner.netlist.read_text()
     pmap = map_pair(netlist)
@@ -1029,27 +1010,30 @@ def characterise(corner: Corner, folder: pathlib.Path, log=sys.stdout) -> dict:
     load = run_load(sim, dc)
     cascode, ex_c = run_cascode(sim, bias, dc)
     follower, ex_f = run_follower(sim, bias, dc, fmap)
-    output = run_output_stage(sim, bias, dc, pair)
-    low, ex_l = run_low_gain(sim, corner, bias, dc, pair, cmap)
+    output = run_output_stage(sim, bias, dc, pair) if two_tone else None
+    low, ex_l = run_low_gain(sim, corner, bias, dc, pair, cmap, two_tone)
     extra.update(ex_l)
     extra.update(ex_c)
     extra.update(ex_f)
     extra.update(METHODS)
     extra.update({"board_dcr": dcr, "bias_v_ibias": bias["ibias"], "ngspice_runs": len(sim.times),
                   "ngspice_seconds": sum(t for _, t in sim.times), "wall_seconds": time.monotonic() - t0})
-    return {
+    doc = {
         "format": FORMAT,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "two_tone": two_tone,
         "bias": {k: bias[k] for k in KEYS["bias"]},
         "pair": pair,
         "cascode": cascode,
         "load": load,
         "follower": follower,
-        "output_stage": output,
         "low_gain": low,
         "noise_f": F_NOISE,
         "extra": extra,
     }
+    if two_tone:
+        doc["output_stage"] = output
+    return doc
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -1057,6 +1041,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", help="the characterisation (JSON) to write")
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     ap.add_argument("--figures", metavar="JSON", help="print a few figures of a characterisation (- for stdin)")
+    ap.add_argument("--small-signal", action="store_true",
+                    help="leave out the output stage's two-tone runs (the model's IIP3)")
     args = ap.parse_args(argv)
     try:
         if args.figures:
@@ -1073,12 +1059,12 @@ def main(argv: list[str] | None = None) -> int:
         if not folder:
             raise CharError("no run folder: give --dir or run as a signoff command bench ($SIGNOFF_DIR)")
         corner = Corner.from_env()
-        doc = characterise(corner, pathlib.Path(folder).resolve())
+        doc = characterise(corner, pathlib.Path(folder).resolve(), two_tone=not args.small_signal)
         write_json(doc, args.out)
         print(f"char: {args.out} written ({doc['extra']['ngspice_runs']} ngspice runs, "
               f"{doc['extra']['ngspice_seconds']:.1f} s of simulation)")
         return 0
-    except CharError as exc:
+    except (CharError, NetlistError) as exc:
         print(f"characterise: {exc}", file=sys.stderr)
         return 1
 

@@ -38,11 +38,12 @@ NEEDED = {
              "gamma1", "gamma2"),
     "cascode": ("g_in", "c_in", "c_out", "gds", "y_x_re", "y_x_im", "t_x_re", "t_x_im"),
     "low_gain": ("k", "g_in", "c_in", "c_out", "gds", "y_x_re", "y_x_im", "t_x_re", "t_x_im", "s_out",
-                 "s_dump", "rl_a", "rl_b", "c_a", "c_b", "t3_re", "t3_im"),
+                 "s_dump", "rl_a", "rl_b", "c_a", "c_b"),
     "load": ("rl_a", "rl_b", "c_a", "c_b"),
     "follower": ("a0", "f_p", "c_in", "vn2_sf", "vn2_tail", "vn2_bias"),
-    "output_stage": ("t3_re", "t3_im"),
 }
+# the output stage's two-tone runs, which a small-signal characterisation leaves out
+NEEDED_TWO_TONE = {"output_stage": ("t3_re", "t3_im"), "low_gain": ("t3_re", "t3_im")}
 F_MEAS = 500e6      # the frequency of the characterisation's pin admittances
 
 
@@ -60,7 +61,13 @@ def load(path: str | pathlib.Path) -> dict:
         raise CharacterisationError(f"{p}: not a '{FORMAT}' file")
     if not isinstance(data.get("corner"), dict) or not isinstance(data["corner"].get("name"), str):
         raise CharacterisationError(f"{p}: no corner name")
-    for sec, keys in NEEDED.items():
+    two_tone = data.get("two_tone", True)
+    if not isinstance(two_tone, bool):
+        raise CharacterisationError(f"{p}: two_tone is not true or false")
+    needed = [(sec, keys) for sec, keys in NEEDED.items()]
+    if two_tone:
+        needed += list(NEEDED_TWO_TONE.items())
+    for sec, keys in needed:
         block = data.get(sec)
         if not isinstance(block, dict):
             raise CharacterisationError(f"{p}: no section '{sec}'")
@@ -139,7 +146,7 @@ class Circuit:
     # current to its output, V(2f1 - f2) = out_t3 * X1^2 * conj(X2) (amplitude phasors), measured
     # on zapduo's stage at 500/510 MHz; a branch of relative width w (its cascode w times wider,
     # its load w times lower, the same follower) sees V(i) of zapduo's stage at i/w: t3/w^3
-    out_t3: complex = 0j
+    out_t3: complex | None = 0j    # None: no two-tone runs in the characterisation
     # the cascode's cross terms between the two sides' drains (shared gate nets): current into one
     # drain node and into its output per volt on the other drain
     cas_x: tuple[complex, complex] = (0j, 0j)
@@ -321,6 +328,8 @@ class Circuit:
         mixing frequency; the output stage adds its own product (out_t3).
         pin_dbm: the available power of each tone from zs.  Returns the fundamental and the lower
         IM3 product at the output (V peak), and IIP3 (dBm, available power per tone)."""
+        if self.out_t3 is None:
+            raise CharacterisationError("the characterisation has no two-tone runs (small-signal only)")
         df = math.gcd(int(round(f1)), int(round(f2)))
         n1, n2 = int(round(f1 / df)), int(round(f2 / df))
         emf = math.sqrt(8 * zs.real * 1e-3 * 10 ** (pin_dbm / 10))  # peak EMF of one tone
@@ -430,7 +439,7 @@ def zapduo(ch: dict, mode: str, c_pin: float | None = None, gain: str = "high") 
     if gain == "low":
         cas = ld = lo = ch["low_gain"]
         steer = dict(steer=lo["k"], s_out=lo["s_out"], s_dump=lo["s_dump"])
-        t3 = complex(lo["t3_re"], lo["t3_im"])
+        t3 = complex(lo["t3_re"], lo["t3_im"]) if t3 is not None else None
     elif gain != "high":
         raise ValueError(gain)
     if c_pin is None:
@@ -535,7 +544,9 @@ def balun(ch: dict, mode: str, ratio: float = 5.0, coupling: str = "usual") -> C
                    out_t3=out_t3(ch))
 
 
-def out_t3(ch: dict) -> complex:
+def out_t3(ch: dict) -> complex | None:
+    if not ch.get("two_tone", True):
+        return None
     o = ch["output_stage"]
     return complex(o["t3_re"], o["t3_im"])
 

@@ -15,9 +15,9 @@ cw_inb inb vss 30f
 * pair to cascode straps
 cw_da da vss 10f
 cw_db db vss 10f
-* cascode, load and follower route with c_ac's bottom plate
-cw_oa oa vss 30f
-cw_ob ob vss 30f
+* cascode, load and follower route
+cw_oa oa vss 10f
+cw_ob ob vss 10f
 * follower outputs to the edge, 100 um
 cw_outp outp vss 10f
 cw_outn outn vss 10f

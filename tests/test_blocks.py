@@ -85,3 +85,23 @@ def test_gate_nets_needs_the_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     with pytest.raises(m.MeasureError):
         blocks.gate_nets()
+
+
+def test_resistor_bodies_all_on_vss():
+    text = (CASES / "blocks" / "load_drawn.spice").read_text()
+    assert blocks.resistor_bodies(text) == (5, [])
+
+
+def test_resistor_body_off_vss_is_named():
+    text = (CASES / "blocks" / "load_drawn.spice").read_text().replace("X2 ob vdd vss", "X2 ob vdd vdd")
+    assert blocks.resistor_bodies(text) == (5, ["x2 body on vdd"])
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda t: t.replace("rppd", "cap_cmim"), "no poly resistor"),
+    (lambda t: t.replace("lna_load", "lna_other"), "no subcircuit"),
+])
+def test_resistor_bodies_refuse_a_netlist_without_the_loads(edit, match):
+    text = edit((CASES / "blocks" / "load_drawn.spice").read_text())
+    with pytest.raises(m.MeasureError, match=match):
+        blocks.resistor_bodies(text)

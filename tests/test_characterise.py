@@ -132,16 +132,32 @@ def test_map_pair_refuses_a_missing_gate_resistor():
 
 
 def test_map_pair_refuses_a_missing_subcircuit():
-    with pytest.raises(ch.CharError, match="no subcircuit"):
+    with pytest.raises(ch.NetlistError, match="no subcircuit"):
         ch.map_pair(PAIR_CASE.replace("lna_pair", "other_pair"))
 
 
 def test_map_follower_by_nets():
     f = ch.map_follower(PAIR_CASE)
-    assert (f["a"].sf.name, f["a"].tail.name, f["a"].rbias.name, f["a"].cac.name) == ("x4", "x5", "x3", "x1")
-    assert (f["b"].sf.name, f["b"].tail.name, f["b"].rbias.name, f["b"].cac.name) == ("x2", "x0", "x7", "x6")
-    assert f["a"].cac.noise_vector("xf") == "onoise_r.xf.x1.r1"
-    assert f["a"].tail.param_path("xf") == "n.xf.x5.nsg13_lv_nmos"
+    names = {s: [[i.name for i in g] for g in (f[s].sf, f[s].tail, f[s].rbias, f[s].cac)] for s in "ab"}
+    assert names["a"] == [["x4"], ["x5"], ["x3"], ["x1"]]
+    assert names["b"] == [["x2"], ["x0"], ["x7"], ["x6"]]
+    assert f["a"].cac[0].noise_vector("xf") == "onoise_r.xf.x1.r1"
+    assert f["a"].tail[0].param_path("xf") == "n.xf.x5.nsg13_lv_nmos"
+
+
+def test_map_follower_extracted_fingers_and_resistor_pieces():
+    text = (CASES / "char_follower_drawn.sp").read_text()
+    f = ch.map_follower(text)
+    assert sorted(i.name for i in f["a"].sf) == ["x10", "x11", "x12"]     # x12 source-first
+    assert [i.name for i in f["a"].rbias] == ["x20", "x21"]               # gate end first
+    assert [i.name for i in f["b"].rbias] == ["x22"]
+    assert sorted(i.name for i in f["b"].cac) == ["x30", "x31"]
+
+
+def test_map_follower_refuses_a_resistor_piece_that_branches():
+    text = (CASES / "char_follower_drawn.sp").read_text()
+    with pytest.raises(ch.CharError, match="series path"):
+        ch.map_follower(text.replace("X40 vdd vdd vss vss", "X40 ra vdd vss vss"))
 
 
 # reading wrdata files
@@ -187,6 +203,8 @@ def complete_doc():
            "noise_f": 500e6, "extra": {"note": "test", "x": 1.0}}
     for block, keys in ch.KEYS.items():
         doc[block] = {k: 1.0 for k in keys}
+    for block, keys in ch.KEYS_TWO_TONE.items():
+        doc.setdefault(block, {}).update({k: 1.0 for k in keys})
     doc["pair"].update(g1=18e-3, id1=1.4e-3, gmb1=2.2e-3)
     doc["follower"].update(vn2_sf=1e-18)
     return doc
@@ -198,6 +216,31 @@ def test_write_json_round_trip(tmp_path):
     back = json.loads(out.read_text())
     ch.validate(back)
     assert back["pair"]["g1"] == 18e-3
+
+
+def small_signal_doc():
+    doc = complete_doc()
+    del doc["output_stage"]
+    for k in ch.KEYS_TWO_TONE["low_gain"]:
+        del doc["low_gain"][k]
+    doc["two_tone"] = False
+    return doc
+
+
+def test_small_signal_characterisation_is_complete_without_two_tone_runs():
+    ch.validate(small_signal_doc())
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda d: d.__setitem__("two_tone", True),              # says two-tone, has none
+    lambda d: d.__setitem__("two_tone", "no"),
+    lambda d: d.__setitem__("output_stage", {"t3_re": 0.0}),  # small-signal with a two-tone part
+])
+def test_small_signal_characterisation_refused_when_inconsistent(spoil):
+    doc = small_signal_doc()
+    spoil(doc)
+    with pytest.raises(ch.CharError):
+        ch.validate(doc)
 
 
 @pytest.mark.parametrize("spoil", [

@@ -296,6 +296,31 @@ def test_a_good_file_loads(tmp_path):
     assert z.load(write(tmp_path, ideal()))["pair"]["g1"] == pytest.approx(17.6e-3)
 
 
+def small_signal() -> dict:
+    ch = copy.deepcopy(ideal())
+    del ch["output_stage"]
+    del ch["low_gain"]["t3_re"], ch["low_gain"]["t3_im"]
+    ch["two_tone"] = False
+    return ch
+
+
+def test_a_small_signal_file_gives_gain_and_noise_but_no_iip3(tmp_path):
+    ch = z.load(write(tmp_path, small_signal()))
+    for gain in ("high", "low"):
+        c = circuit(ch, "se", gain)
+        assert c.gain(500e6, "se")[0] == circuit(ideal(), "se", gain).gain(500e6, "se")[0]
+        assert c.nf_db(500e6, "se")[0] == circuit(ideal(), "se", gain).nf_db(500e6, "se")[0]
+        with pytest.raises(z.CharacterisationError, match="two-tone"):
+            c.two_tone(500e6, 510e6, -40.0)
+
+
+def test_a_two_tone_file_without_its_two_tone_part_fails(tmp_path):
+    ch = small_signal()
+    ch["two_tone"] = True
+    with pytest.raises(z.CharacterisationError, match="output_stage"):
+        z.load(write(tmp_path, ch))
+
+
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(z.CharacterisationError):
         z.load(tmp_path / "none.json")

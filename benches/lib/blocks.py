@@ -99,10 +99,42 @@ def gate_nets() -> None:
     emit("c_max_ff", max(caps.values()))
 
 
+def resistor_bodies(text: str, name: str = "lna_load") -> tuple[int, list[str]]:
+    """The poly resistors of subcircuit `name` and those whose body (third node) is not on its
+    last port, VSS."""
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "model"))
+    from netlist import NetlistError, parse_subckt
+    try:
+        ports, insts = parse_subckt(text, name)
+    except NetlistError as exc:
+        raise m.MeasureError(str(exc)) from None
+    res = [i for i in insts if i.kind == "res"]
+    if not res:
+        raise m.MeasureError(f"{name} has no poly resistor")
+    bad = [f"{i.name} body on {i.nodes[2]}" for i in res if len(i.nodes) < 3 or i.nodes[2] != ports[-1]]
+    return len(res), bad
+
+
+def bodies() -> None:
+    """The command bench: every resistor body of the extracted loads on VSS (signoff's LVS does
+    not compare resistor bodies)."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not pathlib.Path(path).is_file():
+        raise m.MeasureError("no netlist (SIGNOFF_NETLIST unset or missing)")
+    n, bad = resistor_bodies(pathlib.Path(path).read_text())
+    for b in bad:
+        print(f"off vss: {b}")
+    emit("resistors", n)
+    emit("off_vss", len(bad))
+
+
 def main(argv: list[str]) -> int:
     try:
         if argv[1:] == ["gate_nets"]:
             gate_nets()
+            return 0
+        if argv[1:] == ["bodies"]:
+            bodies()
             return 0
         if len(argv) in (2, 3) and argv[1] == "cascode_step":
             where = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
@@ -114,7 +146,7 @@ def main(argv: list[str]) -> int:
     except m.MeasureError as exc:
         print(f"blocks.py {argv[1]}: cannot measure: {exc}")
         return 1
-    print("usage: blocks.py cascode_step [DIR] | gate_nets", file=sys.stderr)
+    print("usage: blocks.py cascode_step [DIR] | gate_nets | bodies", file=sys.stderr)
     return 2
 
 

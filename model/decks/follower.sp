@@ -14,8 +14,8 @@ ion 0 outn dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 op
-let id_tail_a = @$tail_a[ids]
-let id_tail_b = @$tail_b[ids]
+let id_tail_a = $tail_a
+let id_tail_b = $tail_b
 wrdata follower_op.dat id_tail_a id_tail_b v(outp) v(outn) i(vvdd)
 alter voa ac=1
 ac dec 10 1e7 3e9

@@ -863,14 +863,19 @@ in low gain both sides steer the same share to VDD (shared gate nets), so the ra
 too, 0.05 to 0.07 % low (the two sides' drains differ by a few mV). In a transient, M2 is the
 operating point's load conductance times VDD - V(ob). A reference rppd of the loads' size (w 5u
 l 8.1u, body to ground, fed 1.4 mA) read 434.2 ohm at tt and gave M1 from the load's drop within
-1e-6, but it needs high gain, so the ratio is used. M1r's current is read in the device,
-@n.<copy>.xbias.xm1r.nsg13_lv_nmos[ids]: lna_bias is still a schematic, so its device names hold;
-once it is drawn and extracted its devices are renumbered like the pair's, and M1r will need
-another read. Rs2's current (net sb, rppd w 1u l 7.7u, body to VSS), which the 1:1 PMOS mirror
-copies into M3r and M1r, is V(sb)/R, R from the bench's own rppd of that size, body to ground, fed
-1.14 x IBIAS (about Rs2's current). The followers are still read in their devices (xfol.xmfa,
-xfol.xmfb). ac_se's and ac_diff's id_m1_ma, id_m2_ma and id_m1_low_ma, and the pair currents that
-power adds up and tran checks, come from the same reads.
+1e-6, but it needs high gain, so the ratio is used. M1r and the two followers have no resistor
+or pin in their path, so they are read in their devices, found by their nets: signoff renumbers a
+drawn block's devices, and each deck asks benches/lib/probe.py, before its operating point, for
+the devices in the netlist it simulates (the run folder's cells.spice) whose gate and diffusions
+are M1r's (vbn; d1r and VSS) or a follower's (ga; VDD and OUTP, gb; VDD and OUTN), and adds up
+their fingers' @n.<copy>.<block>.<device>[ids] (ngspice's backquote runs the finder; the
+follower is ten RF fingers a side once drawn). No device found leaves the sum at zero, which the
+check refuses as no positive current. The same deck runs unchanged on the schematics
+(`--schematic`), where the finder returns xm1r, xmfa and xmfb. Rs2's current (net sb, rppd w 1u
+l 7.7u, body to VSS), which the 1:1 PMOS mirror copies into M3r and M1r, is V(sb)/R, R from the
+bench's own rppd of that size, body to ground, fed 1.14 x IBIAS (about Rs2's current). ac_se's
+and ac_diff's id_m1_ma, id_m2_ma and id_m1_low_ma, and the pair currents that power adds up and
+tran checks, come from the same reads.
 
 Against the device probes they replace (each side's three cascode groups), with both in the decks,
 `signoff sim` at tt on a copy of the tree (lna_pair extracted, the rest schematic, 2026-12-23
