@@ -2,6 +2,8 @@
 .param glow=0
 .include ../spice/zapduo.sp
 .include board.sp
+* klu: faster on the extracted blocks (no .noise in this deck)
+.options klu
 
 vvdd vdd 0 dc {vdd}
 xib ibias vdd ibias_src

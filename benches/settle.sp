@@ -106,36 +106,30 @@ set gl_se = "$&gl_se"
 let op_se_fp = 0
 foreach d $fp_dev
 let op_se_fp = op_se_fp + @n.xse_dut.xfol.{$d}[ids]
-save @n.xse_dut.xfol.{$d}[ids]
 end
 let op_se_fn = 0
 foreach d $fn_dev
 let op_se_fn = op_se_fn + @n.xse_dut.xfol.{$d}[ids]
-save @n.xse_dut.xfol.{$d}[ids]
 end
 let op_se_rep = v(pirs) * v(xse_dut.xbias.sb)/v(rrs)
 let op_se_m1r = 0
 foreach d $m1r_dev
 let op_se_m1r = op_se_m1r + @n.xse_dut.xbias.{$d}[ids]
-save @n.xse_dut.xbias.{$d}[ids]
 end
 let op_df_m1 = i(v.xba2.xch.vchk) + v(df_ina)/13.8e3
 let op_df_m2 = i(v.xbb2.xch.vchk) + v(df_inb)/13.8e3
 let op_df_fp = 0
 foreach d $fp_dev
 let op_df_fp = op_df_fp + @n.xdf_dut.xfol.{$d}[ids]
-save @n.xdf_dut.xfol.{$d}[ids]
 end
 let op_df_fn = 0
 foreach d $fn_dev
 let op_df_fn = op_df_fn + @n.xdf_dut.xfol.{$d}[ids]
-save @n.xdf_dut.xfol.{$d}[ids]
 end
 let op_df_rep = v(pirs) * v(xdf_dut.xbias.sb)/v(rrs)
 let op_df_m1r = 0
 foreach d $m1r_dev
 let op_df_m1r = op_df_m1r + @n.xdf_dut.xbias.{$d}[ids]
-save @n.xdf_dut.xbias.{$d}[ids]
 end
 wrdata op.dat op_se_m1 op_se_m2 op_se_fp op_se_fn op_se_rep op_se_m1r op_df_m1 op_df_m2 op_df_fp op_df_fn op_df_rep op_df_m1r
 let t_a = v(pta)
@@ -153,6 +147,12 @@ alterparam logic=1
 reset
 set xtrtol=7
 save v(vdd) v(se_gs) v(se_ina) v(se_outp) v(se_outn) v(df_ina) v(df_inb) v(df_outp) v(df_outn) v(xse_dut.vcas) v(xse_dut.da) v(xse_dut.db) v(xdf_dut.vcas) v(xdf_dut.da) v(xdf_dut.db) i(v.xba1.xch.vchk) v(xse_dut.ob) i(v.xba2.xch.vchk) i(v.xbb2.xch.vchk) v(xse_dut.xbias.sb) v(xdf_dut.xbias.sb) v(rrs) v(pirs)
+foreach d $fp_dev $fn_dev
+save @n.xse_dut.xfol.{$d}[ids] @n.xdf_dut.xfol.{$d}[ids]
+end
+foreach d $m1r_dev
+save @n.xse_dut.xbias.{$d}[ids] @n.xdf_dut.xbias.{$d}[ids]
+end
 tran 10p $tstop $tsave 100p
 let i_se_m1 = i(v.xba1.xch.vchk) + v(se_ina)/13.8e3
 let i_se_m2 = $gl_se * (v(vdd) - v(xse_dut.ob))

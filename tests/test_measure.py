@@ -424,7 +424,7 @@ def _compress_files(where, vs, r, n=16, p_first=-40.0, p_step=2.0, op_off=0.0):
     ea, eb = (emf, 0 * emf) if r == 50 else (emf / 2, -emf / 2)
     y = vs * np.tanh(emf / 2 / vs)
     cols = {"v(emfa)": ea, "v(emfb)": eb, "v(outp)": 0.6 + y / 2, "v(outn)": 0.6 - y / 2,
-            **{f"i_dut_{k}": np.full_like(t, v) for k, v in OP_CURRENTS.items()}}
+            **{f"i_dut_{k}": v * (1 + 1e-7 * np.sin(2 * np.pi * 5e8 * t)) for k, v in OP_CURRENTS.items()}}
     (where / "tran.dat").write_text(" ".join(["time", *cols]) + "\n" + "\n".join(
         " ".join(f"{v:.9e}" for v in row) for row in np.column_stack([t, *cols.values()])) + "\n")
     (where / "op.dat").write_text(" ".join(f"op_dut_{k}" for k in OP_CURRENTS) + "\n"

@@ -162,7 +162,7 @@ def _tran(scale=None, t1=200e-9, n=2001):
     t = np.linspace(0.0, t1, n)
     out = {"time": t}
     for k, v in GOOD.items():
-        x = np.full(n, v)
+        x = v * (1 + 1e-7 * np.sin(2 * np.pi * 5e8 * t))    # a solver's ripple
         if scale and k in scale:
             x[t > t1 - 40e-9] *= scale[k]
         out[f"i_dut_{k}"] = x
@@ -197,6 +197,13 @@ def test_run_window_off_the_operating_point_fails(tmp_path, side, scale):
 def test_run_fails_on_a_bad_point_log_or_file(tmp_path, op, log, what):
     with pytest.raises(m.MeasureError, match=what):
         opcheck.check_run(_run_dir(tmp_path, op, log), _tran(), ["dut"], 180e-9, 200e-9)
+
+
+def test_run_fails_on_a_current_the_transient_did_not_save(tmp_path):
+    tran = _tran()
+    tran["i_dut_fp"] = np.full(len(tran["time"]), GOOD["fp"])
+    with pytest.raises(m.MeasureError, match="i_dut_fp is the same at every time point"):
+        opcheck.check_run(_run_dir(tmp_path), tran, ["dut"], 180e-9, 200e-9)
 
 
 def test_run_fails_without_its_files_or_currents(tmp_path):

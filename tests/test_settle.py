@@ -75,7 +75,7 @@ def _write(where, res_low=0.02, res_high=0.05, gs_rises=True, drop=0.0, **op_kw)
         cols |= {f"v(x{copy}_dut.vcas)": 0.838 - np.where((t >= TE1) & (t < TE1 + 50e-9), 0.008, 0.0),
                  f"v(x{copy}_dut.da)": np.full_like(t, 0.25),
                  f"v(x{copy}_dut.db)": np.full_like(t, 0.25),
-                 **{f"i_{copy}_{k}": np.full_like(t, v) for k, v in op.items()}}
+                 **{f"i_{copy}_{k}": v * (1 + 1e-7 * np.sin(2 * np.pi * 5e8 * t)) for k, v in op.items()}}
     head = "time " + " ".join(cols)
     rows = np.column_stack([t] + list(cols.values()))
     np.savetxt(where / "tran.dat", rows, header=head, comments="", fmt="%.9g")

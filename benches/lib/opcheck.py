@@ -105,6 +105,10 @@ def check_run(d: pathlib.Path, tran: dict[str, np.ndarray], prefixes, t0: float,
             if name not in tran:
                 raise MeasureError(f"op check: the transient has no {name}")
             cur[k] = np.real(tran[name])
+            # an @-vector that the transient did not save reads back as one value at every point
+            if len(cur[k]) > 1 and np.ptp(cur[k]) == 0:
+                raise MeasureError(f"op check: {name} is the same at every time point (not saved in "
+                                   f"the transient?)")
         win = settled_at(np.real(tran["time"]), cur, op, t0, t1, WINDOW_TOL)
         for k, v in errs.items():
             worst[k] = max(worst.get(k, 0.0), v)

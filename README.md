@@ -10,10 +10,10 @@ noise-cancelling balun, with no transformer. The topology follows "Wideband LNA 
 Differential and Single-Ended Inputs" (IEEE Microwave and Wireless Components Letters, 2009),
 Section II; on SG13G2 the low-voltage NMOS share the substrate, so the gain comes from the
 capacitor cross-coupling and the sizing, not from body cross-coupling. Every block is a
-hand-written ngspice subcircuit sized from gm/ID tables of the kit's devices. The core, lna_pair,
-and the steering cascode, lna_cascode, are drawn (layout/lna_pair.py, layout/lna_cascode.py), pass
-the kit's DRC and LVS, and every row runs on their extracted netlists; the loads, bias and
-followers are still simulated as schematics. The RF path is simulated as the
+hand-written ngspice subcircuit sized from gm/ID tables of the kit's devices. All five blocks are
+drawn (layout/lna_pair.py, lna_cascode.py, lna_load.py, lna_follower.py, lna_bias.py), each passes
+the kit's DRC and LVS in its own configuration, and every row of the whole circuit runs on their
+extracted netlists, with only the routes between the blocks as estimated wire loads. The RF path is simulated as the
 kit's RF MOS extracts, finger by finger with its gate resistance, substrate network and
 non-quasi-static terms (`rfmode=1`), and the bias current rises with temperature so that the
 pair's gm holds from -40 to 85 C. A switched gain step for strong blockers (pin GS, the control
@@ -65,8 +65,7 @@ DIFF), with 0.3 pF per output; NF is from .noise with the 50 ohm source at 290 K
 single-ended mode unless named otherwise. Corners: tt (1.2 V, 27 C); ss_hot (ss, 1.08 V, 85 C,
 resistors and capacitors at their corners); ss_cold (ss, 1.08 V, -40 C); ff_cold (ff, 1.32 V,
 -40 C); ff_hot (ff, 1.08 V, 85 C, low rppd and MIM). Every figure below is from simulations with
-lna_pair and lna_cascode as their extracted layouts and the other blocks as schematics, unless it
-says otherwise;
+all five blocks as their extracted layouts (capacitance only), unless it says otherwise;
 model_match sets the model (from its block characterisation at the same corner) beside the
 whole circuit's transistors, and the logic rows come from register-level simulation in Icarus
 and from the OpenROAD flow.
@@ -205,6 +204,53 @@ to VDD). The cell is 88.2 x 44.3 um (3,906 um2) with 490 fF of extracted wiring 
 cascode is 42 RF fingers, 22 plain transistors, 22 resistor segments and one MIM, simulated one
 by one. Its faults (LVS): the gain-step driver's polarity slip in its schematic, and the dump
 groups' drains drawn to the outputs.
+
+lna_load is drawn by layout/lna_load.py: each load as four parallel rppd segments of 1.25 x 8.1 um
+in one row, D A B B A B A A B D (D a dummy tied to the ring), so that both loads' centroids sit
+mid-row and a half turn about the row's centre swaps them: oa's wiring is a copy of ob's. Every
+body is on VSS (the review's R10), the whole in a p+ ring.
+
+![lna_load layout](doc/img/lna_load_layout.png)
+
+lna_follower is drawn by layout/lna_follower.py: the two sides mirrored about the axis, each with
+C_ac (36 um square) at the bottom, its bottom plate reaching the edge at oa or ob on Metal5 and
+its top plate strapped down to the follower's gate; the rhigh gate bias upright between the two
+capacitors; the follower as one rfnmos of ten 10 um fingers; its tail above, 32 fingers of 2 um at
+L 0.5 (each the vtail diode's finger).
+
+![lna_follower layout](doc/img/lna_follower_layout.png)
+
+lna_bias is drawn by layout/lna_bias.py: rs1 (rsil, 143 um) straight along the bottom with rs2
+(rppd) beside it; the other resistors in one line above; the four MIMs (vbn 8 pF, vcas 2.9 pF,
+vtail 2.5 pF, vsf 5 pF) filling the left; three rows of devices to the right, each ratio in a
+common-centroid group with end dummies: msb 8 | msa 2 | msb 8 (8:1); mq0 3 | mq1 6 | mq0 3 (1:1)
+and mp0 3 | mp2 3 | mp1 3 | mp2 3 | mp0 3 (2:1:2) in one n-well; m1r | mn0 | m1r, then the cascode
+replica and the vcas and vtail devices; a Metal3 spine on the right carries every net.
+
+![lna_bias layout](doc/img/lna_bias_layout.png)
+
+The drawn blocks' own rows (each configuration's row from its own bench, on its extraction):
+load_match, |RL1 - RL2| over their mean at 1.4 mA over 30 mismatch samples, at most 1.5 % (a
+percent of mismatch moves the SE phase at 1 GHz by about 0.2 deg); load_bodies, every rppd body of
+the extracted loads on VSS, since signoff's LVS does not compare resistor bodies (listed as a tool
+item in signoff/pending); follower_gain, oa to OUTP and ob to OUTN into 0.3 pF over 0.15 to 1 GHz,
+at least 0.75 (the 2.5 dB between the core's 22 dB and the whole circuit's 19.5 dB at tt); and
+bias_copy_error, a bench M1 under its M3 against 12.5 times the replica current and a bench tail
+against 32 times the vtail diode's current, at most 10 %. Their figures are in the datasheet's
+table.
+
+Simulated devices per block, as signoff hands the extracted netlists to ngspice (each RF finger
+and each finger of a plain multi-finger device an instance of its own; wiring capacitors not
+counted):
+
+| block | transistors | of them RF fingers | resistors | MIMs | area, um2 |
+|---|---|---|---|---|---|
+| lna_pair | 94 | 50 | 4 | 2 | 10,748 |
+| lna_cascode | 64 | 42 | 22 | 1 | 3,906 |
+| lna_load | 0 | 0 | 10 | 0 | 256 |
+| lna_follower | 84 | 20 | 2 | 2 | 4,497 |
+| lna_bias | 62 | 0 | 6 | 4 | 24,720 |
+| all | 304 | 112 | 44 | 9 | 44,127 |
 
 ## Cost of proof
 

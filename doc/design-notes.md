@@ -299,6 +299,102 @@ and vcas reach the buses on Metal5 below the columns.
   (pair extracted), 60.5 s with both extracted: 1.59 times. The cascode brings 42 RF fingers, 22
   plain transistors, 22 resistor segments and one MIM.
 
+## lna_load, lna_follower and lna_bias drawn and extracted
+
+Each in its own script (layout/lna_load.py, layout/lna_follower.py, layout/lna_bias.py) on the
+primitives of layout/prims.py, the kit's PCells one at a time, a substrate tap ring around it and
+its ports labelled on metal; each with its configuration (signoff/NAME.toml) of kind analog, its
+locked limits included, and one row of its own from its bench in benches/blocks/. The schematics
+did not change: LVS merges the split devices and parallel segments and drops the shorted dummies.
+
+**lna_load** (20.00 x 12.82 um, 256 um2). Each load is four parallel rppd segments of 1.25 x 8.1
+um in the row D A B B A B A A B D (D a dummy, both ends on the ring): both loads' centroids sit
+mid-row, and a half turn about the row's centre swaps A and B, so oa's wiring is a copy of ob's.
+A segments take oa on top and VDD below, B segments VDD on top and ob below; VDD straps on Metal1
+above and below, joined by Metal2 at the ends. Extracted: C(oa) = C(ob) = 2.65 fF of wiring (1.12 fF
+to VDD, 1.08 fF to VSS, 0.46 fF to the resistor bodies' own nodes), no oa-ob coupling; 10
+resistors, each body on VSS. The four segments read 431.2 ohm at tt against the schematic's
+434.2 ohm (0.69 % low: the kit adds 6 nm to each segment's width and has its own end terms), about
+4 mV more output common mode and -0.06 dB of gain.
+- **Row load_match, at most 1.5 %**: |RL1 - RL2| over their mean at 1.4 mA, 30 mismatch samples
+  at every corner (benches/blocks/load_match.sp). Worst sample 1.18 % at every corner (the same
+  seeds), mean 0.32 %. A first limit of 1 % failed (1.18 % at ss_cold, 5 of 150 samples): the
+  kit's random mismatch of the difference is about 0.35 to 0.40 % (one sigma) for these sizes, so
+  1 % was 2.5 to 3 sigma, which no drawing of them holds in every sample. The limit comes from the
+  balance budget: RL2 lengthened by 1.5 % on the balance bench at tt (no mismatch, pair and
+  cascode extracted, a scratch copy) moved the SE phase error from 1.375 to 1.647 deg in high gain
+  and from 2.505 to 2.810 deg in low gain, about 0.2 deg a percent: 1.5 % costs 0.3 deg against the
+  specification's 6 deg row.
+- **Row load_bodies, none off VSS**: signoff's LVS does not compare resistor bodies (its netgen
+  netlists carry two-terminal resistors: a schematic with RL2's body on VDD passed LVS against this
+  drawing, on a scratch configuration). A command bench reads the extracted netlist instead
+  (benches/lib/blocks.py bodies): every rppd's third node on VSS; 10 of 10. This is the review's
+  R10 (listed in signoff/pending as a tool item).
+- **Fault load_dropped_digit**, RL2 0.81 um long in the schematic: LVS reports XRL2 W=5 L=0.81
+  in the schematic against L=8.1 drawn.
+- Drawn at the first try: DRC and LVS passed as first drawn.
+
+**lna_follower** (85.26 x 52.74 um, 4,497 um2). Side A left, mirrored to side B about the axis.
+Per side, bottom up: C_ac (36 um square), its bottom plate on Metal5 reaching the bottom edge by
+a 2 um tab where oa or ob is labelled; its top plate by a TopMetal1 strap and a stack down to
+Metal2 into the follower's gate; the follower as one rfnmos of 10 fingers of 10 um, gate taken
+out towards the axis, seven Metal3 bars over the fingers; the rhigh gate bias (26.7 um) upright
+between the two capacitors, its top on the gate line and its bottom on the vsf bus across the
+axis; the tail above, 32 fingers of 2 um at L 0.5 (each finger Mt's, the vtail diode's: Device
+budget), gates joined by a poly bar onto the vtail bus, sources into the ring, drains onto a Metal2
+bar where the follower's output bars land; VDD a Metal4 strap across the axis. Extracted wiring,
+both sides equal: oa, ob 17.4 fF (14.5 fF to VSS, mostly the bottom plate; 2.7 fF to its own gate);
+ga, gb 23.2 fF (13.0 fF to VSS, 5.3 fF to its output); outp, outn 51.6 fF (33.1 fF to VDD: the
+PCell's interleaved stripes and the bars; 6.1 fF to vtail). 84 transistors (20 RF fingers, 64
+tail fingers, each its own device in the extraction), 2 MIMs, 2 rhigh.
+- **Row follower_gain, at least 0.75 V/V**: the least of |outp/oa| and |outn/ob| over 0.15 to
+  1 GHz into 0.3 pF, the extracted followers fed by lna_bias as a schematic
+  (benches/blocks/follower_gain.sp). The architecture's budgets give the core about 22 dB and
+  the whole circuit at least 19.5 dB at tt, so the followers may lose 2.5 dB (0.75); the budget's
+  own 0.85 is out of reach (lna_follower, above). 0.806 (ff_hot) to 0.830 (ss_cold), always at
+  1 GHz; the schematic 0.803 to 0.829.
+- The extracted follower reads about 0.3 % above the schematic: its fingers carry `pre_layout=0`,
+  which takes away the kit's allowance for layout overlap and fringe capacitance (+1.2 %), and the
+  wiring then costs 1.0 % (about 16 fF on ga against C_ac's 1.95 pF), the same at 150 MHz and
+  1 GHz (copies of the run deck with pieces removed, tt).
+- C_ac's bottom plate is in the extraction now, so the top level's cw_oa and cw_ob keep only the
+  route between cascode, loads and followers: 10 fF each, from 30 fF (of which about 20 fF was the
+  plate).
+- Drawn at the first try.
+
+**lna_bias** (163.86 x 150.86 um, 24,720 um2, of which the four MIMs 12,310 um2). rs1 (rsil,
+143 um) runs straight along the bottom with rs2 (rppd) beside it, 2 um apart, their VSS ends on
+the ring; rt, rx, rl and rsf in one line above them; ccas and ctl above the resistors, cbn and csf
+on top. Three rows of devices to the right, each a common-centroid group with end dummies: msb 8 |
+msa 2 | msb 8 (8:1); one PMOS row in one n-well, mq0 3 | mq1 6 | mq0 3 (1:1), then mp0 3 | mp2 3 |
+mp1 3 | mp2 3 | mp0 3 (2:1:2); m1r | mn0 | m1r, then mc, m3r, mnc, m3r, mx, ms, mt. A Metal3
+spine on the right carries every net; the MIM top plates reach it on Metal4. rs1 and rt are each
+one straight PCell, not series segments: each extra rsil segment would add its 9 ohm end
+resistance (0.9 % of Rs1). Extracted: 62 transistors (the schematic's 55 fingers and 7 shorted
+dummies), 6 resistors, 4 MIMs, 459 fF of wiring; the DC currents equal the schematic's to five
+digits (capacitance only is extracted).
+- **Row bias_copy_error, at most 10 %**: the worse of a bench M1 (25 RF fingers of 5.2 um) under
+  its M3 at vcas against 12.5 times Rs2's current, and a bench follower tail (64 um/0.5 um, 32
+  fingers) against 32 times Mt's current (benches/blocks/bias_currents.sp; Rs2's current is V(sb)
+  over a bench rppd of its size, Mt's the drop over rt over a bench rppd of rt's size). 2.4 % (ff_hot)
+  to 7.4 % (ff_cold). 10 % is the bound of the replica's copy of Rs2 (Operating-point checks);
+  at tt, 10 % more current in the pair and followers would take the 8.4 mW past the architecture's
+  9 mW budget.
+- **The vtail branch against I_r/2**: Mt carries -12.8 % (ss_hot), -8.3 % (ss_cold) and +9.7 %
+  (ff_cold) against I_r/2, on the schematic as on the drawing: Mp2 has 0.13 V of Vsd left after
+  rt's drop at 1.08 V and hot, and Mn0 runs 9 % above I_r/2 at ff_cold. So the tails against
+  16 x I_r are -16.8 % at ss_hot, -13.2 % at ss_cold and +16.3 % at ff_cold; the row holds the
+  tail to the ratio that the drawing sets (32 fingers of Mt's finger), and the vtail branch's own
+  error is printed beside it (err_mt_pct). The followers' gain row holds at those currents
+  (above); a cascoded or lower-drop vtail branch is the way to a closer copy.
+- **LVS, first try: the dummies' gates floated** (8 extra nets): each dummy's Metal1 strap rose
+  from its source strip to the gate bar's height but sat 0.1 um beside the bar, which covers only
+  the poly. Fix: the dummy's Metal1 bar extends over its source strip.
+- **DRC: pSD.b (0.31 um) between PMOS instances** placed 0.6 um apart, each PCell's pSD 0.18 um
+  past its Activ (0.24 um left). Fix: one pSD over the whole PMOS row.
+- **Floorplan, first cut 27,719 um2** (163.9 x 169.2 um), each mirror in its own row. Fix: the two
+  PMOS rows and the two L = 0.13 um NMOS rows merged (one well, one tap rail each): 24,720 um2.
+
 ## Crossings
 
 - **One DIFF operating point at fs came out wrong.** In a crossings run on an earlier state of the
