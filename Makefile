@@ -69,7 +69,7 @@ MODEL_RUNS := build/model
 chars: venv layout
 	@mkdir -p $(MODEL_RUNS)
 	@echo $(CORNERS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
-	  'rm -rf $(MODEL_RUNS)/{} && signoff sim signoff/zapduo.toml model --corner {} -j 1 --out $(MODEL_RUNS)/{} > $(MODEL_RUNS)/{}.log 2>&1 \
+	  'rm -rf $(MODEL_RUNS)/{} && ZAPDUO_TWO_TONE=1 signoff sim signoff/zapduo.toml model --corner {} -j 1 --out $(MODEL_RUNS)/{} > $(MODEL_RUNS)/{}.log 2>&1 \
 	   && grep -E "gain_err_db|model_gain_db|tran_gain_db" $(MODEL_RUNS)/{}.log | sed "s/^/{}: /" \
 	   || { echo "model bench failed at {}: $(MODEL_RUNS)/{}.log"; exit 1; }'
 

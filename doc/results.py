@@ -23,6 +23,12 @@ def load_rows() -> tuple[list[str], list[dict]]:
     return corners, rows
 
 
+def schematic_cells(run: pathlib.Path) -> list[str]:
+    """The cells that the run simulated as their schematic."""
+    folder = run / "netlists"
+    return sorted(p.name[:-len(".schematic.spice")] for p in folder.glob("*.schematic.spice"))
+
+
 def extracted_cells(run: pathlib.Path) -> list[str]:
     """The cells that the run simulated as their extracted layout."""
     folder = run / "netlists"
@@ -64,11 +70,16 @@ def main(argv: list[str]) -> int:
     except FileNotFoundError as exc:
         print(f"results.py: {exc}")
         return 1
-    names = " and ".join(drawn)
-    where = (f"{names} as {'its' if len(drawn) == 1 else 'their'} extracted "
-             f"layout{'' if len(drawn) == 1 else 's'} (C only), every other block as a schematic"
-             if drawn else "every block as a schematic")
-    netlist = f"{names} extracted, the rest schematic" if drawn else "schematic"
+    names = ", ".join(drawn)
+    rest = schematic_cells(run)
+    if drawn and not rest:
+        where = f"every block ({names}) as its extracted layout (C only)"
+        netlist = "every block extracted"
+    else:
+        where = (f"{names} as {'its' if len(drawn) == 1 else 'their'} extracted "
+                 f"layout{'' if len(drawn) == 1 else 's'} (C only), every other block as a schematic"
+                 if drawn else "every block as a schematic")
+        netlist = f"{names} extracted, the rest schematic" if drawn else "schematic"
     out = [BEGIN, "",
            f"From `signoff run signoff/zapduo.toml` of {stamp:%Y-%m-%d %H:%M} UTC: {where} (with "
            "junction areas and the estimated wire loads of the routes outside the drawn blocks), "

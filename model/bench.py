@@ -62,9 +62,13 @@ def main() -> int:
             fail(f"{var} is not set (run through signoff)")
     d = pathlib.Path(os.environ["SIGNOFF_DIR"])
     char = d / "char.json"
-    # gain and NF need no two-tone runs
+    # gain and NF need no two-tone runs; the model's records ask for them (make chars)
+    two_tone = os.environ.get("ZAPDUO_TWO_TONE", "0")
+    if two_tone not in ("0", "1"):
+        fail(f"ZAPDUO_TWO_TONE = {two_tone!r}: 0 or 1 expected")
     r = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--out", str(char),
-                        "--dir", str(d / "char"), "--small-signal"], cwd=ROOT)
+                        "--dir", str(d / "char")] + ([] if two_tone == "1" else ["--small-signal"]),
+                       cwd=ROOT)
     if r.returncode != 0:
         fail("characterisation failed")
     out = []

@@ -395,6 +395,54 @@ digits (capacitance only is extracted).
 - **Floorplan, first cut 27,719 um2** (163.9 x 169.2 um), each mirror in its own row. Fix: the two
   PMOS rows and the two L = 0.13 um NMOS rows merged (one well, one tap rail each): 24,720 um2.
 
+## Cost of proof with five blocks drawn
+
+Extracting the loads, followers and bias block added 20 RF fingers (the followers), 64 tail
+fingers and 62 bias transistors (each finger of a plain multi-finger device an instance of its own
+in the extraction) and their wiring to the two blocks already drawn: power at tt took 95.7 s
+against 60.5 s with the pair and cascode alone extracted (1.58 times), and with the same factor on
+the last CI run's benches CI would have taken about 210 CPU-minutes and 50 minutes on 8 cores.
+Three changes, each measured at tt on one core (`signoff sim signoff/zapduo.toml BENCH --corner tt
+-j 1`, all five blocks extracted, 2026-12-24 03:49 to 04:23 UTC, other single-thread runs beside):
+
+- **KLU in the transient decks and in balance.** ngspice's KLU solver, asked for by `.options klu`
+  in tran, settle, ring, iip3, compress, power and balance (none of them runs .noise, which KLU
+  breaks; the noise and model decks keep the kit's default). The same deck both ways: power 95.7
+  s against 61.2 s (power 8.4282 mW both ways, the transient's data within 1e-5 relative); tran
+  424 s against 262 s (gain_db 21.0826 dB both ways); settle 1,263 s against about 620 s;
+  balance's 30 samples 238 s against 86 s (phase error 1.20927 deg both ways). ac_se, ac_diff,
+  modes and stab, whose runs take 8 to 15 s, were no faster on KLU (9.4 s against 9.6 s for
+  ac_se) and keep the default. With KLU, ngspice reports a singular matrix at a PSP noise node in
+  its first Newton step at the operating point and finds the point by gmin stepping, as the
+  default solver does without the report.
+- **The model bench without the two-tone runs.** The output stage's two transient two-tone decks
+  took 210 of the model bench's 230 s at tt; the bench compares gain and NF only, so it asks
+  model/characterise.py for a small-signal characterisation (`--small-signal`: no output_stage
+  section, no third-order terms in low gain, marked `"two_tone": false`; the model then refuses an
+  IIP3). `make chars` asks for the full characterisation (ZAPDUO_TWO_TONE=1 in the model
+  bench's environment) for the model's IIP3 records. The model bench at tt: 29 s, model_match
+  0.334 dB and model_match_low 0.203 dB with the five blocks extracted.
+- **settle's follower currents saved after its reset.** Not a saving but a fault that the change
+  of reads uncovered: settle resets the circuit between its operating point and its transient,
+  which empties ngspice's save list, so the followers' and M1r's @-vectors read back in the
+  transient as one value each (the last point's), and a window check on a constant passes. The
+  saves now follow the reset, and opcheck.py refuses a transient current that is the same at every
+  point (tests/test_opcheck.py). tran already saved them after its reset; ring, iip3, compress and
+  power have no reset.
+
+The clean-clone CI run that followed (2026-12-24, `.ci/run` with an empty HOME, alone on the
+machine; the README's results): all six configurations SIGNOFF PASS, 19 min 33 s wall on 8
+cores and 96.3 CPU-minutes, against 34 min 7 s and 141.2 CPU-minutes with two blocks extracted
+and the default solver. signoff's rows of zapduo.toml took 967 s and its three faults 87 s
+(model_wire_slip 85 s, where it was 695 s with the two-tone runs). The longest runs, each timed
+from the first to the last file of its folder with the machine full: settle 982 s (tt) and
+1,031 s (ss_cold), tran 432 to 772 s (ss_cold the longest), iip3 404 s, ring 143 to 150 s
+(409 s at tt on the default solver, alone), balance 506 s for its 150 samples. The rows moved
+little from the run with two blocks extracted (in brackets): NF 3.955 dB at ss_hot (3.96) and
+3.927 dB at ff_hot (3.94); the least SE gain 18.99 dB at ff_hot (18.9); phase error 2.25 deg at
+ff_hot (2.21); step_settle 0.41 dB at ss_cold (0.409); model_match 0.21 to 0.46 dB (0.17 to
+0.40).
+
 ## Crossings
 
 - **One DIFF operating point at fs came out wrong.** In a crossings run on an earlier state of the
@@ -406,6 +454,16 @@ digits (capacitance only is extracted).
   operating-point solver is the likely reading, since the transient from power-up did not go
   there. Every AC bench prints id_m1_ma and id_m2_ma from its operating point, so a recurrence
   shows in the figures.
+- **Rerun with the five blocks drawn and the gain step in** (`make crossings` of 2026-12-24
+  04:35 UTC, every block as its extracted layout, two runs at a time: 24 min 17 s wall, 46.4
+  CPU-minutes). No row that holds at every corner is missed at any crossing. The stretch row
+  nf_typ misses only at tt with 80 uA of IBIAS (3.53 dB against 3.5), where before the gain step
+  it missed at every tt-based crossing (3.52 to 3.74 dB). Least margins: NF 0.39 dB at ss_hot with
+  80 uA, Sdd11 1.34 dB at tt with 120 uA; ring and tran at those two are normal (ratio 1e-7 and
+  2e-7; func 19.6 and 21.6 dB). The gain step comes nearest its lower limit of 10 dB at ff_hot
+  with the resistors and capacitors at their wcs corners: 10.42 dB in SE and 10.47 dB in DIFF,
+  where the locked ff_hot corner (bcs) gives 11.8 dB. Not mended: it holds, and the locked
+  corners keep the passives as the specification sets them; listed here and in doc/crossings.md.
 
 ## The model
 
