@@ -188,9 +188,7 @@ def build(out: pathlib.Path) -> None:
     for k, s in CAPS.items():
         want[f"bias_{k}"] = ("cmim", {"w": um(s), "l": um(s)})
     dev = {k[5:]: c for k, c in pcells(out.parent / "pcells", want).items()}
-    lib = gdstk.Library("lna_bias", unit=1e-6, precision=1e-9)
-    for c in dev.values():
-        lib.add(c)
+    lib = prims.library("lna_bias", dev)
     top = lib.new_cell("lna_bias")
     geo = {k: mos_geo(dev[k]) for k in MOS}
     sp = Spine(X_ROWS + 1.5)
@@ -279,9 +277,7 @@ def build(out: pathlib.Path) -> None:
     for net in PORTS:
         label(top, net, "m3", sp.x[net], max(sp.ys[net]))
     label(top, "vss", "m1", x_ring - 0.3, (ring[1] + ring[3]) / 2)
-    lib.write_gds(str(out))
-    (bx, by), (tx, ty) = top.bounding_box()
-    print(f"lna_bias: {tx - bx:.2f} x {ty - by:.2f} um -> {out}")
+    prims.write(lib, top, out)
 
 
 if __name__ == "__main__":

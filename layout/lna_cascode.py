@@ -245,9 +245,7 @@ def build(out: pathlib.Path) -> None:
         "cas_cd": ("cmim", {"w": um(CD), "l": um(CD)}),
         **{f"cas_{k}": (kind, {"w": um(w), "l": um(l), "ng": "1"}) for k, (kind, w, l) in MOS_KINDS.items()},
     })
-    lib = gdstk.Library("lna_cascode", unit=1e-6, precision=1e-9)
-    for c in dev.values():
-        lib.add(c)
+    lib = prims.library("lna_cascode", dev)
     half = lib.new_cell("lna_cascode_half")
     top = lib.new_cell("lna_cascode")
     u = dev["cas_unit"]
@@ -359,9 +357,7 @@ def build(out: pathlib.Path) -> None:
     xgs = min(x for x, r_, _ in lg["pins"]["gs"] if r_ == "n")
     label(top, "gs", "m3", xgs, ygs)
     label(top, "vss", "m1", ring[0] - 0.3, (ring[1] + ring[3]) / 2)
-    lib.write_gds(str(out))
-    (bx, by), (tx, ty) = top.bounding_box()
-    print(f"lna_cascode: {tx - bx:.2f} x {ty - by:.2f} um -> {out}")
+    prims.write(lib, top, out)
 
 
 if __name__ == "__main__":

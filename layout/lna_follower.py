@@ -35,9 +35,7 @@ def build(out: pathlib.Path) -> None:
         "fol_cac": ("cmim", {"w": um(CAC), "l": um(CAC)}),
         "fol_rb": ("rhigh", {"w": um(RB_W), "l": um(RB_L), "b": "0"}),
     })
-    lib = gdstk.Library("lna_follower", unit=1e-6, precision=1e-9)
-    for c in dev.values():
-        lib.add(c)
+    lib = prims.library("lna_follower", dev)
     half = lib.new_cell("lna_follower_half")
     top = lib.new_cell("lna_follower")
     h = half
@@ -171,9 +169,7 @@ def build(out: pathlib.Path) -> None:
     label(top, "vtail", "m2", 0.0, gcy)
     label(top, "vdd", "m4", 0.0, sum(y_vdd) / 2)
     label(top, "vss", "m1", ring_box[0] - RING_W / 2, (ring_box[1] + ring_box[3]) / 2)
-    lib.write_gds(str(out))
-    (bx, by), (tx, ty) = top.bounding_box()
-    print(f"lna_follower: {tx - bx:.2f} x {ty - by:.2f} um -> {out}")
+    prims.write(lib, top, out)
 
 
 if __name__ == "__main__":

@@ -30,9 +30,8 @@ def build(out: pathlib.Path) -> None:
     dev = pcells(out.parent / "pcells", {
         "load_seg": ("rppd", {"w": um(SEG_W), "l": um(SEG_L), "b": "0"}),
     })
-    lib = gdstk.Library("lna_load", unit=1e-6, precision=1e-9)
+    lib = prims.library("lna_load", dev)
     seg = dev["load_seg"]
-    lib.add(seg)
     top = lib.new_cell("lna_load")
 
     pads = sorted(boxes(seg, "m1"), key=lambda b: b[0][1])      # bottom, top contact pads
@@ -85,9 +84,7 @@ def build(out: pathlib.Path) -> None:
     label(top, "ob", "m2", (ob[0] + ob[2]) / 2, (ob[1] + ob[3]) / 2)
     label(top, "vdd", "m1", (x_bar_l[0] + x_bar_r[1]) / 2, sum(y_top) / 2)
     label(top, "vss", "m1", ring[0] - 0.3, (ring[1] + ring[3]) / 2)
-    lib.write_gds(str(out))
-    (bx, by), (tx, ty) = top.bounding_box()
-    print(f"lna_load: {tx - bx:.2f} x {ty - by:.2f} um -> {out}")
+    prims.write(lib, top, out)
 
 
 if __name__ == "__main__":

@@ -44,9 +44,7 @@ def build(out: pathlib.Path) -> None:
         "pair_invn": ("nmos", {"w": um(INV_WN), "l": um(INV_L), "ng": "1"}),
         "pair_invp": ("pmos", {"w": um(INV_WP), "l": um(INV_L), "ng": "1"}),
     })
-    lib = gdstk.Library("lna_pair", unit=1e-6, precision=1e-9)
-    for c in dev.values():
-        lib.add(c)
+    lib = prims.library("lna_pair", dev)
     half = lib.new_cell("lna_pair_half")
     top = lib.new_cell("lna_pair")
 
@@ -247,9 +245,7 @@ def build(out: pathlib.Path) -> None:
     label(top, "vbn", "m3", -25.0, sum(y_vbn) / 2)
     label(top, "vss", "m1", -25.0, 0.3)
 
-    lib.write_gds(str(out))
-    (bx, by), (tx, ty) = top.bounding_box()
-    print(f"lna_pair: {tx - bx:.2f} x {ty - by:.2f} um -> {out}")
+    prims.write(lib, top, out)
 
 
 def feed(cell, side_from: int, side_to: int, y: float) -> None:

@@ -106,6 +106,21 @@ def pcells(folder: pathlib.Path, wanted: dict) -> dict:
     return cells
 
 
+def library(name: str, cells: dict) -> gdstk.Library:
+    """A library for block `name` holding the kit's PCells it places."""
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    for c in cells.values():
+        lib.add(c)
+    return lib
+
+
+def write(lib, top, out) -> None:
+    """Write the block's GDS and print its size."""
+    lib.write_gds(str(out))
+    (bx, by), (tx, ty) = top.bounding_box()
+    print(f"{top.name}: {tx - bx:.2f} x {ty - by:.2f} um -> {out}")
+
+
 def boxes(cell, layer):
     return [tuple(map(tuple, p.bounding_box())) for p in cell.polygons if (p.layer, p.datatype) == LAYER[layer]]
 
