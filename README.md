@@ -113,7 +113,9 @@ The run above is the `.ci/run` of a clean clone with an empty HOME and the share
 alone on the machine: all six configurations SIGNOFF PASS (lna_bias.toml, lna_cascode.toml,
 lna_follower.toml, lna_load.toml, lna_pair.toml, zapduo.toml), 19 min 33 s wall on 8 cores and
 96.3 CPU-minutes (user and system time of every process, .ci/run's last line); the times are in
-Cost of proof below. signoff's row lines and its values.csv call every row of zapduo.toml
+Cost of proof below. A second clean-clone run, on the tree with the documents written from the
+first and the model bench's two-tone switch for `make chars`, also ended SIGNOFF PASS on all six,
+in 19 min 46 s and 97.2 CPU-minutes. signoff's row lines and its values.csv call every row of zapduo.toml
 "configured" (the blocks' own rows "layout"); its netlists folder for the run holds the five
 blocks' extractions and no schematic, and the table's netlist column is taken from there.
 
@@ -140,9 +142,9 @@ dB with the cascode as a schematic, 0.41 dB with the cascode drawn and the other
 0.016 dB at tt (row step_settle, CI run; the five corners in doc/settle.md, `make settle`, were
 run before the cascode was drawn); vcas dips 7.5 mV and the outputs' common mode moves about
 0.23 V at each edge at tt (CI run). At tt (`make linearity` of
-2026-12-24 02:09 UTC, doc/linearity.md, outside CI, pair and cascode extracted): input 1 dB
-compression -12.9 dBm (SE) and -12.5 dBm (DIFF) in high gain, -0.8 and -0.1 dBm in low gain; IIP3
-+5.6 dBm in low gain and -2.0 dBm in high gain (the iip3 row's conditions). High gain compresses
+2026-12-24 05:30 UTC, doc/linearity.md, outside CI, every block extracted): input 1 dB
+compression -12.8 dBm (SE) and -12.4 dBm (DIFF) in high gain, -0.8 and -0.1 dBm in low gain; IIP3
++5.7 dBm in low gain and -1.8 dBm in high gain (the iip3 row's conditions). High gain compresses
 at oa and ob, where the cascode runs out of headroom (doc/design-notes.md, Where high gain
 compresses). DIFF NF in high gain 1.76 to 2.65 dB (row
 nf_diff). SE amplitude imbalance at 1 GHz in low gain 1.9 to 3.7 dB over the mismatch samples of
