@@ -122,8 +122,10 @@ in 19 min 46 s and 97.2 CPU-minutes. A third, on the tree with the linearity rec
 blocks' extractions and no schematic, and the table's netlist column is taken from there.
 
 What is not met or not built yet is listed, with its reason and best figure, in `signoff/pending`:
-it holds one row, a tool item: signoff's LVS does not compare resistor bodies, so the loads'
-bodies on VSS (the review's R10) are shown by the project's own row load_bodies instead.
+it holds two rows. One is a tool item: signoff's LVS does not compare resistor bodies, so the
+loads' bodies on VSS (the review's R10) are shown by the project's own row load_bodies instead.
+The other is the part not built yet: the whole IP drawn as one macro with its LEF, whose locked
+limits (signoff/zapduo_top.limits.toml) are copied but which has no configuration yet.
 
 NF at the two hot corners, the binding ones, with all five blocks extracted (this CI run): 3.96 dB
 at ss_hot (3.955) and 3.93 dB at ff_hot, and 3.38 dB at tt, where the stretch row nf_typ is met.
