@@ -11,10 +11,6 @@ module zapduo_ctrl (
     output logic [7:0] ctrl
 );
 
-  // frame clear
-  logic frame_n;
-  assign frame_n = rst_n & sen;
-
   // sclk rise side
   logic [3:0] bitcnt;   // 0..8, stops at 8
   logic [6:0] in_sr;    // newest in bit 0
@@ -22,8 +18,11 @@ module zapduo_ctrl (
 
   assign last = (bitcnt == 4'd7);
 
-  always_ff @(posedge sclk or negedge frame_n) begin
-    if (!frame_n)
+  // cleared by rst_n or sen low
+  always_ff @(posedge sclk or negedge rst_n or negedge sen) begin
+    if (!rst_n)
+      bitcnt <= 4'd0;
+    else if (!sen)
       bitcnt <= 4'd0;
     else if (!bitcnt[3])
       bitcnt <= bitcnt + 4'd1;
@@ -52,8 +51,11 @@ module zapduo_ctrl (
   logic [6:0] out_sr;
   logic       out_run;  // first fall seen
 
-  always_ff @(negedge sclk or negedge frame_n) begin
-    if (!frame_n) begin
+  always_ff @(negedge sclk or negedge rst_n or negedge sen) begin
+    if (!rst_n) begin
+      out_run <= 1'b0;
+      out_sr  <= 7'd0;
+    end else if (!sen) begin
       out_run <= 1'b0;
       out_sr  <= 7'd0;
     end else if (!out_run) begin

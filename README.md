@@ -399,7 +399,9 @@ reset to 0x00). Bit 0 is `se`, the IP's SE pin; bit 1 is `gs`, the GS pin (1 = l
 others read back and drive nothing. Its benches (rtl/tb/, run by rtl/run_bench.sh): a self-checking bench
 around a reference model (3000 random frames with a fixed seed, SEN dropped mid-word, extra
 clocks, reset mid-word, read-back as a host sampling SDO on SCLK rise), and a reset test that
-counts outputs at X or Z after reset. flow/run.sh takes it through the kit's stock
+counts outputs at X or Z after reset, from power-up and after a 20 ns rst_n pulse from high with
+SEN low, and counts each bit of the first word written after that pulse (0x01) that is stored
+wrong. flow/run.sh takes it through the kit's stock
 OpenROAD-flow-scripts (ihp-sg13g2; slow and fast Liberty, 5 % derate, I/O constraints on the
 edges above) and reads OpenSTA at each corner alone. benches/tran.sp's SE copy takes `se` and `gs` from
 this register running in ngspice's d_cosim (Icarus, one output vector {sdo, gs, se}), written by a
@@ -437,8 +439,9 @@ bug), and signoff must see it fail a check that passes without it:
   to vbn instead of vcas, which gain_se must catch (12.8 to 14.8 dB at the five corners, CI run).
 - tests/faults/logic_reset_value.patch (signoff/zapduo.toml): the control word resets to 0x01
   (se = 1) instead of 0x00, which the self-checking bench (logic_bench) must catch. (The reset
-  test counts unknown outputs only, so a wrong but known value passes it; the bench compares the
-  word after reset with its reference model.)
+  test counts unknown outputs and the first word written after its pulse, which is 0x01 itself,
+  so a wrong but known reset value passes it; the bench compares the word after reset with its
+  reference model.)
 
 ## Use
 
@@ -526,8 +529,8 @@ Also: `make tables` (regenerates the gm/ID tables in tables/ with tables/gmid.py
 ## Review table
 
 The findings of the design reviews (R1-R10 of the plan, R11-R14 of the first circuit, R15-R19 of
-the gain-step plan, R20-R23 of the drawing and cost-of-proof plan), each with the run or test that
-shows it. "CI run" is the `signoff run` of the six configurations whose results stand above; "crossings" is the run of `make crossings` recorded in doc/crossings.md.
+the gain-step plan, R20-R23 of the drawing and cost-of-proof plan; L1 from the register's own
+reset test), each with the run or test that shows it. "CI run" is the `signoff run` of the six configurations whose results stand above; "crossings" is the run of `make crossings` recorded in doc/crossings.md.
 
 | id | finding | run or test | status |
 |---|---|---|---|
@@ -554,5 +557,6 @@ shows it. "CI run" is the `signoff run` of the six configurations whose results 
 | R21 | A bench started from its operating point checks the operating point against itself | benches/lib/opcheck.py, called by ring, iip3, compress and settle: M1 and M2 within 5 % of each other and of 12.5 times M1r's current, M1r within 10 % of Rs2's, followers within 5 %, no transient op in the log, the pre-stimulus window within 2 %; tests/test_opcheck.py (dead half, both orders, factor 2, swapped sign, second state of the bias, missing and garbled input) | every CI run passed its check (CI run), M1r and the followers read in their extracted devices, found by their nets (benches/lib/probe.py; tests/test_probe.py); a transient current that was not saved fails it (tests/test_opcheck.py); a copy of ring with M2's gate tied low failed it (M2 at 4.9 nA); worst margins over five corners in doc/design-notes.md, Operating-point checks |
 | R22 | Slips planted in a block's schematic stop reaching any simulation once it is drawn | gs_driver_polarity in signoff/lna_cascode.toml and load_dropped_digit in signoff/lna_load.toml with fails = "lvs"; a layout slip there (layout_dump_drain: the dump groups' drains on the outputs, LVS); a top-level slip in spice/zapduo.sp (cascode_gate_vbn: the cascode's gate on vbn, gain_se); model_wire_slip on the top level's route load at oa | all caught (CI run): LVS for both cascode faults and for the loads' dropped digit (now in signoff/lna_load.toml), gain_se 12.8 to 14.8 dB under cascode_gate_vbn, model_match 6.9 to 7.3 dB under model_wire_slip on the remaining route load at oa |
 | R23 | A 30 fF limit on the shared gate nets cannot be drawn and protects little | row gate_net_cap of signoff/lna_cascode.toml: the most extracted capacitance of go or gd to VSS, VDD or vcas, at most 100 fF (benches/lib/blocks.py reads the simulated netlist; tests/test_blocks.py); nf at the hot corners with the cascode extracted | 24.8 fF (go to VSS; gd 24.2 fF to VSS, 11.6 fF to VDD); NF 3.96 dB at ss_hot and 3.93 dB at ff_hot (CI run) |
+| L1 | An rst_n pulse with SEN low left the register's RTL unknown | ctrl_reset: a 20 ns pulse from high, then 0x01 written | closed: both clear blocks take rst_n's and SEN's falling edges; 0 unknown or wrong bits (was 4) |
 
 The cases of the second review of the plan are in doc/design_review.rst.

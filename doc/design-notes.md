@@ -557,6 +557,23 @@ and DIFF copies side by side:
   hold check it does not need. Fix: flow/zapduo_ctrl.sdc drops hold on rise-launched paths to SDO
   (with its reason), and flow/sta.tcl times the clear arcs (SEN and rst_n act asynchronously).
 - **A 45 um core could not take the platform's power straps.** Fix: a 90 um core (99 cells).
+- **An rst_n pulse with SEN low left the register's RTL unknown and lost the first write.** The
+  bit count and the read-back shifter were cleared on the falling edge of one net, rst_n & SEN.
+  With SEN low from time zero that net never falls, so in an event-driven simulator a pulse of
+  rst_n from high cleared nothing: SDO stayed X through the pulse and after it, the bit count
+  stayed X, and the first frame (0x01, 50 MHz) stored nothing; the same frame sent again stored
+  it. Silicon clears on the level, so the synthesised logic was right; the RTL, which the whole
+  circuit's d_cosim runs and an integrator simulates, was not. The reset test had not shown it:
+  it, the self-checking bench and the tran bench all start rst_n low from an unknown value, which
+  gives that net an edge. The reset test now adds the case (host lines defined from time zero,
+  a 20 ns pulse with SEN low, then 0x01 written, each wrongly stored bit counted beside the
+  unknown ones): on the old RTL it read 4 (SDO X twice, se and ctrl[0] not stored). Fix: both
+  blocks take the falling edges of rst_n and SEN and clear while either is low; the reset test
+  reads 0, the self-checking bench 0 failures in 156668 checks, and the flow maps the same 27
+  flip-flops with a clear (104 cells, setup slack 2.90 ns slow and 4.08 ns fast, hold 0.373 and
+  0.098 ns, no routing violation; `signoff sim ... ctrl_flow --corner tt`). A clear written as
+  one condition, !rst_n || !SEN, stopped Yosys ("Multiple edge sensitive events"); an if on !rst_n
+  and an else-if on !SEN synthesise.
 - **The model's IIP3 was 5.8 dB above the transistors' at first** (+5.2 dBm against the iip3
   bench's -0.5 dBm at tt, 500/510 MHz, `make twotone`). It took only the pair's Taylor
   coefficients against Vgs. Two things were missing:
