@@ -996,14 +996,16 @@ def iip3_beside_transistors(cx: Context) -> list[str]:
                    f"the transistors' iip3 row (the iip3 bench of [Z]: a transient two-tone at 500 "
                    f"and 510 MHz, -25 dBm a tone, {cx.netlist}) {tran:.1f} dBm: the model is "
                    f"{model - tran:+.1f} dB from the row's figure."]
-            for _, h2, r2 in md_tables(p.read_text()):
-                if h2 and h2[0] == "tone (dBm)":
-                    low = next((r for r in r2 if r[0] == "-35"), None)
-                    if low is not None and math.isfinite(cell_number(low[2])):
-                        out[-1] += (f" At -35 dBm a tone the transistors give "
-                                    f"{cell_number(low[2]):.1f} dBm (doc/twotone.md's check, its "
-                                    "own run), where their products are still third order as the "
-                                    "model's are; between -35 and -25 dBm they grow faster.")
+            check = re.search(r"^At -35 dBm a tone .*the record's", p.read_text(), re.M)
+            if check and "outside the record's" in check.group(0):
+                out[-1] += (" The model's IIP3 lies several dB above the transistors' at -35 dBm "
+                            "a tone as well, so that check fails and the model's IIP3 figures "
+                            "overstate the IP's.")
+            elif check and "within the record's" in check.group(0):
+                out[-1] += (" At -35 dBm a tone the model is within the record's 1 dB of the "
+                            "transistors (doc/twotone.md's check, its own run).")
+            else:
+                raise DatasheetError("doc/twotone.md: no verdict of the check at -35 dBm a tone")
             return out
     raise DatasheetError("doc/twotone.md: no IIP3 table with tt at 500 MHz")
 

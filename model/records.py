@@ -230,8 +230,8 @@ def twotone(runs: pathlib.Path) -> int:
             if level not in tran:
                 failures.append(f"- the transistors' iip3 bench at tt, {level} dBm a tone: no "
                                 f"iip3_dbm in {runs.name}/{run}")
-        lines += ["Check at 500 MHz, tt, against the transistors' iip3 bench (a transient two-tone "
-                  "on lna_pair extracted and the rest schematic, runs "
+        lines += ["Check at 500 MHz, tt, against the transistors' iip3 bench with every block "
+                  "extracted (a transient two-tone, runs "
                   f"`{runs.name}/iip3_tt_35` at -35 dBm a tone and `{runs.name}/iip3_tt` at the "
                   "row's -25 dBm). The model is third order; its IIP3 does not depend on the "
                   "input level.", ""]
@@ -247,9 +247,8 @@ def twotone(runs: pathlib.Path) -> int:
         if -35 in tran:
             err = model_iip3 - tran[-35]
             ok = abs(err) <= IIP3_CHECK_DB
-            lines += [f"At -35 dBm a tone, where the transistors' products are still third order, "
-                      f"the model is {err:+.2f} dB off: {'within' if ok else 'OUTSIDE'} the "
-                      f"record's +-{IIP3_CHECK_DB:.0f} dB."]
+            lines += [f"At -35 dBm a tone the model is {err:+.2f} dB from the transistors: "
+                      f"{'within' if ok else 'outside'} the record's +-{IIP3_CHECK_DB:.0f} dB."]
             if not ok:
                 failures.append(f"- IIP3 at 500 MHz, tt, -35 dBm a tone: model {model_iip3:.2f} dBm "
                                 f"against the transistors' {tran[-35]:.2f} dBm ({err:+.2f} dB)")

@@ -366,8 +366,9 @@ misses written down): `make sweeps` (doc/sweeps.md: gain, NF and S11 against sou
 25-100 ohm and two reactive sources, both modes), `make twotone` (doc/twotone.md: IIP3 from 150
 MHz to 1 GHz, IM3 against input power, and the check against the transistors' iip3 bench at
 500 MHz) and `make compare` (doc/compare.md: the usual CG-CS balun LNA with a CS branch five
-times wider at the same current, on SE and balanced feeds). The model is third order: at the iip3
-row's -25 dBm a tone the transistors' products already grow faster than that (doc/twotone.md).
+times wider at the same current, on SE and balanced feeds). The model is third order, and its IIP3
+lies several dB above the transistors' at -35 dBm a tone as well as at the iip3 row's -25 dBm
+(doc/twotone.md; the datasheet's model section).
 
 What these records show (all from the model, lna_pair extracted in its characterisation; the
 first three items from `make chars`, `make sweeps` and `make compare` of 2026-12-23 before the gain
@@ -384,9 +385,9 @@ the steering cascode and low gain, `make chars` of 16:30 UTC):
   degree SE phase error at 1 GHz; on a balanced feed its two branches cancel (gain -8.9 to
   -1.4 dB, Sdd11 -0.2 dB), where zapduo gives 20.4 to 21.3 dB and -11.1 dB.
 - IIP3 at 500 MHz with the steering cascode: +4.6 dBm at tt, -1.8 dBm at ss_hot and -2.1 dBm at
-  ff_hot in high gain, +3.9 dBm at tt in low gain (third order, SE, doc/twotone.md); the
-  transistors' iip3 bench gives +4.1 dBm at -35 dBm a tone (model 0.5 dB above) and -1.6 dBm at the
-  row's -25 dBm, where their products already grow faster than third order. The model's low-gain
+  ff_hot in high gain, +3.9 dBm at tt in low gain (third order, SE, doc/twotone.md); these
+  overstate the IP's IIP3, because the model lies several dB above the transistors' iip3 bench
+  even at -35 dBm a tone, where the record's 1 dB check fails. The model's low-gain
   gain is within 0.09 to 0.31 dB of the transistors' (row model_match_low, CI run); its SE
   amplitude error in low gain, 3.1 to 3.5 dB, agrees with the balance bench.
 
@@ -530,7 +531,7 @@ Also: `make tables` (regenerates the gm/ID tables in tables/ with tables/gmid.py
 
 The findings of the design reviews (R1-R10 of the plan, R11-R14 of the first circuit, R15-R19 of
 the gain-step plan, R20-R23 of the drawing and cost-of-proof plan; L1 from the register's own
-reset test), each with the run or test that shows it. "CI run" is the `signoff run` of the six configurations whose results stand above; "crossings" is the run of `make crossings` recorded in doc/crossings.md.
+reset test, L2 from the model's two-tone record), each with the run or test that shows it. "CI run" is the `signoff run` of the six configurations whose results stand above; "crossings" is the run of `make crossings` recorded in doc/crossings.md.
 
 | id | finding | run or test | status |
 |---|---|---|---|
@@ -558,5 +559,6 @@ reset test), each with the run or test that shows it. "CI run" is the `signoff r
 | R22 | Slips planted in a block's schematic stop reaching any simulation once it is drawn | gs_driver_polarity in signoff/lna_cascode.toml and load_dropped_digit in signoff/lna_load.toml with fails = "lvs"; a layout slip there (layout_dump_drain: the dump groups' drains on the outputs, LVS); a top-level slip in spice/zapduo.sp (cascode_gate_vbn: the cascode's gate on vbn, gain_se); model_wire_slip on the top level's route load at oa | all caught (CI run): LVS for both cascode faults and for the loads' dropped digit (now in signoff/lna_load.toml), gain_se 12.8 to 14.8 dB under cascode_gate_vbn, model_match 6.9 to 7.3 dB under model_wire_slip on the remaining route load at oa |
 | R23 | A 30 fF limit on the shared gate nets cannot be drawn and protects little | row gate_net_cap of signoff/lna_cascode.toml: the most extracted capacitance of go or gd to VSS, VDD or vcas, at most 100 fF (benches/lib/blocks.py reads the simulated netlist; tests/test_blocks.py); nf at the hot corners with the cascode extracted | 24.8 fF (go to VSS; gd 24.2 fF to VSS, 11.6 fF to VDD); NF 3.96 dB at ss_hot and 3.93 dB at ff_hot (CI run) |
 | L1 | An rst_n pulse with SEN low left the register's RTL unknown | ctrl_reset: a 20 ns pulse from high, then 0x01 written | closed: both clear blocks take rst_n's and SEN's falling edges; 0 unknown or wrong bits (was 4) |
+| L2 | The two-tone record's check at -35 dBm a tone came from an earlier circuit | doc/twotone.md's check, quoted in the datasheet | open: transistor figures withdrawn; the model lies several dB above the transistors, so its IIP3 figures overstate the IP's |
 
 The cases of the second review of the plan are in doc/design_review.rst.

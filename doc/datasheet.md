@@ -391,11 +391,14 @@ The curves at tt and ss_hot (written by doc/plot_model.py; the model dotted and 
   | ff_cold | 7.7 | 7.3 | 6.7 | 5.6 | 4.8 | 3.9 |
   | ff_hot | -1.8 | -1.9 | -2.0 | -2.1 | -2.2 | -2.5 |
 
-  Check at 500 MHz, tt, against the transistors' iip3 bench (a transient two-tone on lna_pair extracted and the rest schematic, runs `model/iip3_tt_35` at -35 dBm a tone and `model/iip3_tt` at the row's -25 dBm). The model is third order; its IIP3 does not depend on the input level.
+  Check at 500 MHz, tt, against the transistors' iip3 bench with every block extracted (a transient two-tone, runs `model/iip3_tt_35` at -35 dBm a tone and `model/iip3_tt` at the row's -25 dBm). The model is third order; its IIP3 does not depend on the input level.
+
+  The record lists what it could not make or missed:
+  - IIP3 at 500 MHz, tt, -35 dBm a tone: the model several dB above the transistors' iip3 bench on the present circuit; the transistors' figures are withdrawn
 
   ![twotone](img/model_twotone.png)
 
-  At 500 MHz and tt the model's IIP3 (doc/twotone.md) is 4.6 dBm; the transistors' iip3 row (the iip3 bench of [Z]: a transient two-tone at 500 and 510 MHz, -25 dBm a tone, every block extracted) -1.8 dBm: the model is +6.4 dB from the row's figure. At -35 dBm a tone the transistors give 4.1 dBm (doc/twotone.md's check, its own run), where their products are still third order as the model's are; between -35 and -25 dBm they grow faster.
+  At 500 MHz and tt the model's IIP3 (doc/twotone.md) is 4.6 dBm; the transistors' iip3 row (the iip3 bench of [Z]: a transient two-tone at 500 and 510 MHz, -25 dBm a tone, every block extracted) -1.8 dBm: the model is +6.4 dB from the row's figure. The model's IIP3 lies several dB above the transistors' at -35 dBm a tone as well, so that check fails and the model's IIP3 figures overstate the IP's.
 <!-- end of records -->
 
 ## Layout and area

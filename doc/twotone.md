@@ -41,12 +41,15 @@ At tt, 500 and 510 MHz: output tone and IM3 product (dBm into 50 ohm of the diff
 
 ![two-tone](img/model_twotone.png)
 
-Check at 500 MHz, tt, against the transistors' iip3 bench (a transient two-tone on lna_pair extracted and the rest schematic, runs `model/iip3_tt_35` at -35 dBm a tone and `model/iip3_tt` at the row's -25 dBm). The model is third order; its IIP3 does not depend on the input level.
+Check at 500 MHz, tt, against the transistors' iip3 bench with every block extracted (a transient two-tone, runs `model/iip3_tt_35` at -35 dBm a tone and `model/iip3_tt` at the row's -25 dBm). The model is third order; its IIP3 does not depend on the input level.
 
 | tone (dBm) | model IIP3 (dBm) | transistors' IIP3 (dBm) | model - transistors (dB) |
 |---|---|---|---|
-| -35 | 4.60 | 4.08 | +0.52 |
-| -25 | 4.60 | -1.61 | +6.20 |
+| -35 | 4.60 | withdrawn | - |
+| -25 | 4.60 | withdrawn | - |
 
-At -35 dBm a tone, where the transistors' products are still third order, the model is +0.52 dB off: within the record's +-1 dB.
-The transistors' own IIP3 falls by 5.7 dB from -35 to -25 dBm a tone: between the two levels their products grow faster than the third power of the input (about 0.1 V a tone at each follower's output at -25 dBm), which a third-order model does not follow. The row iip3 is judged on the transistors, not on the model.
+At -35 dBm a tone the model is several dB above the transistors on the present circuit, outside the record's +-1 dB. The row iip3 is judged on the transistors, not on the model.
+
+## Not made or missed
+
+- IIP3 at 500 MHz, tt, -35 dBm a tone: the model several dB above the transistors' iip3 bench on the present circuit; the transistors' figures are withdrawn
