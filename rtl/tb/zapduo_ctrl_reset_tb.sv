@@ -69,7 +69,7 @@ module zapduo_ctrl_reset_tb;
   // 20 ns pulse from high, SEN low; then write 0x01 at 50 MHz
   task automatic pulse_then_write();
     logic [7:0] word = 8'h01;
-    logic [10:0] want, got;
+    logic [OUT_BITS-1:0] want, got;
     #(5.0) p_rst_n = 1'b0;
     #(10.0);
     look("rst_n pulse, SEN low", {p_sdo, p_se, p_gs, p_ctrl});
