@@ -177,8 +177,10 @@ lna_pair, the core, is drawn by layout/lna_pair.py: M1 and M2 as the kit's RF MO
 ring and guard ring), mirrored about the pair's axis; Ccc1 and Ccc2 mirrored, each bottom plate fed
 on Metal5 to the opposite source's trunk (two feeds of equal length, 3 um above and below the
 capacitors' centre line, since exact mirrors would cross); MSW and MDU mirrored, each in its own
-tap ring; the gate resistors beside the capacitors, the switch driver and its feeds at the bottom;
-a p+ substrate ring around the whole, and every port labelled on metal in the top cell.
+tap ring, its source and drain Metal2 bars 0.6 um apart for the kit's rule Mn.f (both are wider
+than 10 um), which the kit's KLayout deck does not report between two wide lines; the gate
+resistors beside the capacitors, the switch driver and its feeds at the bottom; a p+ substrate
+ring around the whole, and every port labelled on metal in the top cell.
 
 ![lna_pair layout](doc/img/lna_pair_layout.png)
 

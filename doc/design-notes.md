@@ -206,12 +206,21 @@ any a); the loads are the next 26 %. The other side effect: IIP3 at tt fell from
 ## lna_pair drawn and extracted
 
 - **First draw (layout/lna_pair.py, M1, M2 as the kit's rfnmos, the switch in 50 fingers of
-  10 um): DRC clean and LVS matched at once; pair_s11_se -16.2 dB at ss_cold, its worst corner**
+  10 um): the kit's KLayout deck found nothing and LVS matched at once; pair_s11_se -16.2 dB at
+  ss_cold, its worst corner**
   (`signoff run signoff/lna_pair.toml`). Magic's extraction put 90 fF from each pin to VSS, against
   the 50 fF that the top level had estimated: most of it is the switch's interleaved source and
   drain Metal1 strips (the PCell's own) and the Metal2 bars crossing them. Widening the strips only
   under their vias took it from 96 to 90 fF; a sparser Metal3 comb on M1 and M2 took da to INA
   from 56 to 41 fF.
+- **The switch's Metal2 bars broke Mn.f.** The source (VSS) and drain (INA) bars over each
+  switch, 13.7 and 10.5 um wide, ran side by side for 10.5 um only 0.4 um apart; the kit's rule
+  Mn.f asks 0.6 um beside a line wider than 10 um over a run of more than 10 um. The kit's KLayout
+  deck, as signoff runs it, reported nothing: it measures each metal against its own wide part,
+  and KLayout's separation check passes a pair whose two lines are both in that part. Fix: the bars
+  0.6 um apart (BAR_GAP in layout/lna_pair.py), the Metal1 strips and vias beneath following. A
+  KLayout space check run here on the five blocks' Metal1 to Metal5 (under 0.6 um, a run over
+  10 um, one side wider than 10 um) finds nothing now; pair_s11_se at tt -17.3 dB, unchanged.
 - **The transient benches ran five times longer on the extracted pair.** Signoff simulates the
   drawn devices finger by finger: 152 transistors in the pair (50 RF fingers of M1 and M2 with
   their gate, substrate and NQS networks, 100 switch fingers) where the schematic has a handful of
