@@ -226,7 +226,7 @@ def logic_block(run: pathlib.Path, stamp) -> list[str]:
 
 def span(folder: pathlib.Path) -> float:
     """Seconds from the first file written in a run's folder to the last."""
-    times = [f.stat().st_mtime for f in folder.rglob("*") if f.is_file()]
+    times = [f.stat().st_mtime for f in folder.rglob("*") if f.is_file() and not f.is_symlink()]
     if not times:
         raise ValueError(f"{folder}: no files")
     return max(times) - min(times)
