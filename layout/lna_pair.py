@@ -178,20 +178,21 @@ def build(out: pathlib.Path) -> None:
     rect(h, "m1", x_sw + gates[0][0][0] - 0.065, gcy - 0.13, x_sw + gates[-1][1][0] + 0.065, gcy + 0.13)
     ya, yb = oy + a_y0, oy + a_y1
     mid = (ya + yb) / 2
+    s_top, d_bot = mid - BAR_GAP / 2, mid + BAR_GAP / 2          # bars' facing edges
     for k, ((xa, _), (xb, _)) in enumerate(sd):
         # strip widened at its vias only
         xc = x_sw + (xa + xb) / 2
-        lo, hi = (ya + 0.1, mid - BAR_GAP / 2) if k % 2 == 0 else (mid + BAR_GAP / 2, yb - 0.1)
+        lo, hi = (ya + 0.1, s_top) if k % 2 == 0 else (d_bot, yb - 0.1)
         rect(h, "m1", xc - 0.105, lo - 0.04, xc + 0.105, hi + 0.04)
         cuts(h, "v1", xc - 0.105, lo, xc + 0.105, hi, 0.19, 0.29, 0.01)
     rx0, rx1 = ring_x
-    rect(h, "m2", rx0 - RING_W, ya + 0.1, rx1 + RING_W, mid - BAR_GAP / 2)     # source bar, vss
+    rect(h, "m2", rx0 - RING_W, ya + 0.1, rx1 + RING_W, s_top)     # source bar, vss
     for xa, xb in ((rx0 - RING_W, rx0), (rx1, rx1 + RING_W)):
-        cuts(h, "v1", xa, ya + 0.1, xb, mid - BAR_GAP / 2, 0.19, 0.29, 0.05)
-    rect(h, "m2", x_sw + a_x0, mid + BAR_GAP / 2, x_sw + a_x1, yb - 0.1)     # drain bar, ina
-    cuts(h, "v2", x_sw + a_x0, mid + BAR_GAP / 2, x_sw + a_x1, yb - 0.1, 0.19, 0.29, 0.05)
-    rect(h, "m3", x_sw + a_x0, mid + BAR_GAP / 2, -TRUNK[0], yb - 0.1)
-    stack(h, "m3", "m4", -TRUNK[1], mid + BAR_GAP / 2, -TRUNK[0], yb - 0.1)
+        cuts(h, "v1", xa, ya + 0.1, xb, s_top, 0.19, 0.29, 0.05)
+    rect(h, "m2", x_sw + a_x0, d_bot, x_sw + a_x1, yb - 0.1)     # drain bar, ina
+    cuts(h, "v2", x_sw + a_x0, d_bot, x_sw + a_x1, yb - 0.1, 0.19, 0.29, 0.05)
+    rect(h, "m3", x_sw + a_x0, d_bot, -TRUNK[0], yb - 0.1)
+    stack(h, "m3", "m4", -TRUNK[1], d_bot, -TRUNK[0], yb - 0.1)
     tap_ring(h, rx0, ring_s[0], rx1, ring_s[1])
 
     # rdu below the switch
